@@ -1,0 +1,35 @@
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# xschem runs that start together must not share an undo folder
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1'
+CELLS = output_mirror
+
+.PHONY: all netlist layout test pytest signoff lock clean
+
+all: netlist layout
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+# xschem exits 1 and writes nothing where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p "$(HOME)/.xschem" build/netlist
+	rm -f $@
+	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
+	test -s $@
+
+layout:
+	$(PYTHON) -m gamut.cells.output_mirror build/layout
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/potentiostat.toml
+
+test: pytest signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+import argparse
+from pathlib import Path
+
+from gamut.layout import Block, Unit, current_mirror, device, device_array, guard_ring, spines
+from gamut.layout.route import SPINE_WIDTH, drop_to_metal1
+from gamut.layout.script import magic_script, run_magic
+from gamut.layout.kit import snap
+
+# provisional sizes, until the sizing replaces them
+UNIT_W = 8.0
+MIRROR_L = 4.0
+CASCODE_L = 3.0
+M3_UNITS = 10
+M5_UNITS = 10
+MC5_UNITS = 10
+MIRROR_ROWS = 2
+
+# room for an n+ tap strip between the two rows of the mirror, because the rows
+# would otherwise lie farther than the latch-up distance from any well tap
+TAP_GAP = 1.6
+
+PORTS = ["vdd", "vss", "in", "vcas", "out"]
+SPINES = ["vdd", "in", "mid", "vcas", "out"]
+
+
+def sizes():
+    """Schematic sizes of M3, M5 and Mc5 as (W, L, units)."""
+    return {
+        "M3": (UNIT_W, MIRROR_L, M3_UNITS),
+        "M5": (UNIT_W, MIRROR_L, M5_UNITS),
+        "Mc5": (UNIT_W, CASCODE_L, MC5_UNITS),
+    }
+
+
+def layout():
+    pfet = device("pfet_g5v0d10v5")
+    mirror_unit = Unit(pfet, UNIT_W, MIRROR_L)
+    cascode_unit = Unit(pfet, UNIT_W, CASCODE_L)
+
+    mirror = current_mirror(
+        "mirror", mirror_unit, M3_UNITS, M5_UNITS / M3_UNITS,
+        nets={"input": "in", "output": "mid", "source": "vdd", "body": "vdd"},
+        names=("M3", "M5"), rows=MIRROR_ROWS, net_order=SPINES,
+        row_gaps={MIRROR_ROWS // 2: TAP_GAP})
+    mirror_columns = (M3_UNITS + M5_UNITS) // MIRROR_ROWS + 2
+    mirror_width = (mirror_columns - 1) * mirror_unit.pitch_x
+    mirror_height = (MIRROR_ROWS + 1) * mirror_unit.pitch_y + TAP_GAP
+
+    # the cascode row stands over the mirror's top dummy row, centred, with a tap strip between
+    cascode_width = (MC5_UNITS + 1) * cascode_unit.pitch_x
+    cascode = device_array(
+        "cascode", cascode_unit, "D" + "C" * MC5_UNITS + "D",
+        nets={"C": ("out", "vcas", "mid")}, names={"C": "Mc5"},
+        dummy="vdd", body="vdd",
+        origin=(snap((mirror_width - cascode_width) / 2),
+                snap(mirror_height + mirror_unit.pitch_y + TAP_GAP)),
+        net_order=SPINES)
+
+    top = Block("output_mirror", PORTS)
+    top.bbox = mirror.bbox
+    top.merge(mirror)
+    top.merge(cascode)
+
+    x0, y0, x1, y1 = top.bbox
+    ring_box = (snap(x0 - 1.3), snap(y0 - 1.3),
+                snap(x1 + 1.0 + len(SPINES) * 1.2 + 1.3), snap(y1 + 1.3))
+    spine_x = snap(x1 + 1.0 + SPINE_WIDTH / 2)
+    places = spines(top, SPINES, spine_x, snap(ring_box[1] + 0.4), snap(y1))
+
+    # the n-well's only tie: the n+ ring, strapped to the vdd spine
+    bars = mirror.gaps + [snap(mirror_height + (mirror_unit.pitch_y + TAP_GAP) / 2)]
+    ring = guard_ring("guard", "vdd", "vss", box=ring_box, bars=bars)
+    top.tcl += ring.tcl
+    top.tcl += drop_to_metal1(places["vdd"], ring_box[1])
+    top.bbox = ring.bbox
+
+    ports = []
+    for name in ("vdd", "in", "vcas", "out"):
+        x = places[name]
+        ports.append((name, "metal3", (x - SPINE_WIDTH / 2, y1 - 1.0, x + SPINE_WIDTH / 2, y1),
+                      "inout" if name == "vdd" else ("output" if name == "out" else "input"),
+                      "power" if name == "vdd" else "signal"))
+    px0, py0, px1, _ = ring.outer[0] + ring.outer[2]
+    ports.insert(1, ("vss", "metal1", (px0 + 2.0, py0 - 0.3, px0 + 4.0, py0 + 0.3), "inout", "ground"))
+    return top, ports
+
+
+def area(top):
+    x0, y0, x1, y1 = top.bbox
+    return (x1 - x0) * (y1 - y0)
+
+
+def build(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top, ports = layout()
+    script = folder / "output_mirror.tcl"
+    script.write_text(magic_script("output_mirror", top, ports))
+    (folder / "output_mirror.layout.spice").write_text(top.spice())
+    cell_folder = folder / "output_mirror"
+    run_magic(script, cell_folder, folder / "output_mirror.magic.txt")
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description="generate the output mirror layout with Magic")
+    parser.add_argument("folder", nargs="?", default="build/layout")
+    args = parser.parse_args()
+    top = build(args.folder)
+    x0, y0, x1, y1 = top.bbox
+    print(f"output_mirror: {x1 - x0:.2f} x {y1 - y0:.2f} um, {area(top):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()

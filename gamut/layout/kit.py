@@ -1,0 +1,91 @@
+from dataclasses import dataclass
+
+from .errors import LayoutError
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    min_w: float
+    min_l: float
+    # gate contact bar above the channel, measured from the channel edge
+    bar_gap: float
+    bar_height: float = 0.23
+    # source and drain metal1 stripes, measured from the gate edge
+    stripe_gap: float = 0.03
+    stripe_width: float = 0.23
+    # diffusion beyond the gate edge and the n-well enclosure it needs
+    diff_extension: float = 0.29
+    well_enclosure: float = 0.33
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+    @property
+    def generator(self):
+        return f"sky130::sky130_fd_pr__{self.name}"
+
+
+DEVICES = {
+    "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "p", min_w=0.42, min_l=0.5, bar_gap=0.205),
+    "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "n", min_w=0.42, min_l=0.5, bar_gap=0.16),
+}
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        known = ", ".join(sorted(DEVICES))
+        raise LayoutError(f"unknown device {name!r}; the kit's devices here are {known}") from None
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One transistor of an array, drawn by the kit's generator with nf = 1."""
+
+    device: Device
+    w: float
+    l: float
+
+    def __post_init__(self):
+        if self.w < self.device.min_w or self.l < self.device.min_l:
+            raise LayoutError(
+                f"{self.device.name} W={self.w} L={self.l} is under the minimum "
+                f"W={self.device.min_w} L={self.device.min_l}")
+        if abs(snap(self.w) - self.w) > 1e-9 or abs(snap(self.l) - self.l) > 1e-9:
+            raise LayoutError(f"W={self.w} L={self.l} is off the {GRID} um grid")
+
+    @property
+    def pitch_x(self):
+        return snap(self.l + 1.0)
+
+    @property
+    def pitch_y(self):
+        return snap(self.w + 1.4)
+
+    def stripe_x(self, side):
+        """Centre of the source (side -1) or drain (side +1) stripe."""
+        d = self.device
+        return snap(side * (self.l / 2 + d.stripe_gap + d.stripe_width / 2))
+
+    @property
+    def bar_y(self):
+        d = self.device
+        return snap(self.w / 2 + d.bar_gap + d.bar_height / 2)
+
+    @property
+    def diffusion_half_x(self):
+        return snap(self.l / 2 + self.device.diff_extension)
+
+    def spice(self, name, drain, gate, source, body):
+        return (f"X{name} {drain} {gate} {source} {body} {self.device.model} "
+                f"L={self.l:g} W={self.w:g} nf=1")

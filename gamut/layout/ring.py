@@ -1,0 +1,101 @@
+from .block import Block, rect
+from .errors import LayoutError
+from .kit import snap
+
+TAP_WIDTH = 0.6
+CONTACT_WIDTH = 0.3
+WELL_ENCLOSURE = 0.4
+RING_GAP = 0.5
+
+LAYERS = {
+    # tap, tap contact
+    "n": ("mvnsd", "mvnsc"),
+    "p": ("mvpsd", "mvpsc"),
+}
+
+
+def outline(box=None, vertices=None):
+    """A closed rectilinear outline, from a box or from its corner points."""
+    if box is not None:
+        x0, y0, x1, y1 = box
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"guard ring box {box} has no inside")
+        return [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
+    points = [(snap(x), snap(y)) for x, y in (vertices or [])]
+    if len(points) < 5:
+        raise LayoutError("a guard ring outline needs at least four corners and its closing point")
+    if points[0] != points[-1]:
+        raise LayoutError(f"guard ring outline does not close: it starts at {points[0]} and ends at {points[-1]}")
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if (xa != xb) == (ya != yb):
+            raise LayoutError(f"guard ring edge {(xa, ya)} to {(xb, yb)} is not horizontal or vertical")
+    return points
+
+
+def _strap(points, layer, width):
+    tcl = []
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        tcl.append(rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+    return tcl
+
+
+def _tap(points, kind):
+    tap, contact = LAYERS[kind]
+    tcl = _strap(points, tap, TAP_WIDTH)
+    # the contact strips stop short of each corner, so that no two cross
+    half = CONTACT_WIDTH / 2
+    inset = TAP_WIDTH / 2 + 0.12
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if ya == yb:
+            lo, hi = sorted((xa, xb))
+            tcl.append(rect(contact, lo + inset, ya - half, hi - inset, ya + half))
+        else:
+            lo, hi = sorted((ya, yb))
+            tcl.append(rect(contact, xa - half, lo + inset, xa + half, hi - inset))
+    tcl += _strap(points, "locali", TAP_WIDTH)
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if ya == yb:
+            lo, hi = sorted((xa, xb))
+            tcl.append(rect("viali", lo + inset, ya - half, hi - inset, ya + half))
+        else:
+            lo, hi = sorted((ya, yb))
+            tcl.append(rect("viali", xa - half, lo + inset, xa + half, hi - inset))
+    tcl += _strap(points, "metal1", TAP_WIDTH)
+    return tcl
+
+
+def _bounds(points, distance):
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    return (min(xs) - distance, min(ys) - distance, max(xs) + distance, max(ys) + distance)
+
+
+def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True, bars=()):
+    """An n+ ring in an n-well and a p+ substrate ring outside it, strapped in metal 1.
+
+    The n+ ring follows the outline. The n-well and the p+ ring are drawn on the
+    outline's bounding box, so an outline that is not a rectangle gets a rectangular
+    well. bars are heights of n+ strips across the ring's inside, which keep every
+    p-diffusion within the latch-up distance of a tap. With well=False only the p+
+    ring is drawn, on the outline itself.
+    """
+    points = outline(box, vertices)
+    if bars and len(points) != 5:
+        raise LayoutError("tap bars are drawn only across a rectangular ring")
+    block = Block(name, [well_net, substrate_net] if well else [substrate_net])
+    if well:
+        reach = TAP_WIDTH / 2 + WELL_ENCLOSURE
+        block.tcl.append(rect("nwell", *_bounds(points, reach)))
+        block.tcl += _tap(points, "n")
+        left, _, right, _ = _bounds(points, 0.0)
+        for y in bars:
+            block.tcl += _tap([(left, snap(y)), (right, snap(y))], "n")
+        outer = outline(box=_bounds(points, reach + RING_GAP + TAP_WIDTH / 2))
+    else:
+        outer = points
+    block.tcl += _tap(outer, "p")
+    block.bbox = _bounds(outer, TAP_WIDTH / 2)
+    block.inner = points
+    block.outer = outer
+    return block

@@ -1,7 +1,8 @@
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem runs that start together must not share an undo folder
-XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1'
+# the simulation format keeps mult beside m, which the kit's mismatch needs; the LVS format drops it
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 CELLS = output_mirror
 
 .PHONY: all netlist layout test pytest signoff lock clean
@@ -11,7 +12,7 @@ all: netlist layout
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 # xschem exits 1 and writes nothing where HOME has no .xschem folder
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym Makefile
 	mkdir -p "$(HOME)/.xschem" build/netlist
 	rm -f $@
 	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch

@@ -53,3 +53,62 @@ def test_tcl_and_spice_name_the_same_devices():
             words = line.split()
             spice.add((words[0][1:], "sky130::" + words[5], words[7][2:], words[6][2:]))
     assert tcl == spice and len(tcl) == 3 * 13
+
+
+def _painted(tcl, layer):
+    boxes = []
+    for line in tcl:
+        words = line.replace(";", " ").split()
+        if words[:2] == ["box", "values"] and words[-2:] == ["paint", layer]:
+            boxes.append(tuple(float(v) for v in words[2:6]))
+    return boxes
+
+
+def test_tap_bars_cross_the_ring_at_their_heights():
+    ring = guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), bars=[10, 17.5])
+    strips = [b for b in _painted(ring.tcl, "mvnsd")
+              if (b[0], b[2]) == (-0.3, 20.3) and abs(b[3] - b[1] - 0.6) < 1e-9]
+    assert sorted(round((b[1] + b[3]) / 2, 3) for b in strips) == [0.0, 10.0, 17.5, 30.0]
+
+
+@pytest.mark.parametrize("height", [-1, 0, 0.5, 29.5, 30, 45])
+def test_tap_bar_outside_the_ring_fails(height):
+    with pytest.raises(LayoutError, match="not inside the ring"):
+        guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), bars=[height])
+
+
+def test_tap_bar_at_the_inner_limit_is_drawn():
+    ring = guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), bars=[0.6, 29.4])
+    assert len(_painted(ring.tcl, "mvnsd")) == 6
+
+
+@pytest.mark.parametrize("height", ["ten", None, float("nan"), float("inf"), [5]])
+def test_garbled_tap_bar_fails(height):
+    with pytest.raises(LayoutError, match="not a number"):
+        guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), bars=[height])
+
+
+L_SHAPE = [(0, 0), (30, 0), (30, 10), (10, 10), (10, 25), (0, 25), (0, 0)]
+
+
+def test_tap_bar_on_a_non_rectangular_ring_fails():
+    with pytest.raises(LayoutError, match="rectangular"):
+        guard_ring("g", "vdd", "vss", vertices=L_SHAPE, bars=[5])
+
+
+def test_tap_bar_without_the_well_fails():
+    with pytest.raises(LayoutError, match="n-well"):
+        guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), well=False, bars=[10])
+
+
+def test_l_shaped_ring_gets_a_well_over_its_bounding_box():
+    ring = guard_ring("g", "vdd", "vss", vertices=L_SHAPE)
+    wells = _painted(ring.tcl, "nwell")
+    reach = 0.3 + 0.4
+    assert wells == [(-reach, -reach, 30 + reach, 25 + reach)]
+    taps = _painted(ring.tcl, "mvnsd")
+    assert len(taps) == 6
+    assert (9.7, 9.7, 10.3, 25.3) in taps
+    outer = ring.outer
+    assert outer[0] == (-reach - 0.5 - 0.3, -reach - 0.5 - 0.3)
+    assert outer[2] == (30 + reach + 0.5 + 0.3, 25 + reach + 0.5 + 0.3)

@@ -71,6 +71,18 @@ def _bounds(points, distance):
     return (min(xs) - distance, min(ys) - distance, max(xs) + distance, max(ys) + distance)
 
 
+def _bar_height(value, points):
+    try:
+        y = snap(float(value))
+    except (TypeError, ValueError, OverflowError):
+        raise LayoutError(f"tap bar height {value!r} is not a number") from None
+    _, bottom, _, top = _bounds(points, 0.0)
+    # a bar must clear both ring edges by a whole tap width
+    if not bottom + TAP_WIDTH <= y <= top - TAP_WIDTH:
+        raise LayoutError(f"tap bar at y = {y:g} is not inside the ring, which spans {bottom:g} to {top:g}")
+    return y
+
+
 def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True, bars=()):
     """An n+ ring in an n-well and a p+ substrate ring outside it, strapped in metal 1.
 
@@ -83,6 +95,9 @@ def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True
     points = outline(box, vertices)
     if bars and len(points) != 5:
         raise LayoutError("tap bars are drawn only across a rectangular ring")
+    if bars and not well:
+        raise LayoutError("tap bars are n+ strips and need the n-well")
+    bars = [_bar_height(y, points) for y in bars]
     block = Block(name, [well_net, substrate_net] if well else [substrate_net])
     if well:
         reach = TAP_WIDTH / 2 + WELL_ENCLOSURE
@@ -90,7 +105,7 @@ def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True
         block.tcl += _tap(points, "n")
         left, _, right, _ = _bounds(points, 0.0)
         for y in bars:
-            block.tcl += _tap([(left, snap(y)), (right, snap(y))], "n")
+            block.tcl += _tap([(left, y), (right, y)], "n")
         outer = outline(box=_bounds(points, reach + RING_GAP + TAP_WIDTH / 2))
     else:
         outer = points

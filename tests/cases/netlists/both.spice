@@ -1,0 +1,7 @@
+** two kit devices with mult beside m, one on a continuation line
+.subckt pair vdd in out
+XM1 in in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ sa=0 mult=10 m=10
+XM2 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 m=1 mult=1
+XR1 out vdd pair_load
+.ends

@@ -37,6 +37,11 @@ def patched_copy(folder, patch):
 
 
 def build_layout(folder):
+    # the layout takes its sizes from the sizing that this checkout has just run
+    sizes = ROOT / "build" / "sizing" / "sizes.json"
+    assert sizes.is_file(), "no sizes; run make sizing first"
+    (folder / "build" / "sizing").mkdir(parents=True, exist_ok=True)
+    shutil.copy2(sizes, folder / "build" / "sizing" / "sizes.json")
     environment = dict(os.environ, PYTHONPATH=str(folder))
     result = subprocess.run([sys.executable, "-m", "gamut.cells.output_mirror", "build/layout"],
                             cwd=folder, env=environment, capture_output=True, text=True, timeout=600)

@@ -1,21 +1,16 @@
 import argparse
+import json
 from pathlib import Path
 
-from gamut.layout import Block, Unit, current_mirror, device, device_array, guard_ring, spines
+from gamut.layout import Block, LayoutError, Unit, current_mirror, device, device_array, guard_ring, spines
 from gamut.layout.route import SPINE_WIDTH, drop_to_metal1
 from gamut.layout.script import magic_script, run_magic
 from gamut.layout.kit import snap
 
-# provisional sizes, until the sizing replaces them
-UNIT_W = 8.0
-MIRROR_L = 4.0
-CASCODE_L = 3.0
-M3_UNITS = 10
-M5_UNITS = 10
-MC5_UNITS = 10
+SIZES = Path("build/sizing/sizes.json")
 MIRROR_ROWS = 2
 
-# room for an n+ tap strip between the two rows of the mirror, because the rows
+# room for an n+ tap strip between every two rows of the mirror, because wide rows
 # would otherwise lie farther than the latch-up distance from any well tap
 TAP_GAP = 1.6
 
@@ -23,33 +18,46 @@ PORTS = ["vdd", "vss", "in", "vcas", "out"]
 SPINES = ["vdd", "in", "mid", "vcas", "out"]
 
 
-def sizes():
-    """Schematic sizes of M3, M5 and Mc5 as (W, L, units)."""
-    return {
-        "M3": (UNIT_W, MIRROR_L, M3_UNITS),
-        "M5": (UNIT_W, MIRROR_L, M5_UNITS),
-        "Mc5": (UNIT_W, CASCODE_L, MC5_UNITS),
-    }
+def sizes(path=SIZES):
+    """(W, L, units) of M3, M5 and Mc5, from the sizing that also sizes the schematic."""
+    try:
+        table = json.loads(Path(path).read_text())["sizes"]["output_mirror"]
+    except (OSError, ValueError, KeyError) as error:
+        raise LayoutError(f"no output mirror sizes in {path}: {error}") from None
+    found = {}
+    for name in ("M3", "M5", "Mc5"):
+        try:
+            entry = table[name]
+            found[name] = (float(entry["W"]), float(entry["L"]), int(entry["mult"]))
+        except (KeyError, TypeError, ValueError):
+            raise LayoutError(f"{path} gives no W, L and mult for {name}") from None
+    if found["M3"][:2] != found["M5"][:2]:
+        raise LayoutError(f"M3 {found['M3'][:2]} and M5 {found['M5'][:2]} must share one unit")
+    return found
 
 
-def layout():
+def layout(table=None):
+    table = table or sizes()
+    unit_w, mirror_l, m3_units = table["M3"]
+    m5_units = table["M5"][2]
+    cascode_w, cascode_l, mc5_units = table["Mc5"]
     pfet = device("pfet_g5v0d10v5")
-    mirror_unit = Unit(pfet, UNIT_W, MIRROR_L)
-    cascode_unit = Unit(pfet, UNIT_W, CASCODE_L)
+    mirror_unit = Unit(pfet, unit_w, mirror_l)
+    cascode_unit = Unit(pfet, cascode_w, cascode_l)
 
     mirror = current_mirror(
-        "mirror", mirror_unit, M3_UNITS, M5_UNITS / M3_UNITS,
+        "mirror", mirror_unit, m3_units, m5_units / m3_units,
         nets={"input": "in", "output": "mid", "source": "vdd", "body": "vdd"},
         names=("M3", "M5"), rows=MIRROR_ROWS, net_order=SPINES,
-        row_gaps={MIRROR_ROWS // 2: TAP_GAP})
-    mirror_columns = (M3_UNITS + M5_UNITS) // MIRROR_ROWS + 2
+        row_gaps={row: TAP_GAP for row in range(MIRROR_ROWS + 1)})
+    mirror_columns = (m3_units + m5_units) // MIRROR_ROWS + 2
     mirror_width = (mirror_columns - 1) * mirror_unit.pitch_x
-    mirror_height = (MIRROR_ROWS + 1) * mirror_unit.pitch_y + TAP_GAP
+    mirror_height = (MIRROR_ROWS + 1) * (mirror_unit.pitch_y + TAP_GAP)
 
     # the cascode row stands over the mirror's top dummy row, centred, with a tap strip between
-    cascode_width = (MC5_UNITS + 1) * cascode_unit.pitch_x
+    cascode_width = (mc5_units + 1) * cascode_unit.pitch_x
     cascode = device_array(
-        "cascode", cascode_unit, "D" + "C" * MC5_UNITS + "D",
+        "cascode", cascode_unit, "D" + "C" * mc5_units + "D",
         nets={"C": ("out", "vcas", "mid")}, names={"C": "Mc5"},
         dummy="vdd", body="vdd",
         origin=(snap((mirror_width - cascode_width) / 2),
@@ -90,10 +98,10 @@ def area(top):
     return (x1 - x0) * (y1 - y0)
 
 
-def build(folder):
+def build(folder, sizes_path=SIZES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    top, ports = layout()
+    top, ports = layout(sizes(sizes_path))
     script = folder / "output_mirror.tcl"
     script.write_text(magic_script("output_mirror", top, ports))
     (folder / "output_mirror.layout.spice").write_text(top.spice())
@@ -105,8 +113,9 @@ def build(folder):
 def main():
     parser = argparse.ArgumentParser(description="generate the output mirror layout with Magic")
     parser.add_argument("folder", nargs="?", default="build/layout")
+    parser.add_argument("--sizes", default=str(SIZES))
     args = parser.parse_args()
-    top = build(args.folder)
+    top = build(args.folder, args.sizes)
     x0, y0, x1, y1 = top.bbox
     print(f"output_mirror: {x1 - x0:.2f} x {y1 - y0:.2f} um, {area(top):.0f} um2")
 

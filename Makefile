@@ -8,9 +8,11 @@ FIT = build/devicefit/fit.json
 SIZES = build/sizing/sizes.json
 SIZED = $(CELLS:%=build/sizing/xschem/%.sch)
 
-.PHONY: all fit sizing size netlist layout test pytest signoff lock clean
+REPORT = build/sizing/sizing.rst
 
-all: sizing netlist layout
+.PHONY: all fit sizing size netlist layout report test pytest signoff lock clean
+
+all: sizing netlist layout report
 
 fit: $(FIT)
 
@@ -25,9 +27,19 @@ sizing: $(SIZED)
 $(SIZED) &: $(SIZES) gamut/schematic.py $(CELLS:%=xschem/%.sch)
 	$(PYTHON) -m gamut.schematic $(SIZES) xschem build/sizing/xschem
 
-# writes the sizes into the committed schematics; run by hand and commit the result
+# writes the sizes into the committed schematics and the report into doc; run by hand and commit both
 size: $(SIZED)
 	cp $(SIZED) xschem/
+	$(MAKE) report
+	cp $(REPORT) doc/sizing.rst
+
+report: $(REPORT)
+
+build/sizing/opcheck.json: build/netlist/potentiostat.spice $(SIZES) gamut/opcheck.py models/three_electrode_cell.spice
+	$(PYTHON) -m gamut.opcheck --out $@
+
+$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json gamut/report.py
+	$(PYTHON) -m gamut.report --out $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 

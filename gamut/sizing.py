@@ -237,16 +237,19 @@ def flicker_hand_check(k_flicker, area, cdl_we, f_max):
     return math.sqrt(k_flicker / area / 2.0) * 2 * math.pi * cdl_we * f_max
 
 
-def integrate_log(function, low, high, points=400):
-    total = 0.0
+def integrate_parts(function, low, high, points=400):
+    """Root of the integral of each part of a dict-valued density, on a log grid."""
     step = math.log(high / low) / points
-    previous = function(low) * low
-    for k in range(1, points + 1):
+    sums = {}
+    previous = None
+    for k in range(points + 1):
         frequency = low * math.exp(step * k)
-        value = function(frequency) * frequency
-        total += (previous + value) / 2 * step
-        previous = value
-    return total
+        values = {name: value * frequency for name, value in function(frequency).items()}
+        if previous is not None:
+            for name, value in values.items():
+                sums[name] = sums.get(name, 0.0) + (previous[name] + value) / 2 * step
+        previous = values
+    return {name: math.sqrt(value) for name, value in sums.items()}
 
 
 def mismatch_sigma(fit_mismatch, current, w, l, units):
@@ -363,25 +366,31 @@ class Sizing:
         kt4 = 4 * BOLTZMANN * (m2.temp + 273.15)
         filter_pole = 1 / (2 * math.pi * FILTER_R * FILTER_C)
 
-        def gate(unit, gm, w, l, current, frequency):
-            return flicker(unit, current, w, l) / (w * l * frequency) + kt4 * gamma(unit, current, w, l) / gm
+        def gate(unit, gm, w, l, current):
+            """Flicker and white parts of the gate-referred density: a / f + b."""
+            return flicker(unit, current, w, l) / (w * l), kt4 * gamma(unit, current, w, l) / gm
+
+        m2_gate = gate(m2, gm2, w2, l2, iin)
+        m1_gate = gate(p, gm1, self.input_w, INPUT_BRANCH_L, iin)
+        core_gate = gate(core, gma, self.core_w, CORE_L, iin)
+        mirror_gate = gate(mirror, gm3, w3, self.mirror_l, sensor)
+        # the core device moves I_ref by v / (R - 1 / gm), which the PMOS mirror copies into M1
+        core_scale = 1 / ((r_core - 1 / gma) * gm2) ** 2
 
         def parts(frequency):
-            y = cell_admittance(frequency, r_we)
+            y = cell_admittance(frequency, r_we) ** 2
             shaped = 1 / (1 + (frequency / filter_pole) ** 2)
-            # the core device modulates I_ref by v / (R - 1 / gm), which the PMOS mirror copies
-            core_current_noise = gate(core, gma, self.core_w, CORE_L, iin, frequency) / (r_core - 1 / gma) ** 2
+            density = {name: a / frequency + b for name, (a, b) in
+                       (("M2", m2_gate), ("M1", m1_gate), ("MA", core_gate), ("M3 and M5", mirror_gate))}
             return {
-                "M2": gate(m2, gm2, w2, l2, iin, frequency) * y ** 2,
-                "M1": gate(p, gm1, self.input_w, INPUT_BRANCH_L, iin, frequency) * (gm1 / gm2) ** 2 * y ** 2,
-                "MP1": gate(p, gm1, self.input_w, INPUT_BRANCH_L, iin, frequency) * (gm1 / gm2) ** 2 * y ** 2 * shaped,
-                "MA": core_current_noise / gm2 ** 2 * y ** 2 * shaped,
-                "M3 and M5": 2 * gate(mirror, gm3, w3, self.mirror_l, sensor, frequency) * gm3 ** 2
-                / sensor_share(frequency, r_we) ** 2,
+                "M2": density["M2"] * y,
+                "M1": density["M1"] * (gm1 / gm2) ** 2 * y,
+                "MP1": density["M1"] * (gm1 / gm2) ** 2 * y * shaped,
+                "MA": density["MA"] * core_scale * y * shaped,
+                "M3 and M5": 2 * density["M3 and M5"] * gm3 ** 2 / sensor_share(frequency, r_we) ** 2,
             }
 
-        names = parts(1.0).keys()
-        totals = {name: math.sqrt(integrate_log(lambda f, n=name: parts(f)[n], *NOISE_BAND)) for name in names}
+        totals = integrate_parts(parts, *NOISE_BAND)
         total = math.sqrt(sum(v ** 2 for v in totals.values()))
         return (total, totals) if detail else total
 

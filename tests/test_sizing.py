@@ -1,0 +1,173 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from gamut import sizing
+from gamut.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parent.parent
+UT = sizing.BOLTZMANN * 300.15 / sizing.CHARGE
+
+
+def unit(n=1.5, kp=100e-6, vt=0.7):
+    gate = tuple(k * 0.01 for k in range(331))
+    per_square = tuple(kp / 2 * max(v - vt, 0.0) ** 2 + 1e-9 * math.exp((v - vt) / (n * UT)) for v in gate)
+    return sizing.Device(vt, kp, n, 0.01, ((-0.1, 4e-10), (0.5, 8e-10)), 2e-15, 3e-15, 27.0, gate, per_square)
+
+
+def built_fit():
+    path = ROOT / "build" / "devicefit" / "fit.json"
+    assert path.is_file(), "no device fit; run make fit"
+    return json.loads(path.read_text())
+
+
+def test_equation_3_1():
+    assert sizing.reference_resistor(0.8, 1e-6) == pytest.approx(800e3)
+
+
+def test_equation_3_3_at_the_square_law_limit():
+    # I_spec = 2 n kp Ut^2 W/L = 2 x 1.5 x 100u x Ut^2 x 10; 10 I_spec is the least current of the square law
+    device = unit()
+    limit = 10 * 2 * 1.5 * 100e-6 * UT ** 2 * 10
+    assert sizing.square_law_holds(device, limit * 1.0001, 10, 1)
+    assert sizing.vgs(device, limit * 1.0001, 10, 1) == pytest.approx(0.7 + math.sqrt(2 * limit * 1.0001 / 1e-3))
+
+
+def test_square_law_is_refused_just_under_its_limit():
+    device = unit()
+    limit = 10 * 2 * 1.5 * 100e-6 * UT ** 2 * 10
+    assert not sizing.square_law_holds(device, limit * 0.9999, 10, 1)
+    assert sizing.vgs(device, limit * 0.9999, 10, 1) == sizing.vgs_from_curve(device, limit * 0.9999, 10, 1)
+
+
+def test_equation_3_5():
+    assert sizing.current_approximation(0.75, 750e3) == pytest.approx(1e-6)
+
+
+def test_equation_3_6_by_hand():
+    # 1 Mohm x (2 + 100 uS x (1 Mohm || 1 Mohm)) = 52 Mohm
+    assert sizing.output_resistance(1e6, 100e-6, 1e6, 1e6) == pytest.approx(52e6)
+
+
+def test_equations_3_7_and_3_8():
+    assert sizing.output_voltage(60e-6, 15e3) == pytest.approx(0.9)
+    assert sizing.output_voltage_from_cell(0.6, 10e3, 15e3) == pytest.approx(0.9)
+    assert sizing.load_resistor(0.95, 60e-6, 1.1) == pytest.approx(0.95 / 66e-6)
+
+
+def test_cell_admittance_by_hand():
+    assert sizing.cell_admittance(1e-6, 10e3) == pytest.approx(1e-4, rel=1e-6)
+    assert sizing.cell_admittance(1e3, 10e3) == pytest.approx(math.hypot(1e-4, 2 * math.pi * 1e3 * 200e-9))
+
+
+def test_flicker_hand_check():
+    # K = 4e-10 V2 um2 on 1000 um2, 200 nF, 1 kHz
+    expected = math.sqrt(4e-10 / 1000 / 2) * 2 * math.pi * 200e-9 * 1e3
+    assert sizing.flicker_hand_check(4e-10, 1000, 200e-9, 1e3) == pytest.approx(expected)
+
+
+def test_flicker_is_read_at_the_device_overdrive():
+    device = unit()
+    strong = 10 * 2 * 1.5 * 100e-6 * UT ** 2 * 10 * 4
+    drive = sizing.vgs(device, strong, 10, 1) - 0.7
+    assert sizing.flicker(device, strong, 10, 1) == pytest.approx(4e-10 + (drive + 0.1) / 0.6 * 4e-10)
+
+
+def test_gm_over_id_in_weak_inversion():
+    device = unit()
+    assert sizing.gm_over_id(device, 1e-10, 10, 1) == pytest.approx(1 / (1.5 * UT), rel=0.02)
+
+
+def test_mismatch_sigma_scales_with_area():
+    fit = {"w": 10, "l": 6, "curve": [[0.9, 1e-8, 0.03], [1.2, 1e-6, 0.01]]}
+    one = sizing.mismatch_sigma(fit, 1e-6 * 10 / 6 * 10, 10, 6, 10)
+    assert one == pytest.approx(0.01 * math.sqrt(2) / math.sqrt(10))
+
+
+def test_check_just_past_its_limit_fails():
+    design = sizing.Sizing(built_fit())
+    design.check("at the limit", 1.0, 1.0)
+    with pytest.raises(SizingError, match="over its limit"):
+        design.check("just over", 1.0 + 1e-9, 1.0)
+    with pytest.raises(SizingError, match="under its limit"):
+        design.check("just under", 1.0 - 1e-9, 1.0, below=False)
+
+
+@pytest.mark.parametrize("constant, check", [
+    ("VOUT_LIMIT", "vout at 60 uA, high-R corner"),
+    ("PULL_UP_LIMIT", "start-up pull-up current, worst corner"),
+    ("IDLE_BUDGET", "idle supply current, worst corner"),
+])
+def test_each_limit_of_the_sizing_just_under_the_design_fails(monkeypatch, constant, check):
+    result = sizing.size(built_fit())
+    value = next(c["value"] for c in result["checks"] if c["name"] == check)
+    monkeypatch.setattr(sizing, constant, value * 0.999)
+    with pytest.raises(SizingError, match=check.split(",")[0]):
+        sizing.size(built_fit())
+
+
+def test_noise_budget_just_under_the_chosen_width_fails(monkeypatch):
+    result = sizing.size(built_fit())
+    value = next(c["value"] for c in result["checks"] if c["name"].startswith("input noise"))
+    monkeypatch.setattr(sizing, "M2_UNIT_WIDTHS", (result["sizes"]["potentiostat"]["M2"]["W"],))
+    monkeypatch.setattr(sizing, "NOISE_BUDGET", value * 0.999)
+    with pytest.raises(SizingError, match="input noise"):
+        sizing.size(built_fit())
+
+
+def test_overdrive_limits_widen_their_devices(monkeypatch):
+    before = sizing.size(built_fit())["sizes"]["potentiostat"]
+    monkeypatch.setattr(sizing, "M4_OVERDRIVE_LIMIT", sizing.M4_OVERDRIVE_LIMIT * 0.8)
+    monkeypatch.setattr(sizing, "M1_OVERDRIVE_LIMIT", sizing.M1_OVERDRIVE_LIMIT * 0.8)
+    after = sizing.size(built_fit())["sizes"]["potentiostat"]
+    assert after["M4"]["W"] > before["M4"]["W"] and after["M1"]["W"] > before["M1"]["W"]
+
+
+def test_mirror_mismatch_budget_out_of_reach_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "MISMATCH_BUDGET", 0.001)
+    with pytest.raises(SizingError, match="mirror length"):
+        sizing.size(built_fit())
+
+
+def test_short_output_cascode_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "CASCODE_L", 2.0)
+    with pytest.raises(SizingError, match="Mc5"):
+        sizing.size(built_fit())
+
+
+def test_short_m2_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "M2_L", 1.9)
+    with pytest.raises(SizingError, match="M2"):
+        sizing.size(built_fit())
+
+
+def test_mirror_units_off_the_fault_step_fail(monkeypatch):
+    monkeypatch.setattr(sizing, "MIRROR_UNITS", 8)
+    with pytest.raises(SizingError, match="multiple of 5"):
+        sizing.size(built_fit())
+
+
+def test_reported_device_is_refused():
+    fit = built_fit()
+    fit["reported"] = fit["reported"] + ["pfet_g5v0d10v5 L=20 at tt: body current 2.0% of the drain current"]
+    with pytest.raises(SizingError, match="body current"):
+        sizing.size(fit)
+
+
+def test_corner_order_does_not_move_the_sizes():
+    fit = built_fit()
+    reversed_fit = dict(fit, corners=dict(reversed(list(fit["corners"].items()))))
+    assert sizing.size(fit)["sizes"] == sizing.size(reversed_fit)["sizes"]
+
+
+def test_worst_corners_are_picked_by_value():
+    design = sizing.Sizing(built_fit())
+    assert design.slow == "ss_cold_low" and design.fast == "ff_hot_high" and design.high_r == "ss_cold_low"
+
+
+def test_m2_runs_where_the_square_law_is_refused():
+    result = sizing.size(built_fit())
+    assert result["predictions"]["m2"]["square_law"] is False
+    assert result["predictions"]["m2"]["inversion"] < 1

@@ -1,30 +1,59 @@
 Design review
 =============
 
-One row for each finding of the design review of the potentiostat plan.
+Each finding of the design review of the potentiostat plan has a row here: the failing case, its
+severity, the fix, and the test or run that covers it in this project. Findings 10 and 11 come from
+the second review and were also filed as the cases of a later issue. A finding whose part is not
+built yet says so and keeps its open item in signoff/pending.
 
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| # | failing case                     | severity | fix                                           | test or run                                  |
-+===+==================================+==========+===============================================+==============================================+
-| 1 | noise through C_WE, 3.4-3.9 nA   | serious  | M2 and Iin branch sized for flicker           | not covered yet (noise bench)                |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 2 | single injection misreads margin | serious  | double injection                              | not covered yet (loop bench)                 |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 3 | pole at RE, margin under 45 deg  | serious  | compensation at g4                            | not covered yet (loop bench)                 |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 4 | dead bias tree passes every row  | serious  | start-up branch and bench                     | not covered yet (start-up bench)             |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 5 | compliance about 0.3 V at 2.7 V  | moderate | M3 at L = 4 um, compliance bench              | not covered yet (compliance bench)           |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 6 | +20% fault cannot be placed      | moderate | M3 and M5 of 10 units each                    | layout side only: test_unplaceable_ratio_fails|
-|   |                                  |          |                                               | and the 10:12 centroid case in               |
-|   |                                  |          |                                               | tests/test_layout.py; the fault is not built |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 7 | signed drift fails its max row   | moderate | drift as largest minus smallest               | not covered yet (dc bench)                   |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 8 | body current near L = 2 um       | moderate | M3, M5 at L = 4 um and Mc5 at L = 3 um        | layout side only: the sizes in               |
-|   |                                  |          |                                               | gamut/cells/output_mirror.py, held by LVS;   |
-|   |                                  |          |                                               | the devicefit test is not written yet        |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
-| 9 | wider mirror, same mismatch      | moderate | L >= 4 um                                     | not covered yet (mismatch row)               |
-+---+----------------------------------+----------+-----------------------------------------------+----------------------------------------------+
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| #  | failing case                     | severity | fix                                           | test or run                                        |
++====+==================================+==========+===============================================+====================================================+
+| 1  | noise through C_WE, 3.4-3.9 nA   | serious  | M2 and the Iin branch sized for flicker, with | sizing side: the device-by-device prediction in    |
+|    |                                  |          | the noise on V(RE) referred through           | doc/sizing.rst; tests/test_sizing.py checks the    |
+|    |                                  |          | 1/R_WE + j w C_WE                             | admittance and the hand check by hand; the noise   |
+|    |                                  |          |                                               | bench is not written yet                           |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 2  | single injection misreads margin | serious  | double injection                              | not covered yet (loop bench)                       |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 3  | pole at RE, margin under 45 deg  | serious  | capacitor at g4 computed from the RE pole and | sizing side: the pole, crossover and capacitor in  |
+|    |                                  |          | the 60 uA crossover                           | doc/sizing.rst; the loop bench is not written yet  |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree        | not covered yet (start-up bench and fault)         |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.55 V at the slow corner      | not covered yet (compliance bench)                 |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 6  | +20% fault cannot be placed      | moderate | M3 and M5 of 10 units each, a multiple of 5   | test_mirror_units_off_the_fault_step_fail in       |
+|    |                                  |          | that the sizing enforces                      | tests/test_sizing.py; the 10:12 centroid case in   |
+|    |                                  |          |                                               | tests/test_layout.py; the fault is not built       |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 7  | signed drift fails its max row   | moderate | drift as largest minus smallest               | not covered yet (dc bench)                         |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 8  | body current near L = 2 um       | moderate | every PMOS of the output path at L >= 3 um;   | test_body_current_is_reported_at_l_2_and_not_at_l_4|
+|    |                                  |          | devicefit reports any unit whose body current | in tests/test_devicefit.py (pfet at 2.2 V, slow    |
+|    |                                  |          | passes 1% and the sizing refuses it; RL keeps | corner: 5.7% at L = 2 um); test_short_output_      |
+|    |                                  |          | vout under 0.95 V at 60 uA, high-R corner     | cascode_fails and test_reported_device_is_refused  |
+|    |                                  |          |                                               | in tests/test_sizing.py; the dc bench at the       |
+|    |                                  |          |                                               | corners is not written yet                         |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 9  | wider mirror, same mismatch      | moderate | the mirror's length is chosen for mismatch,   | tests/test_mirror_mismatch.py (40 samples at 2.7 V)|
+|    |                                  |          | its width for headroom                        |                                                    |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 10 | mismatch sampled at 30 uA only   | serious  | the mirror is sized at 6 uA, and the row      | tests/test_mirror_mismatch.py runs the output      |
+|    | while 6 uA is worst              |          | bounds the signed gain at 6, 30 and 60 uA     | mirror at 6, 30 and 60 uA and checks that 6 uA is  |
+|    |                                  |          |                                               | worst; the potentiostat's mismatch bench is not    |
+|    |                                  |          |                                               | written yet                                        |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+| 11 | start-up row passes when V(RE)   | serious  | the settled value is V(RE) from an operating  | not covered yet (start-up bench, with a case that  |
+|    | settles at a wrong potential     |          | point at the same corner, supply and cell     | settles 60 mV high and must fail)                  |
++----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
+
+Finding 10 holds for the mirror as first drawn, and tests/test_mirror_mismatch.py keeps that case
+(tests/cases/netlists/output_mirror_8_4.spice, 40 samples at 2.7 V, typical models, cascode gate at
+0.3 V, output at 0.5 V). Ten units of 8/4 per side gave -0.63% mean and 3.90% at 3 sigma at 6 uA,
+which misses the row, and -0.75% and 2.08% at 30 uA, which meets it. The sized mirror (ten units of
+18/10 per side) gives -0.43% mean and 1.56% at 3 sigma at 6 uA in the same test, beside 1.68%
+predicted by the sizing.
+
+Finding 11 was worked by reasoning only. The locked start-up row now names the operating-point value,
+and the rule stands in the start-up row's entry in signoff/pending until its bench is written.

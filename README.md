@@ -16,7 +16,17 @@ as Magic Tcl.
 | iout | output | mirrored sensor current |
 | vout | input | top of RL; tie to iout for a voltage output |
 
-The output mirror cell has the pins vdd, vss, in (M3's diode node), vcas (Mc5's gate) and out.
+The cells are `output_mirror` (M3, M5 and Mc5, pins vdd, vss, in, vcas and out), `bias_tree` (the
+threshold-referenced core with its start-up branch, the filter on M1's gate, the cascode bias and the
+spare branch, pins vdd, vss, pbias, vcas and spare) and `potentiostat` (the pins above). The model of
+the three-electrode cell is `models/three_electrode_cell.spice`.
+
+## Sizing
+
+`gamut.devicefit` fits the kit's unit devices and resistors at every locked corner with short ngspice
+runs, and `gamut.sizing` sizes the potentiostat from the thesis equations and that fit. Both write
+into `build/`. `make size` writes the sizes into the schematics and regenerates doc/sizing.rst, which
+must be committed with them. The sign-off holds both equal to what the build makes.
 
 ## Tools
 
@@ -26,7 +36,8 @@ signed off. Items not met yet are listed in signoff/pending.
 
 ## Commands
 
-    make          # every view: xschem netlists, generated layouts
+    make          # every view: device fit, sizing, xschem netlists, generated layouts, sizing report
     make test     # the build, pytest and the whole sign-off
 
-`make lock` copies the locked limits and is run by hand.
+`make size` writes the sizes into the committed schematics and `make lock` copies the locked limits.
+Both are run by hand.

@@ -16,8 +16,10 @@ all: sizing netlist layout report
 
 fit: $(FIT)
 
+# the fit keeps its own cache, so the target is touched when the cache served
 $(FIT): gamut/devicefit.py gamut/spice.py signoff/potentiostat.limits.toml
 	$(PYTHON) -m gamut.devicefit build/devicefit
+	touch $@
 
 $(SIZES): $(FIT) gamut/sizing.py
 	$(PYTHON) -m gamut.sizing --fit build/devicefit --out $@

@@ -52,7 +52,7 @@ Finding 10 holds for the mirror as first drawn, and tests/test_mirror_mismatch.p
 (tests/cases/netlists/output_mirror_8_4.spice, 40 samples at 2.7 V, typical models, cascode gate at
 0.3 V, output at 0.5 V). Ten units of 8/4 per side gave -0.63% mean and 3.90% at 3 sigma at 6 uA,
 which misses the row, and -0.75% and 2.08% at 30 uA, which meets it. The sized mirror (ten units of
-18/10 per side) gives -0.43% mean and 1.56% at 3 sigma at 6 uA in the same test, beside 1.68%
+20/10 per side) gives -0.39% mean and 1.53% at 3 sigma at 6 uA in the same test, beside 1.64%
 predicted by the sizing.
 
 Finding 11 was worked by reasoning only. The locked start-up row now names the operating-point value,

@@ -31,7 +31,6 @@ MISMATCH_L = 6.0
 MISMATCH_SAMPLES = 40
 RESISTORS = {"res_xhigh_po": (0.69, (10.0, 100.0)), "res_high_po": (1.41, (10.0, 100.0))}
 THERMAL = 0.02585
-FIT_VERSION = "5"
 
 
 class FitError(SpiceError):
@@ -273,7 +272,8 @@ def interpolate(xs, ys, x):
 
 
 def fit_key(corners):
-    text = FIT_VERSION + json.dumps({d: LENGTHS[d] for d in LENGTHS}) + json.dumps(RESISTORS)
+    # the fitting code is part of the key, so that a changed fit is never read from the cache
+    text = Path(__file__).read_text() + Path(spice.__file__).read_text()
     for corner in corners:
         for device in LENGTHS:
             text += spice.header(corner) + sweep_deck(device, corner)

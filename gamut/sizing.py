@@ -420,13 +420,16 @@ class Sizing:
     # output mirror: gain mismatch at 6 uA and headroom at 60 uA
 
     def size_mirror(self):
-        slow = self.unit(self.slow, PFET, MIRROR_LENGTHS[0])
-        w_over_l = 2 * SENSOR_MAX / (slow.kp * (MIRROR_VSG_LIMIT - slow.vt) ** 2)
         chosen = None
         for length in MIRROR_LENGTHS:
             if length < OUTPUT_PATH_MIN_L:
                 continue
+            slow = self.unit(self.slow, PFET, length)
+            w_over_l = 2 * SENSOR_MAX / (slow.kp * (MIRROR_VSG_LIMIT - slow.vt) ** 2)
             w = round_up(w_over_l * length / MIRROR_UNITS)
+            # the square law reads the gate voltage low near its limit, so the fitted curve has the last word
+            while vgs(slow, SENSOR_MAX, w * MIRROR_UNITS, length) > MIRROR_VSG_LIMIT:
+                w += 1.0
             sigma = mismatch_sigma(self.fit["mismatch"][PFET], SENSOR_MIN, w, length, MIRROR_UNITS)
             if 3 * sigma <= MISMATCH_BUDGET:
                 chosen = (length, w, sigma)
@@ -436,9 +439,8 @@ class Sizing:
         length, w, sigma = chosen
         self.check("mirror gain mismatch at 6 uA, 3 sigma", 3 * sigma, MISMATCH_BUDGET)
         self.mirror_l, self.mirror_w = length, w
-        slow_l = self.unit(self.slow, PFET, length)
-        vsg3 = vgs(slow_l, SENSOR_MAX, w * MIRROR_UNITS, length)
-        self.check("Vsg of M3 at 60 uA, slow corner", vsg3, MIRROR_VSG_LIMIT + 0.02, unit="V")
+        vsg3 = vgs(self.unit(self.slow, PFET, length), SENSOR_MAX, w * MIRROR_UNITS, length)
+        self.check("Vsg of M3 at 60 uA, slow corner", vsg3, MIRROR_VSG_LIMIT, unit="V")
         if MIRROR_UNITS % UNIT_STEP:
             raise SizingError(f"{MIRROR_UNITS} mirror units are no multiple of {UNIT_STEP}")
         self.place("output_mirror", "M3", w, length, MIRROR_UNITS, name=PFET)

@@ -25,8 +25,8 @@ OVERDRIVE = 0.2
 FLICKER_OVERDRIVES = (-0.1, 0.1, 0.3, 0.5, 0.7)
 WEAK_WINDOW = (2e-10, 2e-9)
 BODY_LIMIT = 0.01
-# body current is judged only well above the junction leakage of a unit device
-BODY_FLOOR = 1e-8
+# currents are judged only well above the junction leakage of a unit device
+CURRENT_FLOOR = 1e-8
 MISMATCH_L = 6.0
 MISMATCH_SAMPLES = 40
 RESISTORS = {"res_xhigh_po": (0.69, (10.0, 100.0)), "res_high_po": (1.41, (10.0, 100.0))}
@@ -58,7 +58,7 @@ def _points(corner):
 def sweep_deck(device, corner):
     """Gate sweep of every unit length at the operating drain voltage, and the resistors."""
     sign = _sign(device)
-    lines = [f"vg g 0 0"]
+    lines = ["vg g 0 0"]
     for index, length in enumerate(LENGTHS[device]):
         lines.append(f"vd{index} d{index} 0 {sign * DRAIN_V:g}")
         lines.append(f"vb{index} b{index} 0 0")
@@ -137,9 +137,9 @@ def fit_slope_factor(gate, drain, l, temp):
 
 
 def body_ratio(drain, body):
-    ratios = [b / d for d, b in zip(drain, body) if d >= BODY_FLOOR]
+    ratios = [b / d for d, b in zip(drain, body) if d >= CURRENT_FLOOR]
     if not ratios:
-        raise FitError(f"the drain current never reaches {BODY_FLOOR:g} A")
+        raise FitError(f"the drain current never reaches {CURRENT_FLOOR:g} A")
     return max(ratios)
 
 
@@ -242,11 +242,11 @@ def read_mismatch(text, device, corner):
         currents = [abs(values[f"i(vm{index})"][row]) for index in range(MISMATCH_SAMPLES)]
         mean = statistics.fmean(currents)
         per_square = mean * MISMATCH_L / UNIT_W
-        if per_square < BODY_FLOOR:
+        if per_square < CURRENT_FLOOR:
             continue
         curve.append([round(abs(gate), 4), per_square, statistics.stdev(currents) / mean])
     if len(curve) < 10:
-        raise FitError(f"{device}: the mismatch sweep never reaches {BODY_FLOOR:g} A")
+        raise FitError(f"{device}: the mismatch sweep never reaches {CURRENT_FLOOR:g} A")
     return {"w": UNIT_W, "l": MISMATCH_L, "samples": MISMATCH_SAMPLES, "curve": curve}
 
 

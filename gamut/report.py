@@ -2,7 +2,7 @@ import argparse
 import json
 from pathlib import Path
 
-from .sizing import (CASCODE_L, CELL, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, M4_L, MIRROR_UNITS, NFET, NOISE_BUDGET,
+from .sizing import (CASCODE_L, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, MIRROR_UNITS, NFET, NOISE_BUDGET,
                      NOISE_MODEL_ERROR, PFET, PULL_UP_UNITS)
 
 
@@ -120,7 +120,7 @@ def report(fit, sizing, opcheck):
     names = [n for n in next(iter(p["noise"].values())) if n != "total"]
     rows = [[k] + [f"{v[n] * 1e9:.3f}" for n in names] + [f"{v['total'] * 1e9:.3f}"] for k, v in p["noise"].items()]
     out += [table(["corner and current"] + [f"{n} (nA)" for n in names] + ["total (nA)"], rows), ""]
-    out += [f"The hand check of the plan, sqrt(K/2) x 2 pi x C_WE x 1 kHz for M2 alone with the C_WE path",
+    out += ["The hand check of the plan, sqrt(K/2) x 2 pi x C_WE x 1 kHz for M2 alone with the C_WE path",
             f"only, gives {p['noise_hand_check'] * 1e9:.3f} nA at tt.", ""]
 
     pull_up = p["start_up"]["pull_up"]

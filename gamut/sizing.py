@@ -139,12 +139,6 @@ def gm_over_id(unit, current, w, l):
     return math.log(above / below) / (2 * step)
 
 
-def gm_over_id_ekv(unit, current, w, l):
-    """2 / (n Ut (1 + sqrt(1 + 4 IC))): the hand estimate beside the fitted curve."""
-    coefficient = inversion(unit, current, w, l)
-    return 2.0 / (unit.n * unit.thermal * (1.0 + math.sqrt(1.0 + 4.0 * coefficient)))
-
-
 def _curve_current(unit, gate):
     return interpolate(list(unit.gate), list(unit.per_square), gate)
 
@@ -282,7 +276,6 @@ class Sizing:
         self.fast = min(self.corners, key=lambda c: (fit["corners"][c][NFET][f"{CORE_L:g}"]["vt"]))
         self.high_r = max(self.corners, key=lambda c: fit["corners"][c]["resistors"]["res_high_po"]["sheet"])
         self.sizes = {}
-        self.notes = []
         self.predictions = {}
         self.checks = []
 
@@ -317,7 +310,6 @@ class Sizing:
         resistor = self.resistor("tt", "res_xhigh_po")
         length = round((resistance - resistor["head"]) / resistor["ohm_per_um"], 2)
         self.core_w = w
-        self.core_r = resistance
         for name in ("MA", "MB", "MCB", "MS13"):
             self.place("bias_tree", name, w, CORE_L, name=NFET)
         self.sizes["bias_tree"]["RREF"] = {"W": REFERENCE_WIDTH, "L": length, "mult": 1}
@@ -453,11 +445,10 @@ class Sizing:
     def size_cascode_bias(self):
         """Diodes that copy M3 and Mc5 at the geometric mean of the sensor range."""
         density = math.sqrt(SENSOR_MIN * SENSOR_MAX) / REFERENCE_CURRENT
-        mirror_ratio = self.mirror_w * MIRROR_UNITS / self.mirror_l
-        w1 = round_up(mirror_ratio / density * self.mirror_l, 1.0)
-        w2 = round_up(self.mirror_w * MIRROR_UNITS / CASCODE_L / density * CASCODE_L, 1.0)
-        self.place("bias_tree", "MPB1", w1, self.mirror_l, name=PFET)
-        self.place("bias_tree", "MPB2", w2, CASCODE_L, name=PFET)
+        # same lengths as M3 and Mc5, so the width scales down by the current density alone
+        width = round_up(self.mirror_w * MIRROR_UNITS / density, 1.0)
+        self.place("bias_tree", "MPB1", width, self.mirror_l, name=PFET)
+        self.place("bias_tree", "MPB2", width, CASCODE_L, name=PFET)
 
     def size_follower(self):
         slow = self.unit(self.slow, NFET, M4_L)

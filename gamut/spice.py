@@ -6,11 +6,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .layout.kit import DEVICES
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "potentiostat.limits.toml"
 KIT = "sky130"
-KIT_DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-KIT_RESISTORS = ("res_xhigh_po", "res_high_po")
+KIT_DEVICES = tuple(DEVICES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|could not find a valid modelname|undefined parameter", re.I | re.M)
@@ -123,7 +124,7 @@ def run(folder, title, corner, body, mismatch=False, seed=1, timeout=900):
 def printed(text, names):
     """{name: value} of lines 'name = number'; every name must appear exactly once."""
     found = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
         key = name.lower()
         if key not in names:
             continue

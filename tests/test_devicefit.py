@@ -92,17 +92,13 @@ def test_small_signal_fixture_reads_every_length():
         assert all(k > 0 for _, k in values["k_flicker"])
 
 
-def test_lambda_by_hand():
+def test_lambda_by_hand(monkeypatch):
     # Id = 1 uA (1 + 0.05 Vds): 1.11 uA at 2.2 V and 1.06 uA at 1.2 V
     text = "\n".join(f"{name}_0 = {value}" for name, value in (
         ("id", 1.11e-6), ("idl", 1.06e-6), ("gm", 1e-5), ("cgg", 1e-13), ("con", 2e-13)))
     text += "\n" + "\n".join(f"noise_0_{p} = 1e-6" for p in range(len(devicefit.FLICKER_OVERDRIVES)))
-    saved = devicefit.LENGTHS[PFET]
-    devicefit.LENGTHS[PFET] = (6.0,)
-    try:
-        found = devicefit.read_small_signal(text, PFET)
-    finally:
-        devicefit.LENGTHS[PFET] = saved
+    monkeypatch.setitem(devicefit.LENGTHS, PFET, (6.0,))
+    found = devicefit.read_small_signal(text, PFET)
     assert found[6.0]["lambda"] == pytest.approx(0.05, rel=1e-6)
 
 

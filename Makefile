@@ -10,9 +10,9 @@ SIZED = $(CELLS:%=build/sizing/xschem/%.sch)
 
 REPORT = build/sizing/sizing.rst
 
-.PHONY: all fit sizing size netlist layout report test pytest signoff lock clean
+.PHONY: all fit sizing sized size netlist layout report benches sim cace cace-typical test pytest signoff lock clean
 
-all: sizing netlist layout report
+all: sizing netlist layout report benches
 
 fit: $(FIT)
 
@@ -29,9 +29,14 @@ sizing: $(SIZED)
 $(SIZED) &: $(SIZES) gamut/schematic.py $(CELLS:%=xschem/%.sch)
 	$(PYTHON) -m gamut.schematic $(SIZES) xschem build/sizing/xschem
 
-# writes the sizes into the committed schematics and the report into doc; run by hand and commit both
-size: $(SIZED)
+# writes the sizes into the committed schematics; a planted fault in the sizing builds through it.
+# make keeps the times of the schematics that it read before the copy, so build the netlists in a
+# second make call (make sized && make netlist)
+sized: $(SIZED)
 	cp $(SIZED) xschem/
+
+# writes the sizes into the committed schematics and the report into doc; run by hand and commit both
+size: sized
 	$(MAKE) report
 	cp $(REPORT) doc/sizing.rst
 
@@ -57,13 +62,34 @@ build/netlist/potentiostat.spice: xschem/bias_tree.sch xschem/bias_tree.sym xsch
 layout: $(SIZES)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
 
+# the plain decks of the CACE testbenches, which the sign-off runs
+BENCHES = dc idle
+BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
+benches: $(BENCH_DECKS)
+
+$(BENCH_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) cace/templates/three_electrode_cell.sym xschem/potentiostat.sym gamut/benches.py
+	mkdir -p "$(HOME)/.xschem"
+	$(PYTHON) -m gamut.benches write
+
+# every bench at one locked corner with plain ngspice, where CACE is not installed
+CORNER ?= tt
+sim: all
+	$(PYTHON) -m gamut.benches sim --corner $(CORNER)
+
+# CACE over every combination of the datasheet's conditions, or at the typical condition alone
+cace: all
+	$(PYTHON) -m gamut.benches cace
+
+cace-typical: all
+	$(PYTHON) -m gamut.benches cace --typical
+
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/potentiostat.toml
+	signoff run signoff/potentiostat.toml -v
 
-test: pytest signoff
+test: pytest signoff cace-typical
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

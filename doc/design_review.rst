@@ -24,17 +24,24 @@ built yet says so and keeps its open item in signoff/pending.
 | 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.55 V at the slow corner      | not covered yet (compliance bench)                 |
 +----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
 | 6  | +20% fault cannot be placed      | moderate | M3 and M5 of 10 units each, a multiple of 5   | test_mirror_units_off_the_fault_step_fail in       |
-|    |                                  |          | that the sizing enforces                      | tests/test_sizing.py; the 10:12 centroid case in   |
-|    |                                  |          |                                               | tests/test_layout.py; the fault is not built       |
+|    |                                  |          | that the sizing enforces; the fault gives M5  | tests/test_sizing.py; the 10:12 centroid case in   |
+|    |                                  |          | 12 units                                      | tests/test_layout.py; test_output_mirror_wide_     |
+|    |                                  |          |                                               | builds_with_m5_twenty_percent_wider in             |
+|    |                                  |          |                                               | tests/test_faults.py; the fault output_mirror_wide |
+|    |                                  |          |                                               | in ``signoff run`` (caught by the gain error row   |
+|    |                                  |          |                                               | on the schematic)                                  |
 +----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 7  | signed drift fails its max row   | moderate | drift as largest minus smallest               | not covered yet (dc bench)                         |
+| 7  | signed drift fails its max row   | moderate | drift as largest minus smallest               | test_drift_from_rising_and_falling_sweeps_is_the_  |
+|    |                                  |          |                                               | same_positive_figure and test_drift_just_past_its_ |
+|    |                                  |          |                                               | limit_reads_past_it in tests/test_benches.py; the  |
+|    |                                  |          |                                               | dc bench at the three corners in ``signoff run``   |
 +----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
 | 8  | body current near L = 2 um       | moderate | every PMOS of the output path at L >= 3 um;   | test_body_current_is_reported_at_l_2_and_not_at_l_4|
 |    |                                  |          | devicefit reports any unit whose body current | in tests/test_devicefit.py (pfet at 2.2 V, slow    |
 |    |                                  |          | passes 1% and the sizing refuses it; RL keeps | corner: 5.7% at L = 2 um); test_short_output_      |
 |    |                                  |          | vout under 0.95 V at 60 uA, high-R corner     | cascode_fails and test_reported_device_is_refused  |
-|    |                                  |          |                                               | in tests/test_sizing.py; the dc bench at the       |
-|    |                                  |          |                                               | corners is not written yet                         |
+|    |                                  |          |                                               | in tests/test_sizing.py; the dc bench at           |
+|    |                                  |          |                                               | ff_hot_high and ss_cold_low in ``signoff run``     |
 +----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
 | 9  | wider mirror, same mismatch      | moderate | the mirror's length is chosen for mismatch,   | tests/test_mirror_mismatch.py (40 samples at 2.7 V)|
 |    |                                  |          | its width for headroom                        |                                                    |

@@ -1,4 +1,6 @@
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -63,6 +65,40 @@ def test_clean_copy_has_its_guard_ring(tmp_path):
 def test_guard_ring_removed_builds_without_a_ring(tmp_path):
     copy = patched_copy(tmp_path, FAULTS / "guard_ring_removed.patch")
     assert tap_lines(build_layout(copy)) == []
+
+
+def build_sized(folder):
+    """The sizing, the sized schematics and the layout of a copy, from this checkout's device fit."""
+    fit = ROOT / "build" / "devicefit"
+    assert (fit / "fit.json").is_file(), "no device fit; run make fit first"
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    steps = [[sys.executable, "-m", "gamut.sizing", "--fit", str(fit), "--out", "build/sizing/sizes.json"],
+             [sys.executable, "-m", "gamut.schematic", "build/sizing/sizes.json", "xschem", "build/sizing/xschem"],
+             [sys.executable, "-m", "gamut.cells.output_mirror", "build/layout", "--sizes", "build/sizing/sizes.json"]]
+    for step in steps:
+        result = subprocess.run(step, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+        assert result.returncode == 0, " ".join(step) + "\n" + result.stdout + result.stderr
+    sizes = json.loads((folder / "build" / "sizing" / "sizes.json").read_text())["sizes"]["output_mirror"]
+    schematic = (folder / "build" / "sizing" / "xschem" / "output_mirror.sch").read_text()
+    tcl = (folder / "build" / "layout" / "output_mirror.tcl").read_text()
+    return sizes, schematic, tcl
+
+
+def m5_mult(schematic):
+    match = re.search(r"(?s)\{name=M5\n(.*?)\}", schematic)
+    assert match, "no M5 in the output mirror schematic"
+    return int(re.search(r"(?m)^mult=(\d+)", match[1])[1])
+
+
+def test_output_mirror_wide_builds_with_m5_twenty_percent_wider(tmp_path):
+    clean = build_sized(tracked_copy(tmp_path / "clean"))
+    wide = build_sized(patched_copy(tmp_path / "wide", FAULTS / "output_mirror_wide.patch"))
+    assert clean[0]["M5"]["mult"] == clean[0]["M3"]["mult"] == 10
+    assert wide[0]["M5"]["mult"] == 12 and wide[0]["M3"]["mult"] == 10
+    assert wide[0]["M5"]["W"] == clean[0]["M5"]["W"] and wide[0]["M5"]["L"] == clean[0]["M5"]["L"]
+    assert (m5_mult(clean[1]), m5_mult(wide[1])) == (10, 12)
+    # the layout grows by the two units of M5 and nothing else
+    assert wide[2] != clean[2]
 
 
 def test_patch_that_no_longer_applies_fails(tmp_path):

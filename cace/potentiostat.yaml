@@ -1,0 +1,121 @@
+# CACE datasheet of the potentiostat: its pins, the conditions of the locked corners, and one
+# parameter for each bench. `gamut.benches` writes a plain ngspice deck from each template for
+# the sign-off; `make cace` runs this datasheet over every combination of its conditions, and
+# `make cace-typical` runs it at the typical condition alone, as CI does.
+# The limits are the specification's (signoff/potentiostat.limits.toml); a test holds them equal.
+# The figures are printed in the unit that their names end with (mV, %, uA), as the sign-off
+# reads them, so no spec entry carries a unit: CACE would scale its limit to volts or amperes.
+# CACE's corner is the transistor corner of the kit's combined library with nominal passives;
+# the sign-off's corners also move the resistors and capacitors.
+
+name: potentiostat
+description: Op-amp-free potentiostat and output mirror for enzyme-electrode glucose tests, after chapter 3 of the thesis "A Low-Noise, Low-Power CMOS Amperometric Circuit for Glucose Sensing"
+PDK: sky130A
+cace_format: 5.2
+
+authorship:
+  designer: gamut-mirror-cells
+  creation_date: December 22, 2026
+  license: Apache 2.0
+
+paths:
+  root: ..
+  schematic: xschem
+  netlist: build/cace/netlist
+  runs: build/cace/runs
+  documentation: build/cace/doc
+
+pins:
+  vdd:
+    description: supply, 2.7 to 3.6 V
+    type: power
+    direction: inout
+    Vmin: 2.7
+    Vmax: 3.6
+  vss:
+    description: block ground and working electrode
+    type: ground
+    direction: inout
+  re:
+    description: reference electrode, the gate of M2
+    type: signal
+    direction: input
+  ce:
+    description: counter electrode, the source of M4
+    type: signal
+    direction: output
+  iout:
+    description: mirrored sensor current
+    type: signal
+    direction: output
+  vout:
+    description: top of RL; tied to iout for a voltage output
+    type: signal
+    direction: inout
+
+default_conditions:
+  vdd:
+    display: supply
+    description: supply voltage
+    unit: V
+    minimum: 2.7
+    typical: 3.3
+    maximum: 3.6
+  temperature:
+    display: temperature
+    description: ambient temperature
+    unit: °C
+    minimum: -40
+    typical: 27
+    maximum: 85
+  corner:
+    display: corner
+    description: transistor corner of the kit
+    typical: tt
+    enumerate: [tt, ss, ff]
+
+parameters:
+  dc:
+    display: dc bench
+    description: sensor current from 6 to 60 uA in 7 points, R_WE set from the working node's potential at each point, iout joined to vout through a 0 V source
+    spec:
+      drift_mv:
+        display: potential drift (mV)
+        description: largest minus smallest V(RE) - V(WE) over the sweep, in mV
+        maximum:
+          value: 20
+      gain_error_pct:
+        display: gain error (%)
+        description: largest |I(iout) / I(sensor) - 1| over the sweep, in percent
+        maximum:
+          value: 2
+      potential_mv:
+        display: electrode potential (mV)
+        description: V(RE) - V(WE) at 30 uA, in mV; a stretch row, which gates nothing
+        minimum:
+          value: 500
+          fail: false
+        maximum:
+          value: 800
+          fail: false
+    tool:
+      ngspice:
+        template: dc.sch
+        format: ascii
+        suffix: .data
+        variables: [drift_mv, gain_error_pct, potential_mv, isense_30u_ua, iout_30u_ua, vout_30u_mv]
+  idle:
+    display: idle bench
+    description: supply current with the cell connected and no sensor current (R_WE of 1 GOhm)
+    spec:
+      idd_ua:
+        display: idle current (uA)
+        description: current drawn from vdd, in uA
+        maximum:
+          value: 10
+    tool:
+      ngspice:
+        template: idle.sch
+        format: ascii
+        suffix: .data
+        variables: [idd_ua]

@@ -1,0 +1,245 @@
+"""gamut.benches and the figures that the dc and idle decks compute.
+
+The figure lines are taken from the generated deck itself (between '* figures begin' and
+'* figures end') and run by ngspice on vectors made up here, so what is tested is what the
+sign-off runs."""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from gamut import benches, spice
+from gamut.spice import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "build" / "benches"
+LIMITS = {row["name"]: row for row in __import__("tomllib").loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
+
+
+def figure_lines(bench):
+    text = (DECKS / f"{bench}.spice").read_text()
+    match = re.search(r"(?ms)^\* figures begin\n(.*?)^\* figures end", text)
+    assert match, f"no figure block in {bench}.spice"
+    return match[1].strip().splitlines()
+
+
+def run_figures(tmp_path, bench, vectors, names):
+    """The deck's figure lines on made-up vectors; {name: value} as gamut.benches reads them."""
+    lines = ["* figure lines of the " + bench + " deck on made-up vectors", ".control"]
+    lines += [f"compose {name} values " + " ".join(f"{v:.12g}" for v in values) for name, values in vectors.items()]
+    lines += figure_lines(bench) + [f"print {name}" for name in names] + [".endc", ".end"]
+    deck = tmp_path / "figures.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    return benches.figures(done.stdout + done.stderr, names)
+
+
+def sweep(vre, gains=None, currents=(6e-6, 10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6)):
+    gains = gains or [1.0] * len(currents)
+    return {"targets": list(currents), "vre_pts": list(vre), "isense_pts": list(currents),
+            "iout_pts": [i * g for i, g in zip(currents, gains)]}
+
+
+DC = ["drift_mv", "gain_error_pct", "potential_mv"]
+
+
+def test_drift_from_rising_and_falling_sweeps_is_the_same_positive_figure(tmp_path):
+    rising = [0.680, 0.681, 0.683, 0.684, 0.686, 0.688, 0.690]
+    up = run_figures(tmp_path, "dc", sweep(rising), DC)
+    down = run_figures(tmp_path, "dc", sweep(rising[::-1]), DC)
+    assert up["drift_mv"] == pytest.approx(10.0, rel=1e-6)
+    assert down["drift_mv"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_drift_just_past_its_limit_reads_past_it(tmp_path):
+    limit = LIMITS["potential_drift"]["max"]
+    vre = [0.7, 0.7 - (limit + 0.01) * 1e-3, 0.695, 0.69, 0.69, 0.69, 0.69]
+    values = run_figures(tmp_path, "dc", sweep(vre), DC)
+    assert values["drift_mv"] == pytest.approx(limit + 0.01, rel=1e-6)
+    assert values["drift_mv"] > limit
+
+
+def test_gain_error_just_past_its_limit_reads_past_it(tmp_path):
+    limit = LIMITS["gain_error"]["max"]
+    gains = [1.0, 1.0, 1.0, 1 + (limit + 0.01) / 100, 1.0, 1.0, 1.0]
+    values = run_figures(tmp_path, "dc", sweep([0.68] * 7, gains), DC)
+    assert values["gain_error_pct"] == pytest.approx(limit + 0.01, rel=1e-6)
+    assert values["gain_error_pct"] > limit
+
+
+@pytest.mark.parametrize("order", [(1.015, 0.979), (0.979, 1.015)])
+def test_unequal_gain_errors_in_either_order_give_the_larger(tmp_path, order):
+    gains = [order[0], 1.0, 1.0, 1.0, 1.0, 1.0, order[1]]
+    values = run_figures(tmp_path, "dc", sweep([0.68] * 7, gains), DC)
+    assert values["gain_error_pct"] == pytest.approx(2.1, rel=1e-6)
+
+
+def test_potential_is_read_at_30_ua(tmp_path):
+    vre = [0.60, 0.61, 0.62, 0.63, 0.64, 0.65, 0.66]
+    values = run_figures(tmp_path, "dc", sweep(vre), DC)
+    assert values["potential_mv"] == pytest.approx(630.0, rel=1e-9)
+
+
+def test_idle_current_is_the_current_drawn_from_the_supply(tmp_path):
+    # a source that delivers 4 uA reads i(vsupply) = -4 uA
+    deck = tmp_path / "idle.sp"
+    deck.write_text("* idle figure on a 4 uA load\nvsupply vdd 0 3.3\nrload vdd 0 825k\n.control\nop\n"
+                    + "\n".join(figure_lines("idle")) + "\nprint idd_ua\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert benches.figures(done.stdout, ["idd_ua"])["idd_ua"] == pytest.approx(4.0, rel=1e-6)
+
+
+# gamut.benches itself
+
+NETLIST = """** sch_path: /x/dc.sch
+**.subckt dc
+vsupply vdd 0 CACE{vdd}
+xcell ce re we three_electrode_cell cdl_we=CACE{cdl_we=200n}
+.include CACE{root}/models/three_electrode_cell.spice
+.include CACE{DUT_path}
+.lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}
+.temp CACE{temperature}
+.control
+op
+let a = 1
+echo $&a > CACE{simpath}/CACE{filename}_CACE{N}.data
+.endc
+**.ends
+.end
+"""
+
+
+def test_conversion_of_a_testbench():
+    deck = benches.convert(NETLIST, "dc", ["a"], {"vdd": 3.3}, "dc.sch")
+    assert deck.splitlines()[0].startswith("* dc bench: written by gamut.benches")
+    assert ".param vdd=3.3" in deck and ".param cdl_we=200n" in deck
+    assert "vsupply vdd 0 {vdd}" in deck and "cdl_we={cdl_we}" in deck
+    assert ".include $ROOT/models/three_electrode_cell.spice" in deck
+    assert "print a" in deck and "CACE" not in deck
+    assert ".lib" not in deck and ".temp" not in deck and "DUT_path" not in deck
+
+
+def test_unknown_placeholder_fails():
+    with pytest.raises(benches.BenchError, match="nosuch.* is no condition"):
+        benches.convert(NETLIST.replace("CACE{vdd}", "CACE{nosuch}"), "dc", ["a"], {"vdd": 3.3}, "dc.sch")
+
+
+def test_supplied_name_outside_its_line_fails():
+    with pytest.raises(benches.BenchError, match="may stand only"):
+        benches.convert(NETLIST.replace("let a = 1", "let a = CACE{temperature}"), "dc", ["a"], {"vdd": 3.3}, "dc.sch")
+
+
+def test_data_line_that_writes_other_figures_fails():
+    with pytest.raises(benches.BenchError, match="the datasheet reads"):
+        benches.convert(NETLIST, "dc", ["a", "b"], {"vdd": 3.3}, "dc.sch")
+
+
+def test_template_without_data_line_fails():
+    text = NETLIST.replace("echo $&a > CACE{simpath}/CACE{filename}_CACE{N}.data", "print a")
+    with pytest.raises(benches.BenchError, match="0 lines write the figures"):
+        benches.convert(text, "dc", ["a"], {"vdd": 3.3}, "dc.sch")
+
+
+def test_template_with_unknown_placeholder_fails_through_xschem(tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    for path in (ROOT / "cace" / "templates").iterdir():
+        (templates / path.name).write_text(path.read_text())
+    (templates / "idle.sch").write_text((templates / "idle.sch").read_text().replace("value=CACE\\{vdd\\}", "value=CACE\\{nosuch\\}"))
+    sheet = yaml.safe_load((ROOT / "cace" / "potentiostat.yaml").read_text())
+    text = benches.netlist("idle.sch", tmp_path / "out", templates)
+    bench = benches.datasheet()["idle"]
+    with pytest.raises(benches.BenchError, match="nosuch"):
+        benches.convert(text, "idle", bench["variables"], bench["defaults"], "idle.sch")
+    assert "idle" in sheet["parameters"]
+
+
+@pytest.mark.parametrize("log", ["nothing printed\n", "drift_mv = 1.2.3\n", "drift_mv = nan\n",
+                                 "drift_mv = 1\ndrift_mv = 2\n"])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(benches.BenchError):
+        benches.figures(log, ["drift_mv"])
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    deck = tmp_path / "broken.spice"
+    deck.write_text((DECKS / "idle.spice").read_text().replace("potentiostat\n", "nosuchcell\n", 1))
+    typical = next(c for c in corners() if c.name == "tt")
+    with pytest.raises(benches.BenchError, match="idle|broken"):
+        benches.plain_run(deck, typical, tmp_path / "run")
+
+
+def test_missing_deck_fails(tmp_path):
+    typical = next(c for c in corners() if c.name == "tt")
+    with pytest.raises(benches.BenchError, match="no file"):
+        benches.plain_run(tmp_path / "absent.spice", typical, tmp_path / "run")
+
+
+def test_garbled_datasheet_fails(tmp_path):
+    sheet = tmp_path / "sheet.yaml"
+    sheet.write_text("parameters: [\n")
+    with pytest.raises(benches.BenchError):
+        benches.datasheet(sheet)
+
+
+def test_datasheet_limits_are_the_specification():
+    sheet = yaml.safe_load((ROOT / "cace" / "potentiostat.yaml").read_text())
+    rows = {row["figure"]: row for row in LIMITS.values()}
+    checked = 0
+    for name, parameter in sheet["parameters"].items():
+        for figure, spec in parameter["spec"].items():
+            row = rows[f"{name}.{figure}"]
+            for key, bound in (("minimum", "min"), ("maximum", "max")):
+                if bound in row:
+                    assert spec[key]["value"] == row[bound], f"{name}.{figure} {key}"
+                    assert spec[key].get("fail", True) != row.get("stretch", False), f"{name}.{figure} {key}"
+                    checked += 1
+                else:
+                    assert key not in spec, f"{name}.{figure} {key}"
+            assert "unit" not in spec, f"{name}.{figure}: CACE would scale its limit"
+    assert checked >= 5
+
+
+def test_disagreement_between_two_runs_is_found():
+    a = {"dc": {"drift_mv": 0.5, "gain_error_pct": 0.56}}
+    assert benches.disagreements(a, a) == []
+    b = {"dc": {"drift_mv": 0.5, "gain_error_pct": 1.12}}
+    assert benches.disagreements(a, b) == ["dc.gain_error_pct: 0.56 against 1.12"]
+    assert benches.disagreements(b, a) == ["dc.gain_error_pct: 1.12 against 0.56"]
+    assert benches.disagreements(a, {"dc": {"drift_mv": 0.5}}) == ["dc.gain_error_pct is in one run only"]
+
+
+# one point by hand: the dc deck at 30 uA at the typical corner
+
+def test_gain_error_and_vout_at_30_ua_by_hand(tmp_path):
+    values = benches.sim("tt", out=DECKS, only=["dc"])["dc"]
+    isense, iout = values["isense_30u_ua"] * 1e-6, values["iout_30u_ua"] * 1e-6
+    assert isense == pytest.approx(30e-6, rel=0.01)
+    by_hand = 100 * abs(iout / isense - 1)
+    # the mirror copies the current one to one within the row, in the right sense, and the
+    # figure is the largest error over the sweep
+    assert iout == pytest.approx(isense, rel=0.02)
+    assert by_hand <= values["gain_error_pct"] + 1e-9
+    sizes = json.loads((ROOT / "build" / "sizing" / "sizes.json").read_text())
+    rl = sizes["predictions"]["load"]["rl_ohm"]
+    assert values["vout_30u_mv"] * 1e-3 == pytest.approx(iout * rl, rel=0.20)
+    assert values["vout_30u_mv"] * 1e-3 == pytest.approx(sizes["predictions"]["vout"]["tt"]["60u"] / 2, rel=0.20)
+
+
+def test_drift_against_two_operating_points(tmp_path):
+    # a second simulation: gamut.opcheck's V(RE) at 6 and 60 uA bounds the drift from below
+    values = benches.sim("tt", out=DECKS, only=["dc"])["dc"]
+    check = json.loads((ROOT / "build" / "sizing" / "opcheck.json").read_text())
+    simulated = {row["name"]: row["simulated"] for row in check["rows"]}
+    ends = 1e3 * abs(simulated["vre_6u"] - simulated["vre_60u"])
+    # the operating points set the current within 1%, so they may read a little more
+    assert values["drift_mv"] == pytest.approx(ends, rel=0.05)
+
+
+def test_idle_current_against_the_sizing(tmp_path):
+    values = benches.sim("tt", out=DECKS, only=["idle"])["idle"]
+    sizes = json.loads((ROOT / "build" / "sizing" / "sizes.json").read_text())
+    assert values["idd_ua"] * 1e-6 == pytest.approx(sizes["predictions"]["idle"]["tt"], rel=0.10)

@@ -28,16 +28,31 @@ runs, and `gamut.sizing` sizes the potentiostat from the thesis equations and th
 into `build/`. `make size` writes the sizes into the schematics and regenerates doc/sizing.rst, which
 must be committed with them. The sign-off holds both equal to what the build makes.
 
+## Benches
+
+Each bench is an xschem testbench in `cace/templates/` with `CACE{name}` placeholders, and a
+parameter of the CACE datasheet `cace/potentiostat.yaml` (CACE 2.13.0 from PyPI). `gamut.benches`
+netlists each testbench with xschem and writes a plain ngspice deck into `build/benches/`, which the
+sign-off runs at its corners. The dc bench sweeps the sensor current from 6 to 60 uA in 7 points,
+with R_WE set at each point from the potential just measured, and prints `drift_mv`,
+`gain_error_pct` and `potential_mv`; the idle bench prints `idd_ua` with no sensor current.
+
+    make sim CORNER=ss_cold_low   # every deck at one locked corner with plain ngspice
+    make cace                     # CACE over every combination of the datasheet's conditions
+    make cace-typical             # CACE at the typical condition alone, held equal to the decks
+
+CACE's corner moves the transistors only; the sign-off's corners move the passives too.
+
 ## Tools
 
-The project needs Magic, xschem, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3.11 and
-`signoff`, the sign-off command. Only the last line of `signoff run` reading SIGNOFF PASS is
-signed off. Items not met yet are listed in signoff/pending.
+The project needs Magic, xschem, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3.11 with
+PyYAML and CACE (`pip install -e '.[test,cace]'`), and `signoff`, the sign-off command. Only the
+last line of `signoff run` reading SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending.
 
 ## Commands
 
     make          # every view: device fit, sizing, xschem netlists, generated layouts, sizing report
-    make test     # the build, pytest and the whole sign-off
+    make test     # the build, pytest, the whole sign-off and a CACE pass at the typical condition
 
 `make size` writes the sizes into the committed schematics and `make lock` copies the locked limits.
 Both are run by hand.

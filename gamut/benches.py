@@ -183,15 +183,20 @@ def write(out=OUT, sheet=DATASHEET, templates=TEMPLATES, symbols=SYMBOLS, only=N
     return written
 
 
-def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT):
-    """The deck run with plain ngspice at one corner; the deck's own default of vdd gives way."""
+def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT, params=None):
+    """The deck run with plain ngspice at one corner; the deck's own defaults of vdd and of
+    `params` give way, as they do to the sign-off's."""
     deck, cell_netlist = Path(deck), Path(cell_netlist)
     for path in (deck, cell_netlist):
         if not path.is_file():
             raise BenchError(f"no file {path}")
+    params = dict(params or {})
+    replaced = ["vdd", *params]
     lines = deck.read_text().splitlines()
     body = [line.replace("$ROOT", str(root)) for line in lines[1:]
-            if not re.match(r"(?i)^\s*\.param\s+vdd\s*=", line) and line.strip().lower() != ".end"]
+            if not re.match(rf"(?i)^\s*\.param\s+({'|'.join(map(re.escape, replaced))})\s*=", line)
+            and line.strip().lower() != ".end"]
+    body += [f".param {name}={value}" for name, value in params.items()]
     text = cell_netlist.read_text() + "\n" + "\n".join(body)
     try:
         return spice.run(folder, f"{deck.stem} at {corner.name}", corner, text)
@@ -207,7 +212,7 @@ def figures(log, variables):
         raise BenchError(str(error)) from None
 
 
-def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST):
+def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST, params=None):
     """Every bench's figures at one corner of the locked limits: {bench: {figure: value}}."""
     named = {corner.name: corner for corner in spice.corners()}
     if corner_name not in named:
@@ -217,7 +222,7 @@ def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST):
         if only and name not in only:
             continue
         log = plain_run(Path(out) / f"{name}.spice", named[corner_name], Path(out) / "sim" / corner_name / name,
-                        cell_netlist)
+                        cell_netlist, params=params)
         results[name] = figures(log, bench["variables"])
     return results
 

@@ -119,3 +119,35 @@ parameters:
         format: ascii
         suffix: .data
         variables: [idd_ua]
+  compliance:
+    display: compliance bench
+    description: at 60 uA, the counter-branch resistance raised until V(RE) - V(WE) has moved by 20 mV from its value with the nominal 2 kOhm
+    spec:
+      drop_v:
+        display: counter-branch compliance (V)
+        description: V(CE) minus the solution node at that point, across R_CE and R_S1, in V; a stretch row, which gates nothing
+        minimum:
+          value: 0.4
+          fail: false
+    tool:
+      ngspice:
+        template: compliance.sch
+        format: ascii
+        suffix: .data
+        variables: [drop_v]
+  psrr:
+    display: supply rejection bench
+    description: a unit AC signal on the supply at 100 Hz, 60 uA, iout tied to vout
+    spec:
+      psrr_db:
+        display: supply rejection (dB)
+        description: -20 log10 of the ratio of the vout signal to the supply signal at 100 Hz, in dB; a stretch row, which gates nothing
+        minimum:
+          value: 60
+          fail: false
+    tool:
+      ngspice:
+        template: psrr.sch
+        format: ascii
+        suffix: .data
+        variables: [psrr_db]

@@ -1,0 +1,62 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {psrr bench: 60 uA, a unit AC signal on the supply, iout tied to vout} -320 -260 0 0 0.3 0.3 {}
+T {psrr_db is -20 log10 of the vout signal at 100 Hz} -320 -225 0 0 0.3 0.3 {}
+C {potentiostat.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -100 -20 0 0 {name=l3 lab=re}
+C {lab_pin.sym} 100 -20 0 0 {name=l4 lab=ce}
+C {lab_pin.sym} 100 20 0 0 {name=l5 lab=iout}
+C {lab_pin.sym} -100 20 0 0 {name=l6 lab=vout}
+C {vsource.sym} -300 0 0 0 {name=vsupply value="dc CACE\{vdd\} ac 1" savecurrent=false}
+C {lab_pin.sym} -300 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -300 30 0 0 {name=l8 lab=0}
+C {vsource.sym} 200 60 0 0 {name=viout value=0 savecurrent=false}
+C {lab_pin.sym} 200 30 0 0 {name=l9 lab=iout}
+C {lab_pin.sym} 200 90 0 0 {name=l10 lab=vout}
+C {three_electrode_cell.sym} 400 0 0 0 {name=xcell cdl_we=200n r_we=100k r_ce=2k r_s1=200 r_s2=200 r_re=5k noisy=1}
+C {lab_pin.sym} 320 -20 0 0 {name=l11 lab=ce}
+C {lab_pin.sym} 320 20 0 0 {name=l12 lab=re}
+C {lab_pin.sym} 480 0 0 0 {name=l13 lab=we}
+C {vsource.sym} 600 0 0 0 {name=vwe value=0 savecurrent=false}
+C {lab_pin.sym} 600 -30 0 0 {name=l14 lab=we}
+C {lab_pin.sym} 600 30 0 0 {name=l15 lab=0}
+C {capa.sym} -200 200 0 0 {name=cre value=10p m=1}
+C {lab_pin.sym} -200 170 0 0 {name=l16 lab=re}
+C {lab_pin.sym} -200 230 0 0 {name=l17 lab=0}
+C {capa.sym} -100 200 0 0 {name=cce value=10p m=1}
+C {lab_pin.sym} -100 170 0 0 {name=l18 lab=ce}
+C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
+C {code_shown.sym} 0 140 0 0 {name=control only_toplevel=false value="
+.include CACE\{root\}/models/three_electrode_cell.spice
+.include CACE\{DUT_path\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.temp CACE\{temperature\}
+.control
+set num_threads=1
+let target = 60u
+let pass = 0
+let rnew = 0
+let gain_db = 0
+op
+while pass < 3
+  let rnew = v(xcell.working) / target
+  alter r.xcell.rwe = $&rnew
+  op
+  let pass = pass + 1
+end
+ac lin 1 100 100
+let gain_db = db(v(vout) / v(vdd))
+setplot const
+* figures begin
+let psrr_db = -gain_db
+* figures end
+echo $&psrr_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

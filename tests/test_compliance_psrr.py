@@ -1,0 +1,59 @@
+"""The compliance and psrr decks on stand-in potentiostats whose answers are known by hand."""
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gamut import benches
+from gamut.spice import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "build" / "benches"
+CASES = ROOT / "tests" / "cases" / "benches"
+LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
+TYPICAL = next(corner for corner in corners() if corner.name == "tt")
+
+
+def run(bench, stand_in, tmp_path, **params):
+    log = benches.plain_run(DECKS / f"{bench}.spice", TYPICAL, tmp_path / bench, CASES / stand_in, params=params)
+    return benches.figures(log, ["drop_v" if bench == "compliance" else "psrr_db"])
+
+
+def hand_drop(clamp):
+    # V(RE) falls 20 mV from its 0.7 V less the regulator's error at the nominal 2.2 kOhm branch
+    nominal = 0.7 - (0.7 + 60e-6 * 2.2e3 - 0.7) / 1e4
+    return clamp - (nominal - 0.020)
+
+
+def test_compliance_by_hand(tmp_path):
+    assert run("compliance", "clamped_counter.spice", tmp_path, clamp=1.5)["drop_v"] == pytest.approx(hand_drop(1.5), abs=1e-3)
+
+
+def test_compliance_just_under_its_bound_reads_under_it(tmp_path):
+    bound = LIMITS["compliance"]["min"]
+    clamp = 0.68 + bound - 0.001
+    value = run("compliance", "clamped_counter.spice", tmp_path, clamp=clamp)["drop_v"]
+    assert value == pytest.approx(hand_drop(clamp), abs=1e-3)
+    assert value < bound
+
+
+def test_compliance_that_never_drifts_fails(tmp_path):
+    # 200 kOhm at 60 uA drops 12 V, under a 20 V clamp, so the search never finds 20 mV
+    with pytest.raises(benches.BenchError, match="drop_v"):
+        run("compliance", "clamped_counter.spice", tmp_path, clamp=20)
+
+
+def test_psrr_by_hand(tmp_path):
+    assert run("psrr", "supply_coupled.spice", tmp_path, coupling=1e-3)["psrr_db"] == pytest.approx(60.0, abs=1e-3)
+
+
+def test_psrr_just_under_its_bound_reads_under_it(tmp_path):
+    bound = LIMITS["psrr"]["min"]
+    value = run("psrr", "supply_coupled.spice", tmp_path, coupling=1.01e-3)["psrr_db"]
+    assert value == pytest.approx(-20 * __import__("math").log10(1.01e-3), abs=1e-3)
+    assert value < bound
+
+
+def test_psrr_of_a_supply_that_reaches_vout_whole_is_zero(tmp_path):
+    # the sense: a vout that follows the supply one to one rejects nothing
+    assert run("psrr", "supply_coupled.spice", tmp_path, coupling=1.0)["psrr_db"] == pytest.approx(0.0, abs=1e-6)

@@ -119,6 +119,27 @@ parameters:
         format: ascii
         suffix: .data
         variables: [idd_ua]
+  noise:
+    display: noise bench
+    description: input-referred current noise from 1 Hz to 1 kHz at 6 and 60 uA, R_WE set from the working node's potential, the cell's resistors noiseless, the output current noise divided by the mirror gain at the operating point
+    conditions:
+      cdl_we:
+        display: C_WE
+        description: double-layer capacitance of the working electrode
+        unit: F
+        typical: 200n
+    spec:
+      in_rms_na:
+        display: input noise (nA rms)
+        description: larger of the input-referred rms noise at 6 and 60 uA over 1 Hz to 1 kHz, in nA
+        maximum:
+          value: 2
+    tool:
+      ngspice:
+        template: noise.sch
+        format: ascii
+        suffix: .data
+        variables: [in_rms_na, in_6u_na, in_60u_na]
   compliance:
     display: compliance bench
     description: at 60 uA, the counter-branch resistance raised until V(RE) - V(WE) has moved by 20 mV from its value with the nominal 2 kOhm

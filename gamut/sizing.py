@@ -208,7 +208,7 @@ def load_resistor(vout, current, spread):
     return vout / (current * spread)
 
 
-def cell_admittance(frequency, r_we, cell=CELL):
+def cell_admittance(frequency, r_we, cdl_we=CELL["cdl_we"]):
     """|1/R_WE + j w C_WE|: noise on V(RE) referred to the sensor current.
 
     V(RE) drives R_S2 in series with the working electrode, and a sensor current (a
@@ -216,14 +216,14 @@ def cell_admittance(frequency, r_we, cell=CELL):
     the input-referred admittance is that of the working electrode alone.
     """
     omega = 2 * math.pi * frequency
-    return abs(complex(1.0 / r_we, omega * cell["cdl_we"]))
+    return abs(complex(1.0 / r_we, omega * cdl_we))
 
 
-def sensor_share(frequency, r_we, cell=CELL):
+def sensor_share(frequency, r_we, cdl_we=CELL["cdl_we"]):
     """The part of a sensor current that reaches the output: Z_WE / (Z_WE + R_S2)."""
     omega = 2 * math.pi * frequency
-    z_we = r_we / complex(1.0, omega * r_we * cell["cdl_we"])
-    return abs(z_we / (z_we + cell["r_s2"]))
+    z_we = r_we / complex(1.0, omega * r_we * cdl_we)
+    return abs(z_we / (z_we + CELL["r_s2"]))
 
 
 def flicker_hand_check(k_flicker, area, cdl_we, f_max):
@@ -338,7 +338,7 @@ class Sizing:
 
     # M2: flicker through the cell admittance (review finding 1)
 
-    def noise(self, corner, sensor, m2_w, detail=False):
+    def noise(self, corner, sensor, m2_w, detail=False, cdl_we=CELL["cdl_we"]):
         """Input-referred current noise, device by device, over the noise band."""
         vre = self.vre(corner, m2_w)
         r_we = vre / sensor - CELL["r_s2"]
@@ -370,7 +370,7 @@ class Sizing:
         core_scale = 1 / ((r_core - 1 / gma) * gm2) ** 2
 
         def parts(frequency):
-            y = cell_admittance(frequency, r_we) ** 2
+            y = cell_admittance(frequency, r_we, cdl_we) ** 2
             shaped = 1 / (1 + (frequency / filter_pole) ** 2)
             density = {name: a / frequency + b for name, (a, b) in
                        (("M2", m2_gate), ("M1", m1_gate), ("MA", core_gate), ("M3 and M5", mirror_gate))}
@@ -379,7 +379,7 @@ class Sizing:
                 "M1": density["M1"] * (gm1 / gm2) ** 2 * y,
                 "MP1": density["M1"] * (gm1 / gm2) ** 2 * y * shaped,
                 "MA": density["MA"] * core_scale * y * shaped,
-                "M3 and M5": 2 * density["M3 and M5"] * gm3 ** 2 / sensor_share(frequency, r_we) ** 2,
+                "M3 and M5": 2 * density["M3 and M5"] * gm3 ** 2 / sensor_share(frequency, r_we, cdl_we) ** 2,
             }
 
         totals = integrate_parts(parts, *NOISE_BAND)

@@ -140,6 +140,38 @@ parameters:
         format: ascii
         suffix: .data
         variables: [in_rms_na, in_6u_na, in_60u_na]
+  loop:
+    display: loop bench
+    description: loop broken at the RE pin by a 0 V source, with a current source injecting into the same point; one AC run with each at 6 and at 60 uA, R_WE set from the working node's potential, combined by Middlebrook's double injection
+    spec:
+      pm_deg:
+        display: phase margin (deg)
+        description: smallest 180 + phase of the loop gain at any unity crossing, over 6 and 60 uA, in degrees
+        minimum:
+          value: 45
+    conditions:
+      cdl_we:
+        display: double-layer capacitance
+        description: double-layer capacitance of the working electrode
+        unit: F
+        typical: 200n
+        enumerate: [20n, 200n, 2u]
+      c_pin:
+        display: pin capacitance
+        description: capacitance from re and from ce to ground
+        unit: F
+        typical: 10p
+      r_re:
+        display: reference resistance
+        description: resistance of the reference electrode
+        unit: Ω
+        typical: 5k
+    tool:
+      ngspice:
+        template: loop.sch
+        format: ascii
+        suffix: .data
+        variables: [pm_deg, phase_min_deg]
   compliance:
     display: compliance bench
     description: at 60 uA, the counter-branch resistance raised until V(RE) - V(WE) has moved by 20 mV from its value with the nominal 2 kOhm

@@ -45,7 +45,10 @@ report: $(REPORT)
 build/sizing/opcheck.json: build/netlist/potentiostat.spice $(SIZES) gamut/opcheck.py models/three_electrode_cell.spice
 	$(PYTHON) -m gamut.opcheck --out $@
 
-$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json gamut/report.py
+build/benches/against.json: $(BENCH_DECKS) build/netlist/potentiostat.spice models/three_electrode_cell.spice
+	$(PYTHON) -m gamut.benches against --out $@
+
+$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json gamut/report.py
 	$(PYTHON) -m gamut.report --out $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)

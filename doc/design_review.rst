@@ -6,54 +6,55 @@ severity, the fix, and the test or run that covers it in this project. Findings 
 the second review and were also filed as the cases of a later issue. A finding whose part is not
 built yet says so and keeps its open item in signoff/pending.
 
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| #  | failing case                     | severity | fix                                           | test or run                                        |
-+====+==================================+==========+===============================================+====================================================+
-| 1  | noise through C_WE, 3.4-3.9 nA   | serious  | M2 and the Iin branch sized for flicker, with | sizing side: the device-by-device prediction in    |
-|    |                                  |          | the noise on V(RE) referred through           | doc/sizing.rst; tests/test_sizing.py checks the    |
-|    |                                  |          | 1/R_WE + j w C_WE                             | admittance and the hand check by hand; the noise   |
-|    |                                  |          |                                               | bench is not written yet                           |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 2  | single injection misreads margin | serious  | double injection                              | not covered yet (loop bench)                       |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 3  | pole at RE, margin under 45 deg  | serious  | capacitor at g4 computed from the RE pole and | sizing side: the pole, crossover and capacitor in  |
-|    |                                  |          | the 60 uA crossover                           | doc/sizing.rst; the loop bench is not written yet  |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree        | not covered yet (start-up bench and fault)         |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.55 V at the slow corner      | not covered yet (compliance bench)                 |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 6  | +20% fault cannot be placed      | moderate | M3 and M5 of 10 units each, a multiple of 5   | test_mirror_units_off_the_fault_step_fail in       |
-|    |                                  |          | that the sizing enforces; the fault gives M5  | tests/test_sizing.py; the 10:12 centroid case in   |
-|    |                                  |          | 12 units                                      | tests/test_layout.py; test_output_mirror_wide_     |
-|    |                                  |          |                                               | builds_with_m5_twenty_percent_wider in             |
-|    |                                  |          |                                               | tests/test_faults.py; the fault output_mirror_wide |
-|    |                                  |          |                                               | in ``signoff run`` (caught by the gain error row   |
-|    |                                  |          |                                               | on the schematic)                                  |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 7  | signed drift fails its max row   | moderate | drift as largest minus smallest               | test_drift_from_rising_and_falling_sweeps_is_the_  |
-|    |                                  |          |                                               | same_positive_figure and test_drift_just_past_its_ |
-|    |                                  |          |                                               | limit_reads_past_it in tests/test_benches.py; the  |
-|    |                                  |          |                                               | dc bench at the three corners in ``signoff run``   |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 8  | body current near L = 2 um       | moderate | every PMOS of the output path at L >= 3 um;   | test_body_current_is_reported_at_l_2_and_not_at_l_4|
-|    |                                  |          | devicefit reports any unit whose body current | in tests/test_devicefit.py (pfet at 2.2 V, slow    |
-|    |                                  |          | passes 1% and the sizing refuses it; RL keeps | corner: 5.7% at L = 2 um); test_short_output_      |
-|    |                                  |          | vout under 0.95 V at 60 uA, high-R corner     | cascode_fails and test_reported_device_is_refused  |
-|    |                                  |          |                                               | in tests/test_sizing.py; the dc bench at           |
-|    |                                  |          |                                               | ff_hot_high and ss_cold_low in ``signoff run``     |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 9  | wider mirror, same mismatch      | moderate | the mirror's length is chosen for mismatch,   | tests/test_mirror_mismatch.py (40 samples at 2.7 V)|
-|    |                                  |          | its width for headroom                        |                                                    |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 10 | mismatch sampled at 30 uA only   | serious  | the mirror is sized at 6 uA, and the row      | tests/test_mirror_mismatch.py runs the output      |
-|    | while 6 uA is worst              |          | bounds the signed gain at 6, 30 and 60 uA     | mirror at 6, 30 and 60 uA and checks that 6 uA is  |
-|    |                                  |          |                                               | worst; the potentiostat's mismatch bench is not    |
-|    |                                  |          |                                               | written yet                                        |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
-| 11 | start-up row passes when V(RE)   | serious  | the settled value is V(RE) from an operating  | not covered yet (start-up bench, with a case that  |
-|    | settles at a wrong potential     |          | point at the same corner, supply and cell     | settles 60 mV high and must fail)                  |
-+----+----------------------------------+----------+-----------------------------------------------+----------------------------------------------------+
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| #  | failing case                     | severity | fix                                    | test or run                                                              |
++====+==================================+==========+========================================+==========================================================================+
+| 1  | noise through C_WE, 3.4-3.9 nA   | serious  | M2 and the Iin branch sized for        | noise bench at the three corners in signoff run (1.36 nA worst,          |
+|    |                                  |          | flicker, with the noise on V(RE)       | ff_hot_high, 60 uA); test_noise_at_60_ua_against_the_sizing (1 pF and    |
+|    |                                  |          | referred through 1/R_WE + j w C_WE     | 200 nF, within 20%) and test_m2_flicker_against_the_hand_check in        |
+|    |                                  |          |                                        | tests/test_noise.py; the bench beside the prediction in doc/sizing.rst   |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 2  | single injection misreads margin | serious  | double injection                       | test_known_loop_reads_its_margin_by_hand and                             |
+|    |                                  |          |                                        | test_known_loop_by_voltage_injection_alone_misreads in                   |
+|    |                                  |          |                                        | tests/test_loop.py (tests/cases/loop/known_loop.spice)                   |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 3  | pole at RE, margin under 45 deg  | serious  | capacitor at g4 computed from the RE   | loop bench at three corners and three C_WE in signoff run (65.1 deg      |
+|    |                                  |          | pole and the 60 uA crossover           | worst, tt, 20 nF); test_pole_at_re_against_the_hand_calculation in       |
+|    |                                  |          |                                        | tests/test_loop.py; poles beside the bench in doc/sizing.rst             |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree | not covered yet (start-up bench and fault)                               |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.55 V at the slow      | compliance bench at three corners in signoff run (stretch row, 0.32 V at |
+|    |                                  |          | corner                                 | ss_cold_low, missed); tests/test_compliance_psrr.py; the 0.3 V crossing  |
+|    |                                  |          |                                        | at ss_cold_low is not run yet                                            |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 6  | +20% fault cannot be placed      | moderate | M3 and M5 of 10 units each, a multiple | test_mirror_units_off_the_fault_step_fail in tests/test_sizing.py; the   |
+|    |                                  |          | of 5 that the sizing enforces; the     | 10:12 centroid case in tests/test_layout.py;                             |
+|    |                                  |          | fault gives M5 12 units                | test_output_mirror_wide_builds_with_m5_twenty_percent_wider in           |
+|    |                                  |          |                                        | tests/test_faults.py; the fault output_mirror_wide in signoff run        |
+|    |                                  |          |                                        | (caught by the gain error row on the schematic)                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 7  | signed drift fails its max row   | moderate | drift as largest minus smallest        | test_drift_from_rising_and_falling_sweeps_is_the_same_positive_figure    |
+|    |                                  |          |                                        | and test_drift_just_past_its_limit_reads_past_it in                      |
+|    |                                  |          |                                        | tests/test_benches.py; the dc bench at the three corners in signoff run  |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 8  | body current near L = 2 um       | moderate | every PMOS of the output path at L >=  | test_body_current_is_reported_at_l_2_and_not_at_l_4 in                   |
+|    |                                  |          | 3 um; devicefit reports any unit whose | tests/test_devicefit.py (pfet at 2.2 V, slow corner: 5.7% at L = 2 um);  |
+|    |                                  |          | body current passes 1% and the sizing  | test_short_output_cascode_fails and test_reported_device_is_refused in   |
+|    |                                  |          | refuses it; RL keeps vout under 0.95 V | tests/test_sizing.py; the dc bench at ff_hot_high and ss_cold_low in     |
+|    |                                  |          | at 60 uA, high-R corner                | signoff run                                                              |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 9  | wider mirror, same mismatch      | moderate | the mirror's length is chosen for      | tests/test_mirror_mismatch.py (40 samples at 2.7 V)                      |
+|    |                                  |          | mismatch, its width for headroom       |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 10 | mismatch sampled at 30 uA only   | serious  | the mirror is sized at 6 uA, and the   | tests/test_mirror_mismatch.py runs the output mirror at 6, 30 and 60 uA  |
+|    | while 6 uA is worst              |          | row bounds the signed gain at 6, 30    | and checks that 6 uA is worst; the potentiostat's mismatch bench is not  |
+|    |                                  |          | and 60 uA                              | written yet                                                              |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 11 | start-up row passes when V(RE)   | serious  | the settled value is V(RE) from an     | not covered yet (start-up bench, with a case that settles 60 mV high and |
+|    | settles at a wrong potential     |          | operating point at the same corner,    | must fail)                                                               |
+|    |                                  |          | supply and cell                        |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 
 Finding 10 holds for the mirror as first drawn, and tests/test_mirror_mismatch.py keeps that case
 (tests/cases/netlists/output_mirror_8_4.spice, 40 samples at 2.7 V, typical models, cascode gate at

@@ -17,6 +17,7 @@ elsewhere), and turns the netlist into a plain deck in build/benches/:
 runs CACE on the datasheet, whole or at its typical condition alone.
 """
 import argparse
+import json
 import re
 import shutil
 import subprocess
@@ -227,6 +228,23 @@ def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST, 
     return results
 
 
+# figures that a deck prints beside its data line, for the sizing report
+EXTRA = {"loop": ["re_pole_khz", "cin_pf", "crossover_khz"]}
+AGAINST = {"noise": {}, "loop": {"cdl_we": "200n"}}
+
+
+def against(out=OUT, sheet=DATASHEET, cell_netlist=NETLIST):
+    """The noise and loop figures at every locked corner, for the report beside the sizing's predictions."""
+    sheet_benches = datasheet(sheet)
+    found = {}
+    for corner in spice.corners():
+        for name, params in AGAINST.items():
+            log = plain_run(Path(out) / f"{name}.spice", corner, Path(out) / "against" / corner.name / name,
+                            cell_netlist, params=params)
+            found.setdefault(corner.name, {})[name] = figures(log, sheet_benches[name]["variables"] + EXTRA.get(name, []))
+    return found
+
+
 def typical_sheet(sheet=DATASHEET, out=ROOT / "build" / "cace"):
     """A copy of the datasheet with every condition at its typical value, for CI's short CACE pass."""
     data = yaml.safe_load(Path(sheet).read_text())
@@ -307,6 +325,8 @@ def main():
     run.add_argument("--corner", default="tt")
     run.add_argument("--bench", action="append")
     run.add_argument("--out", default=str(OUT))
+    compare = commands.add_parser("against", help="noise and loop figures at every corner, for the sizing report")
+    compare.add_argument("--out", default=str(OUT / "against.json"))
     characterise = commands.add_parser("cace", help="run CACE on the datasheet")
     characterise.add_argument("--typical", action="store_true")
     args = parser.parse_args()
@@ -314,6 +334,8 @@ def main():
         if args.command == "write":
             for path in write(args.out):
                 print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        elif args.command == "against":
+            Path(args.out).write_text(json.dumps(against(), indent=1) + "\n")
         elif args.command == "sim":
             for bench, values in sim(args.corner, args.out, only=args.bench).items():
                 for figure, value in values.items():

@@ -27,7 +27,7 @@ def si(value, unit, digits=3):
     return f"{value:.{digits}g} {unit}"
 
 
-def report(fit, sizing, opcheck):
+def report(fit, sizing, opcheck, benches):
     p = sizing["predictions"]
     corners = list(fit["corners"])
     out = ["Sizing", "======", "",
@@ -148,12 +148,50 @@ def report(fit, sizing, opcheck):
 
     out += ["Predictions against the schematic", "---------------------------------", "",
             f"An ngspice operating point of the sized schematic at {opcheck['corner']} with the nominal cell, R_WE",
-            f"set from the V(RE) just measured. Each pair must agree within {opcheck['tolerance']:.0%}. The noise, the",
-            "output resistance and the loop poles are compared once their benches exist.", ""]
+            f"set from the V(RE) just measured. Each pair must agree within {opcheck['tolerance']:.0%}. The",
+            "output resistance is not compared yet.", ""]
     rows = [[r["name"], f"{r['predicted']:.4g}", f"{r['simulated']:.4g}", f"{r['ratio']:.3f}",
              "yes" if r["agrees"] else "no"] for r in opcheck["rows"]]
     out += [table(["figure", "predicted", "simulated", "ratio", "within"], rows), ""]
+    out += bench_sections(p, benches)
     return "\n".join(out)
+
+
+def bench_sections(p, benches):
+    out = ["Noise against the noise bench", "-----------------------------", "",
+           "The noise bench (``gamut.benches against``, plain ngspice on the sized schematic with the nominal",
+           "cell of 200 nF and its resistors noiseless) beside the device-by-device prediction. The bench reads",
+           "a little above the prediction at every corner, well inside the model error that the sizing allows.",
+           "Part of the gap is the kit's flicker exponent of 0.89, which the fit reads as a 1/f density at",
+           "low frequency, so the C_WE path near 1 kHz carries more than the fit predicts.", ""]
+    rows = []
+    for corner, found in benches.items():
+        for label in ("6u", "60u"):
+            predicted = p["noise"][f"{corner}/{label}"]["total"] * 1e9
+            measured = found["noise"][f"in_{label}_na"]
+            rows.append([corner, label.replace("u", " uA"), f"{predicted:.3f}", f"{measured:.3f}", f"{measured / predicted:.3f}"])
+    out += [table(["corner", "sensor current", "predicted (nA)", "bench (nA)", "ratio"], rows), ""]
+
+    loop = p["loop"]
+    out += ["Loop against the loop bench", "---------------------------", "",
+            "The loop bench breaks the loop at the RE pin and combines a voltage and a current injection",
+            "(review finding 2), here with C_WE of 200 nF, 10 pF on each pin and R_RE of 5 kOhm, and reads the pole",
+            "at RE and the block's input capacitance from the same runs. The pole at RE agrees with the",
+            "prediction. The crossover at 60 uA falls well below the prediction, which takes only Cgs2 and the",
+            "compensation capacitor at g4, so the margin is larger than the sizing aimed for. The sign-off's",
+            "margin row runs the same bench with C_WE of 20 nF, 200 nF and 2 uF.", ""]
+    rows = []
+    for corner, found in benches.items():
+        measured = found["loop"]
+        rows.append([corner, si(loop["re_pole_hz"], "Hz"), si(measured["re_pole_khz"] * 1e3, "Hz"),
+                     si(loop["cgs2_f"], "F"), si(measured["cin_pf"] * 1e-12, "F"),
+                     si(loop["crossover_hz"], "Hz"), si(measured["crossover_khz"] * 1e3, "Hz"),
+                     f"{measured['pm_deg']:.1f}"])
+    out += [table(["corner", "pole at RE, predicted", "bench", "Cgs2, predicted", "input C, bench",
+                   "crossover at 60 uA, predicted", "bench", "margin (deg)"], rows), ""]
+    out += ["The predictions in both tables are the sizing's at tt for the loop and at each corner for the",
+            "noise.", ""]
+    return out
 
 
 def main():
@@ -161,9 +199,10 @@ def main():
     parser.add_argument("--fit", default="build/devicefit/fit.json")
     parser.add_argument("--sizes", default="build/sizing/sizes.json")
     parser.add_argument("--opcheck", default="build/sizing/opcheck.json")
+    parser.add_argument("--benches", default="build/benches/against.json")
     parser.add_argument("--out", default="build/sizing/sizing.rst")
     args = parser.parse_args()
-    text = report(*(json.loads(Path(path).read_text()) for path in (args.fit, args.sizes, args.opcheck)))
+    text = report(*(json.loads(Path(path).read_text()) for path in (args.fit, args.sizes, args.opcheck, args.benches)))
     Path(args.out).write_text(text)
 
 

@@ -66,7 +66,7 @@ layout: $(SIZES)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
 
 # the plain decks of the CACE testbenches, which the sign-off runs
-BENCHES = dc idle noise loop compliance psrr
+BENCHES = dc idle noise loop startup compliance psrr
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 benches: $(BENCH_DECKS)
 

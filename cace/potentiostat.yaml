@@ -172,6 +172,21 @@ parameters:
         format: ascii
         suffix: .data
         variables: [pm_deg, phase_min_deg]
+  startup:
+    display: start-up bench
+    description: supply ramped from 0 V to vdd in 1 us and, in a second run, in 10 ms, nominal cell, no sensor current (R_WE of 1 GOhm); V(RE) is judged against an operating point at the same corner, supply and cell
+    spec:
+      settle_ms:
+        display: start-up time (ms)
+        description: larger of the two times from the end of the ramp until V(RE) stays within 10 mV of its operating-point value, in ms; a run that ends outside that band prints no figure
+        maximum:
+          value: 5
+    tool:
+      ngspice:
+        template: startup.sch
+        format: ascii
+        suffix: .data
+        variables: [settle_ms, settle_1us_ms, settle_10ms_ms, vre_mv]
   compliance:
     display: compliance bench
     description: at 60 uA, the counter-branch resistance raised until V(RE) - V(WE) has moved by 20 mV from its value with the nominal 2 kOhm

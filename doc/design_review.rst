@@ -22,7 +22,11 @@ built yet says so and keeps its open item in signoff/pending.
 |    |                                  |          | pole and the 60 uA crossover           | worst, tt, 20 nF); test_pole_at_re_against_the_hand_calculation in       |
 |    |                                  |          |                                        | tests/test_loop.py; poles beside the bench in doc/sizing.rst             |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree | not covered yet (start-up bench and fault)                               |
+| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree | start-up bench at three corners in signoff run (0.61 ms worst,           |
+|    |                                  |          |                                        | ss_cold_low); the fault startup_removed in signoff run (caught at        |
+|    |                                  |          |                                        | ss_cold_low, 18.4 ms);                                                   |
+|    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices and                 |
+|    |                                  |          |                                        | test_deck_at_tt_against_a_second_simulation in tests/test_startup.py     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.55 V at the slow      | compliance bench at three corners in signoff run (stretch row, 0.32 V at |
 |    |                                  |          | corner                                 | ss_cold_low, missed); tests/test_compliance_psrr.py; the 0.3 V crossing  |
@@ -51,9 +55,10 @@ built yet says so and keeps its open item in signoff/pending.
 |    | while 6 uA is worst              |          | row bounds the signed gain at 6, 30    | and checks that 6 uA is worst; the potentiostat's mismatch bench is not  |
 |    |                                  |          | and 60 uA                              | written yet                                                              |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 11 | start-up row passes when V(RE)   | serious  | the settled value is V(RE) from an     | not covered yet (start-up bench, with a case that settles 60 mV high and |
-|    | settles at a wrong potential     |          | operating point at the same corner,    | must fail)                                                               |
-|    |                                  |          | supply and cell                        |                                                                          |
+| 11 | start-up row passes when V(RE)   | serious  | the settled value is V(RE) from an     | test_waveform_that_settles_60_mv_high_fails and                          |
+|    | settles at a wrong potential     |          | operating point at the same corner,    | test_waveforms_60_mv_high_would_pass_against_their_last_point in         |
+|    |                                  |          | supply and cell                        | tests/test_startup.py; the start-up bench judges V(RE) against an        |
+|    |                                  |          |                                        | operating point at the same corner                                       |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 
 Finding 10 holds for the mirror as first drawn, and tests/test_mirror_mismatch.py keeps that case
@@ -63,5 +68,12 @@ which misses the row, and -0.75% and 2.08% at 30 uA, which meets it. The sized m
 20/10 per side) gives -0.39% mean and 1.53% at 3 sigma at 6 uA in the same test, beside 1.64%
 predicted by the sizing.
 
-Finding 11 was worked by reasoning only. The locked start-up row now names the operating-point value,
-and the rule stands in the start-up row's entry in signoff/pending until its bench is written.
+Finding 11 was worked by reasoning only. The start-up bench judges V(RE) against an operating point
+at the same corner, supply and cell, and prints no time for a run that ends outside the 10 mV band.
+
+Finding 4 holds only in part for the tree as drawn. With the start-up branch removed (the fault
+startup_removed), the core still leaves its zero-current state through leakage at ngspice's default
+gmin. The start-up bench on the faulted netlist, run by hand and not kept, settled in 2.2 ms at tt
+and 0.3 ms at ff_hot_high after a 1 us ramp. At ss_cold_low it takes 18.4 ms, and the fault's run in
+``signoff run`` fails the start-up row there. In the same hand runs with gmin set to 1e-15 the core
+stayed dead at ss_cold_low after both ramps and at ff_hot_high after the 10 ms ramp.

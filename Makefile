@@ -9,6 +9,8 @@ SIZES = build/sizing/sizes.json
 SIZED = $(CELLS:%=build/sizing/xschem/%.sch)
 
 REPORT = build/sizing/sizing.rst
+BENCHES = dc idle noise loop startup compliance psrr
+BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all fit sizing sized size netlist layout report benches sim cace cace-typical test pytest signoff lock clean
 
@@ -66,8 +68,6 @@ layout: $(SIZES)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
 
 # the plain decks of the CACE testbenches, which the sign-off runs
-BENCHES = dc idle noise loop startup compliance psrr
-BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 benches: $(BENCH_DECKS)
 
 $(BENCH_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) cace/templates/three_electrode_cell.sym xschem/potentiostat.sym gamut/benches.py

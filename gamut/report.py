@@ -173,13 +173,16 @@ def bench_sections(p, benches):
     out += [table(["corner", "sensor current", "predicted (nA)", "bench (nA)", "ratio"], rows), ""]
 
     loop = p["loop"]
+    equivalent = loop["c_g4_f"] * loop["crossover_hz"] / (benches["tt"]["loop"]["crossover_khz"] * 1e3)
     out += ["Loop against the loop bench", "---------------------------", "",
             "The loop bench breaks the loop at the RE pin and combines a voltage and a current injection",
             "(review finding 2), here with C_WE of 200 nF, 10 pF on each pin and R_RE of 5 kOhm, and reads the pole",
             "at RE and the block's input capacitance from the same runs. The pole at RE agrees with the",
-            "prediction. The crossover at 60 uA falls well below the prediction, which takes only Cgs2 and the",
-            "compensation capacitor at g4, so the margin is larger than the sizing aimed for. The sign-off's",
-            "margin row runs the same bench with C_WE of 20 nF, 200 nF and 2 uF.", ""]
+            "prediction. The crossover at 60 uA falls well below the prediction, as if g4 carried",
+            f"{equivalent * 1e12:.2f} pF at tt where the sizing counts {loop['c_g4_f'] * 1e12:.2f} pF. The capacitances that",
+            "make up the difference have not been traced. The margin is therefore larger than the sizing aimed",
+            "for, and the capacitor was kept. The sign-off's margin row runs the same bench with C_WE of 20 nF,",
+            "200 nF and 2 uF.", ""]
     rows = []
     for corner, found in benches.items():
         measured = found["loop"]

@@ -33,9 +33,18 @@ must be committed with them. The sign-off holds both equal to what the build mak
 Each bench is an xschem testbench in `cace/templates/` with `CACE{name}` placeholders, and a
 parameter of the CACE datasheet `cace/potentiostat.yaml` (CACE 2.13.0 from PyPI). `gamut.benches`
 netlists each testbench with xschem and writes a plain ngspice deck into `build/benches/`, which the
-sign-off runs at its corners. The dc bench sweeps the sensor current from 6 to 60 uA in 7 points,
-with R_WE set at each point from the potential just measured, and prints `drift_mv`,
-`gain_error_pct` and `potential_mv`; the idle bench prints `idd_ua` with no sensor current.
+sign-off runs at its corners. Every bench that needs a sensor current sets R_WE from the potential
+of the working node, so the current is within 1% of its target at every corner.
+
+| bench | figures | conditions |
+|---|---|---|
+| dc | `drift_mv`, `gain_error_pct`, `potential_mv` | 6 to 60 uA in 7 points, iout joined to vout through 0 V |
+| idle | `idd_ua` | no sensor current (R_WE of 1 GOhm) |
+| noise | `in_rms_na`, the larger of 6 and 60 uA | 1 Hz to 1 kHz, the cell's resistors noiseless, `cdl_we` |
+| loop | `pm_deg`, `phase_min_deg` | double injection at the RE pin, 6 and 60 uA, `cdl_we`, `c_pin`, `r_re` |
+| startup | `settle_ms`, the larger of a 1 us and a 10 ms supply ramp | no sensor current, judged against the operating point |
+| compliance | `drop_v` | 60 uA, R_CE raised until V(RE) moves by 20 mV |
+| psrr | `psrr_db` | 100 Hz on the supply, 60 uA |
 
     make sim CORNER=ss_cold_low   # every deck at one locked corner with plain ngspice
     make cace                     # CACE over every combination of the datasheet's conditions

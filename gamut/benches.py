@@ -67,7 +67,7 @@ def datasheet(path=DATASHEET):
             raise BenchError(f"{path}: bench {name} needs a template and its variables")
         defaults = common | _typicals(parameter.get("conditions") or {}, path)
         found[name] = {"template": settings["template"], "variables": [str(v) for v in settings["variables"]],
-                       "defaults": defaults, "spec": list((parameter.get("spec") or {}).keys())}
+                       "defaults": defaults}
     if not found:
         raise BenchError(f"{path} has no ngspice bench")
     return found
@@ -92,10 +92,12 @@ def netlist(template, folder, templates=TEMPLATES, symbols=SYMBOLS):
     source = Path(templates) / template
     if not source.is_file():
         raise BenchError(f"no testbench {source}")
+    symbol = Path(symbols) / "potentiostat.sym"
+    if not symbol.is_file():
+        raise BenchError(f"no symbol {symbol}")
     primitive = folder / "primitive"
     primitive.mkdir(parents=True, exist_ok=True)
-    for symbol in Path(symbols).glob("potentiostat.sym"):
-        (primitive / symbol.name).write_text(symbol.read_text().replace("type=subcircuit", "type=primitive"))
+    (primitive / symbol.name).write_text(symbol.read_text().replace("type=subcircuit", "type=primitive"))
     home = Path.home() / ".xschem"
     home.mkdir(parents=True, exist_ok=True)
     rcfile = spice.kit_library().parents[1] / "xschem" / "xschemrc"

@@ -6,17 +6,18 @@ sign-off runs."""
 import json
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 import yaml
 
-from gamut import benches, spice
+from gamut import benches
 from gamut.spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches"
-LIMITS = {row["name"]: row for row in __import__("tomllib").loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
+LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
 
 
 def figure_lines(bench):
@@ -149,12 +150,10 @@ def test_template_with_unknown_placeholder_fails_through_xschem(tmp_path):
     for path in (ROOT / "cace" / "templates").iterdir():
         (templates / path.name).write_text(path.read_text())
     (templates / "idle.sch").write_text((templates / "idle.sch").read_text().replace("value=CACE\\{vdd\\}", "value=CACE\\{nosuch\\}"))
-    sheet = yaml.safe_load((ROOT / "cace" / "potentiostat.yaml").read_text())
     text = benches.netlist("idle.sch", tmp_path / "out", templates)
     bench = benches.datasheet()["idle"]
     with pytest.raises(benches.BenchError, match="nosuch"):
         benches.convert(text, "idle", bench["variables"], bench["defaults"], "idle.sch")
-    assert "idle" in sheet["parameters"]
 
 
 @pytest.mark.parametrize("log", ["nothing printed\n", "drift_mv = 1.2.3\n", "drift_mv = nan\n",
@@ -243,3 +242,41 @@ def test_idle_current_against_the_sizing(tmp_path):
     values = benches.sim("tt", out=DECKS, only=["idle"])["idle"]
     sizes = json.loads((ROOT / "build" / "sizing" / "sizes.json").read_text())
     assert values["idd_ua"] * 1e-6 == pytest.approx(sizes["predictions"]["idle"]["tt"], rel=0.10)
+
+
+def cace_run(folder, text):
+    data = folder / "RUN_1" / "parameters" / "idle" / "run_0"
+    data.mkdir(parents=True)
+    (data / "idle_0.data").write_text(text)
+    sheet = folder / "sheet.yaml"
+    sheet.write_text(yaml.safe_dump({"parameters": {"idle": {"tool": {"ngspice": {"template": "idle.sch", "variables": ["idd_ua"]}}}}}))
+    return benches.cace_figures(folder, sheet)
+
+
+def test_cace_data_file_is_read(tmp_path):
+    assert cace_run(tmp_path, "4.13602\n") == {"idle": {"idd_ua": 4.13602}}
+
+
+@pytest.mark.parametrize("text", ["", "4.1 4.2\n", "four\n"])
+def test_garbled_cace_data_file_fails(tmp_path, text):
+    with pytest.raises(benches.BenchError):
+        cace_run(tmp_path, text)
+
+
+def test_missing_cace_data_file_fails(tmp_path):
+    sheet = tmp_path / "sheet.yaml"
+    sheet.write_text(yaml.safe_dump({"parameters": {"idle": {"tool": {"ngspice": {"template": "idle.sch", "variables": ["idd_ua"]}}}}}))
+    with pytest.raises(benches.BenchError, match="0 CACE data files"):
+        benches.cace_figures(tmp_path, sheet)
+
+
+def test_typical_sheet_keeps_one_value_of_each_condition(tmp_path):
+    path = benches.typical_sheet(out=tmp_path)
+    sheet = yaml.safe_load(path.read_text())
+    conditions = [sheet["default_conditions"]] + [p.get("conditions") or {} for p in sheet["parameters"].values()]
+    for group in conditions:
+        for name, spec in group.items():
+            assert set(spec) & {"minimum", "maximum", "enumerate"} == set(), name
+            assert "typical" in spec, name
+    assert sheet["default_conditions"]["corner"]["typical"] == "tt"
+    assert sheet["parameters"]["loop"]["conditions"]["cdl_we"]["typical"] == "200n"

@@ -232,11 +232,12 @@ def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST, 
 
 # figures that a deck prints beside its data line, for the sizing report
 EXTRA = {"loop": ["re_pole_khz", "cin_pf", "crossover_khz"]}
-AGAINST = {"noise": {}, "loop": {"cdl_we": "200n"}}
+AGAINST = {"noise": {}, "loop": {"cdl_we": "200n"}, "dc": {}, "compliance": {}, "psrr": {}}
 
 
 def against(out=OUT, sheet=DATASHEET, cell_netlist=NETLIST):
-    """The noise and loop figures at every locked corner, for the report beside the sizing's predictions."""
+    """The noise and loop figures at every locked corner for the report beside the sizing's predictions,
+    and those of the stretch rows."""
     sheet_benches = datasheet(sheet)
     found = {}
     for corner in spice.corners():
@@ -327,7 +328,7 @@ def main():
     run.add_argument("--corner", default="tt")
     run.add_argument("--bench", action="append")
     run.add_argument("--out", default=str(OUT))
-    compare = commands.add_parser("against", help="noise and loop figures at every corner, for the sizing report")
+    compare = commands.add_parser("against", help="figures at every corner for the sizing report")
     compare.add_argument("--out", default=str(OUT / "against.json"))
     characterise = commands.add_parser("cace", help="run CACE on the datasheet")
     characterise.add_argument("--typical", action="store_true")

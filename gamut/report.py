@@ -194,6 +194,24 @@ def bench_sections(p, benches):
                    "crossover at 60 uA, predicted", "bench", "margin (deg)"], rows), ""]
     out += ["The predictions in both tables are the sizing's at tt for the loop and at each corner for the",
             "noise.", ""]
+
+    out += ["Stretch rows", "------------", "",
+            "The same run gives the figures of the stretch rows, which gate nothing. The electrode potential",
+            "is V(RE) - V(WE) at 30 uA, the compliance is the counter-branch drop at which V(RE) has moved by",
+            "20 mV at 60 uA, and the supply rejection is read at vout at 100 Hz and 60 uA.", ""]
+    rows = [[corner, f"{found['dc']['potential_mv']:.0f}", f"{found['compliance']['drop_v']:.2f}",
+             f"{found['psrr']['psrr_db']:.1f}"] for corner, found in benches.items()]
+    out += [table(["corner", "potential (mV), 500 to 800", "compliance (V), at least 0.4",
+                   "supply rejection (dB), at least 60"], rows), ""]
+    out += ["At ss_cold_low M2 runs near weak inversion with a high threshold, so the potential lies above",
+            "800 mV, as the plan expected. The compliance there is about 0.3 V, as review finding 5",
+            f"predicted, because Vsg3 takes {p['mirror']['vsg_60u_slow']:.2f} V of the 2.7 V supply (the sizing's figure). The supply",
+            "rejection is set by",
+            "the output mirror. Its cascode gate is biased two PMOS diodes below vdd, so M5's drain follows",
+            "the supply and the cascode's own output resistance limits the rejection at tt and ff_hot_high.",
+            "At ss_cold_low the two diodes take the whole 2.7 V, and the cascode gate sits near ground (6 mV",
+            "in a hand run of the psrr deck, not kept). M5's drain then no longer follows the supply, so M5's",
+            "channel-length modulation reaches the output.", ""]
     return out
 
 

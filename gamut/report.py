@@ -205,9 +205,9 @@ def bench_sections(p, benches):
                    "supply rejection (dB), at least 60"], rows), ""]
     out += ["At ss_cold_low M2 runs near weak inversion with a high threshold, so the potential lies above",
             "800 mV, as the plan expected. The compliance there is about 0.3 V, as review finding 5",
-            f"predicted, because Vsg3 takes {p['mirror']['vsg_60u_slow']:.2f} V of the 2.7 V supply (the sizing's figure). The supply",
-            "rejection is set by",
-            "the output mirror. Its cascode gate is biased two PMOS diodes below vdd, so M5's drain follows",
+            f"predicted, because Vsg3 takes {p['mirror']['vsg_60u_slow']:.2f} V of the 2.7 V supply (the sizing's figure).",
+            "The supply rejection is set by the output mirror. Its cascode gate is biased two PMOS diodes",
+            "below vdd, so M5's drain follows",
             "the supply and the cascode's own output resistance limits the rejection at tt and ff_hot_high.",
             "At ss_cold_low the two diodes take the whole 2.7 V, and the cascode gate sits near ground (6 mV",
             "in a hand run of the psrr deck, not kept). M5's drain then no longer follows the supply, so M5's",

@@ -18,6 +18,7 @@ runs CACE on the datasheet, whole or at its typical condition alone.
 """
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -293,7 +294,7 @@ def disagreements(first, second, relative=1e-3, absolute=1e-9):
     return out
 
 
-def cace(typical=False, jobs=1):
+def cace(typical=False, jobs=None):
     """Run CACE on the schematic; a failed parameter or a CACE error fails.
 
     At the typical condition, CACE's figures must also equal those of the plain decks at the
@@ -304,7 +305,9 @@ def cace(typical=False, jobs=1):
     runs = ROOT / "build" / "cace" / ("typical" if typical else "runs")
     shutil.rmtree(runs, ignore_errors=True)
     sheet = typical_sheet() if typical else DATASHEET
-    command = ["cace", str(sheet), "--source", "schematic", "-j", str(jobs), "--sequential", "--no-progress-bar",
+    # each job is one ngspice run of one thread, as in the sign-off
+    jobs = jobs or os.cpu_count() or 1
+    command = ["cace", str(sheet), "--source", "schematic", "-j", str(jobs), "--no-progress-bar",
                "--no-plot", "--run-path", str(runs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -287,3 +287,12 @@ def test_voltage_injection_alone_reads_a_little_high_on_the_potentiostat(typical
     alone = read(benches.plain_run(deck, corner, tmp_path / "run"))["pm_deg"]
     both = read(typical)["pm_deg"]
     assert 0.5 < alone - both < 6
+
+
+def test_operating_points_after_the_ac_runs_hold_at_ff_27c_3v3(tmp_path):
+    # after the ac runs v() reads the ac plot, and a missing op there once set R_WE negative at
+    # this crossing, so the current missed its target by 717%
+    crossing = spice.Corner("ff_27c_3v3", "ff", 3.3, 27.0)
+    log = benches.plain_run(DECK, crossing, tmp_path / "run", params={"cdl_we": "200n"})
+    assert "Transient op" not in log
+    assert 45 < benches.figures(log, ["pm_deg"])["pm_deg"] < 90

@@ -49,10 +49,8 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value="
 .csparam cpin=CACE\{c_pin\}
 .control
 set num_threads=1
-* R_WE walks through the dc bench's currents, because a jump from 6 to 60 uA at ss_cold_low
-* leaves gmin and source stepping stuck and ends on a false operating point
+* R_WE walks through the dc bench's currents, and the loop is measured at the two ends
 compose targets values 6u 10u 20u 30u 40u 50u 60u
-* the loop is measured at the two ends
 compose measured values 1 0 0 0 0 0 1
 let nsteps = length(targets)
 let nruns = 2
@@ -76,6 +74,8 @@ op
 while step < nsteps
   let target = targets[step]
   let pass = 0
+* a fresh operating point first, since after the ac runs v() reads the ac plot's vectors
+  op
   while pass < 3
     let rnew = v(xcell.working) / target
     alter r.xcell.rwe = $&rnew

@@ -50,7 +50,9 @@ of the working node, so the current is within 1% of its target at every corner.
     make cace                     # CACE over every combination of the datasheet's conditions
     make cace-typical             # CACE at the typical condition alone, held equal to the decks
 
-CACE's corner moves the transistors only; the sign-off's corners move the passives too.
+CACE's corner moves the transistors only; the sign-off's corners move the passives too. `make cace`
+runs 360 simulations, one for each bench and combination of corner, supply and temperature (and
+C_WE for the loop bench), one ngspice job per core; it took 236 s on an 8-core machine.
 
 ## Tools
 

@@ -4,14 +4,13 @@ The figure lines are taken from the generated deck itself (between '* figures be
 '* figures end') and run by ngspice on vectors made up here, so what is tested is what the
 sign-off runs."""
 import json
-import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 import yaml
 
+from deck_lines import block, ngspice
 from gamut import benches
 from gamut.spice import corners
 
@@ -21,10 +20,7 @@ LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "potenti
 
 
 def figure_lines(bench):
-    text = (DECKS / f"{bench}.spice").read_text()
-    match = re.search(r"(?ms)^\* figures begin\n(.*?)^\* figures end", text)
-    assert match, f"no figure block in {bench}.spice"
-    return match[1].strip().splitlines()
+    return block(DECKS / f"{bench}.spice")
 
 
 def run_figures(tmp_path, bench, vectors, names):
@@ -32,10 +28,7 @@ def run_figures(tmp_path, bench, vectors, names):
     lines = ["* figure lines of the " + bench + " deck on made-up vectors", ".control"]
     lines += [f"compose {name} values " + " ".join(f"{v:.12g}" for v in values) for name, values in vectors.items()]
     lines += figure_lines(bench) + [f"print {name}" for name in names] + [".endc", ".end"]
-    deck = tmp_path / "figures.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    return benches.figures(done.stdout + done.stderr, names)
+    return benches.figures(ngspice(tmp_path, "\n".join(lines) + "\n", "figures.sp"), names)
 
 
 def sweep(vre, gains=None, currents=(6e-6, 10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6)):
@@ -86,11 +79,9 @@ def test_potential_is_read_at_30_ua(tmp_path):
 
 def test_idle_current_is_the_current_drawn_from_the_supply(tmp_path):
     # a source that delivers 4 uA reads i(vsupply) = -4 uA
-    deck = tmp_path / "idle.sp"
-    deck.write_text("* idle figure on a 4 uA load\nvsupply vdd 0 3.3\nrload vdd 0 825k\n.control\nop\n"
-                    + "\n".join(figure_lines("idle")) + "\nprint idd_ua\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
-    assert benches.figures(done.stdout, ["idd_ua"])["idd_ua"] == pytest.approx(4.0, rel=1e-6)
+    log = ngspice(tmp_path, "* idle figure on a 4 uA load\nvsupply vdd 0 3.3\nrload vdd 0 825k\n.control\nop\n"
+                    + "\n".join(figure_lines("idle")) + "\nprint idd_ua\n.endc\n.end\n", "idle.sp")
+    assert benches.figures(log, ["idd_ua"])["idd_ua"] == pytest.approx(4.0, rel=1e-6)
 
 
 # gamut.benches itself

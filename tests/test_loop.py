@@ -4,13 +4,13 @@ run: vcellN and vblockN, the two sides of vinj in the voltage run, and icellN, i
 run."""
 import json
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from deck_lines import block, ngspice
 from gamut import benches, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,21 +24,12 @@ NOTHING = "so no figure is written"
 
 
 def figure_lines():
-    match = re.search(r"(?ms)^\* figures begin\n(.*?)^\* figures end", DECK.read_text())
-    assert match, "no figure block in loop.spice"
-    return match[1].rstrip("\n").splitlines()
+    return block(DECK)
 
 
 def voltage_alone(lines):
     assert lines.count(COMBINE) == 1
     return [("  let t = tv" if line == COMBINE else line) for line in lines]
-
-
-def ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    return done.stdout + done.stderr
 
 
 def errors(log):

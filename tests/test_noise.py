@@ -1,12 +1,11 @@
 import json
 import math
-import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from deck_lines import block, ngspice
 from gamut import benches, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,10 +25,8 @@ def deck_text():
     return DECK.read_text()
 
 
-def block(start, stop):
-    match = re.search(rf"(?ms)^{re.escape(start)}\n(.*?)^{re.escape(stop)}", deck_text())
-    assert match, f"no lines from {start!r} to {stop!r} in {DECK.name}"
-    return match[1].strip().splitlines()
+def lines_between(start, stop):
+    return block(DECK, start, stop)
 
 
 def with_m2_part(text):
@@ -123,10 +120,7 @@ def run_lines(tmp_path, lines, vectors, names):
         text.append(f"compose {name} values " + " ".join("0" if math.isnan(v) else f"{v:.12g}" for v in values))
         text += [f"let {name}[{k}] = huge * huge - huge * huge" for k, v in enumerate(values) if math.isnan(v)]
     text += lines + [".endc", ".end"]
-    deck = tmp_path / "lines.sp"
-    deck.write_text("\n".join(text) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    return benches.figures(done.stdout + done.stderr, names)
+    return benches.figures(ngspice(tmp_path, "\n".join(text) + "\n", "lines.sp"), names)
 
 
 def made_up(onoise, gains=(1.0, 1.0)):
@@ -136,7 +130,7 @@ def made_up(onoise, gains=(1.0, 1.0)):
 
 
 def figures_of(tmp_path, vectors, names=FIGURES):
-    lines = block("* figures begin", "* figures end") + [f"print {name}" for name in FIGURES]
+    lines = lines_between("* figures begin", "* figures end") + [f"print {name}" for name in FIGURES]
     return run_lines(tmp_path, lines, vectors, names)
 
 
@@ -186,7 +180,7 @@ def test_missing_or_garbled_figure_fails(log):
 # the deck's own guard before it writes its figures
 
 def guarded(tmp_path, vectors, miss_pct=0.0):
-    lines = [f"let target_miss_pct = {miss_pct:g}"] + block("* figures begin", ".endc")
+    lines = [f"let target_miss_pct = {miss_pct:g}"] + lines_between("* figures begin", ".endc")
     return run_lines(tmp_path, lines, vectors, FIGURES)
 
 

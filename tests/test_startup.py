@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from deck_lines import block, ngspice
 from gamut import benches, spice
 from test_faults import patched_copy, tracked_copy
 
@@ -25,9 +26,7 @@ START_UP = re.compile(r"(?im)^xms\d+\s")
 
 
 def figure_lines():
-    match = re.search(r"(?ms)^\* figures begin\n(.*?)^\* figures end", DECK.read_text())
-    assert match, "no figure block in startup.spice"
-    return match[1].rstrip("\n").splitlines()
+    return block(DECK)
 
 
 def waveform(ramp_end, settle, final=VRE, stop=20e-3):
@@ -48,10 +47,7 @@ def run_block(tmp_path, fast, slow, vre_op=VRE, skip=()):
             lines.append(f"compose {name}_time values " + " ".join(f"{t:.12g}" for t in times))
             lines.append(f"compose {name}_vre values " + " ".join(f"{v:.12g}" for v in values))
     lines += figure_lines() + [".endc", ".end"]
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "figures.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    return done.stdout + done.stderr
+    return ngspice(tmp_path, "\n".join(lines) + "\n", "figures.sp")
 
 
 def read(log):

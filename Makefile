@@ -1,5 +1,10 @@
-PYTHON ?= python3
-XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# the project's venv, made from PYTHON3 on first use; VENV is exported so that the sign-off's
+# fault builds, which run make in a copy of the tree, use this venv and do not make their own
+export VENV ?= $(CURDIR)/.venv
+PYTHON3 ?= python3
+PYTHON = $(VENV)/bin/python
+SETUP = $(VENV)/installed
+XSCHEMRC = xschemrc
 # xschem runs that start together must not share an undo folder
 # the simulation format keeps mult beside m, which the kit's mismatch needs; the LVS format drops it
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -12,23 +17,31 @@ REPORT = build/sizing/sizing.rst
 BENCHES = dc idle noise loop startup compliance psrr
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all fit sizing sized size netlist layout report benches sim cace cace-typical test pytest signoff lock clean
+.PHONY: all venv fit sizing sized size netlist layout report benches sim cace cace-typical test pytest signoff lock clean
 
 all: sizing netlist layout report benches
+
+venv: $(SETUP)
+
+# the venv installs its own project, which is the copy's origin during a fault build
+$(SETUP): $(abspath $(VENV)/..)/pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	cd $(abspath $(VENV)/..) && $(PYTHON) -m pip install -q -e '.[test,cace]'
+	touch $@
 
 fit: $(FIT)
 
 # the fit keeps its own cache, so the target is touched when the cache served
-$(FIT): gamut/devicefit.py gamut/spice.py signoff/potentiostat.limits.toml
+$(FIT): gamut/devicefit.py gamut/spice.py signoff/potentiostat.limits.toml | $(SETUP)
 	$(PYTHON) -m gamut.devicefit build/devicefit
 	touch $@
 
-$(SIZES): $(FIT) gamut/sizing.py
+$(SIZES): $(FIT) gamut/sizing.py | $(SETUP)
 	$(PYTHON) -m gamut.sizing --fit build/devicefit --out $@
 
 sizing: $(SIZED)
 
-$(SIZED) &: $(SIZES) gamut/schematic.py $(CELLS:%=xschem/%.sch)
+$(SIZED) &: $(SIZES) gamut/schematic.py $(CELLS:%=xschem/%.sch) | $(SETUP)
 	$(PYTHON) -m gamut.schematic $(SIZES) xschem build/sizing/xschem
 
 # writes the sizes into the committed schematics; a planted fault in the sizing builds through it.
@@ -44,19 +57,19 @@ size: sized
 
 report: $(REPORT)
 
-build/sizing/opcheck.json: build/netlist/potentiostat.spice $(SIZES) gamut/opcheck.py models/three_electrode_cell.spice
+build/sizing/opcheck.json: build/netlist/potentiostat.spice $(SIZES) gamut/opcheck.py models/three_electrode_cell.spice | $(SETUP)
 	$(PYTHON) -m gamut.opcheck --out $@
 
-build/benches/against.json: $(BENCH_DECKS) build/netlist/potentiostat.spice models/three_electrode_cell.spice
+build/benches/against.json: $(BENCH_DECKS) build/netlist/potentiostat.spice models/three_electrode_cell.spice | $(SETUP)
 	$(PYTHON) -m gamut.benches against --out $@
 
-$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json gamut/report.py
+$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json gamut/report.py | $(SETUP)
 	$(PYTHON) -m gamut.report --out $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 # xschem exits 1 and writes nothing where HOME has no .xschem folder
-build/netlist/%.spice: xschem/%.sch xschem/%.sym Makefile
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile
 	mkdir -p "$(HOME)/.xschem" build/netlist
 	rm -f $@
 	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
@@ -64,29 +77,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym Makefile
 
 build/netlist/potentiostat.spice: xschem/bias_tree.sch xschem/bias_tree.sym xschem/output_mirror.sch xschem/output_mirror.sym
 
-layout: $(SIZES)
+layout: $(SIZES) | $(SETUP)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
 
 # the plain decks of the CACE testbenches, which the sign-off runs
 benches: $(BENCH_DECKS)
 
-$(BENCH_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) cace/templates/three_electrode_cell.sym xschem/potentiostat.sym gamut/benches.py
+$(BENCH_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) cace/templates/three_electrode_cell.sym xschem/potentiostat.sym gamut/benches.py | $(SETUP)
 	mkdir -p "$(HOME)/.xschem"
 	$(PYTHON) -m gamut.benches write
 
 # every bench at one locked corner with plain ngspice, where CACE is not installed
 CORNER ?= tt
-sim: all
+sim: all | $(SETUP)
 	$(PYTHON) -m gamut.benches sim --corner $(CORNER)
 
 # CACE over every combination of the datasheet's conditions, or at the typical condition alone
-cace: all
+cace: all | $(SETUP)
 	$(PYTHON) -m gamut.benches cace
 
-cace-typical: all
+cace-typical: all | $(SETUP)
 	$(PYTHON) -m gamut.benches cace --typical
 
-pytest: all
+pytest: all | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -3,6 +3,8 @@
 # the sign-off; `make cace` runs this datasheet over every combination of its conditions, and
 # `make cace-typical` runs it at the typical condition alone, as CI does.
 # The limits are the specification's (signoff/potentiostat.limits.toml); a test holds them equal.
+# CACE judges the stretch rows as it judges the others, so a missed one shows as Fail here;
+# `gamut.benches cace` gates only the binding rows and names each stretch row that misses.
 # The figures are printed in the unit that their names end with (mV, %, uA), as the sign-off
 # reads them, so no spec entry carries a unit: CACE would scale its limit to volts or amperes.
 # CACE's corner is the transistor corner of the kit's combined library with nominal passives;
@@ -91,13 +93,11 @@ parameters:
           value: 2
       potential_mv:
         display: electrode potential (mV)
-        description: V(RE) - V(WE) at 30 uA, in mV; a stretch row, which gates nothing
+        description: V(RE) - V(WE) at 30 uA, in mV; a stretch row, judged here but gating nothing
         minimum:
           value: 500
-          fail: false
         maximum:
           value: 800
-          fail: false
     tool:
       ngspice:
         template: dc.sch
@@ -189,14 +189,13 @@ parameters:
         variables: [settle_ms, settle_1us_ms, settle_10ms_ms, vre_mv]
   compliance:
     display: compliance bench
-    description: at 60 uA, the counter-branch resistance raised until V(RE) - V(WE) has moved by 20 mV from its value with the nominal 2 kOhm
+    description: at 60 uA, the counter-branch resistance raised until V(RE) - V(WE) has moved by 20 mV from its value with R_CE at 2 Ohm; a block already 20 mV off at the nominal 2 kOhm prints no figure
     spec:
       drop_v:
         display: counter-branch compliance (V)
-        description: V(CE) minus the solution node at that point, across R_CE and R_S1, in V; a stretch row, which gates nothing
+        description: V(CE) minus the solution node at that point, across R_CE and R_S1, in V; a stretch row, judged here but gating nothing
         minimum:
           value: 0.4
-          fail: false
     tool:
       ngspice:
         template: compliance.sch
@@ -209,10 +208,9 @@ parameters:
     spec:
       psrr_db:
         display: supply rejection (dB)
-        description: -20 log10 of the ratio of the vout signal to the supply signal at 100 Hz, in dB; a stretch row, which gates nothing
+        description: -20 log10 of the ratio of the vout signal to the supply signal at 100 Hz, in dB; a stretch row, judged here but gating nothing
         minimum:
           value: 60
-          fail: false
     tool:
       ngspice:
         template: psrr.sch

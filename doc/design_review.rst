@@ -3,7 +3,8 @@ Design review
 
 Each finding of the design review of the potentiostat plan has a row here: the failing case, its
 severity, the fix, and the test or run that covers it in this project. Findings 10 and 11 come from
-the second review and were also filed as the cases of a later issue. A finding whose part is not
+the second review and were also filed as the cases of a later issue, and findings 12 to 16 from the
+third review, which ran the sized schematic. A finding whose part is not
 built yet says so and keeps its open item in signoff/pending.
 
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
@@ -23,8 +24,8 @@ built yet says so and keeps its open item in signoff/pending.
 |    |                                  |          |                                        | tests/test_loop.py; poles beside the bench in doc/sizing.rst             |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree | start-up bench at three corners in signoff run (0.61 ms worst,           |
-|    |                                  |          |                                        | ss_cold_low); the fault startup_removed in signoff run (caught at        |
-|    |                                  |          |                                        | ss_cold_low, 18.4 ms);                                                   |
+|    |                                  |          |                                        | ss_cold_low); the fault startup_removed in signoff run (no settled value |
+|    |                                  |          |                                        | at ss_cold_low and ff_hot_high, see finding 12);                         |
 |    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices and                 |
 |    |                                  |          |                                        | test_deck_at_tt_against_a_second_simulation in tests/test_startup.py     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
@@ -60,6 +61,33 @@ built yet says so and keeps its open item in signoff/pending.
 |    |                                  |          | supply and cell                        | tests/test_startup.py; the start-up bench judges V(RE) against an        |
 |    |                                  |          |                                        | operating point at the same corner                                       |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 12 | start-up bench rescued by the    | serious  | the start-up bench runs with gmin at   | the fault startup_removed in signoff run: no settled value at            |
+|    | simulator's gmin                 |          | 1e-15                                  | ss_cold_low (V(RE) 822 mV off after both ramps) and ff_hot_high (569 mV  |
+|    |                                  |          |                                        | off after the 10 ms ramp); at tt the faulted tree settles in 2.96 ms     |
+|    |                                  |          |                                        | through leakage, which meets the row, so tt alone cannot show that the   |
+|    |                                  |          |                                        | branch works; the start-up bench with its branch in signoff run (0.61 ms |
+|    |                                  |          |                                        | worst, ss_cold_low);                                                     |
+|    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices (ss_cold_low and    |
+|    |                                  |          |                                        | ff_hot_high) and the faulted tree against a second simulation at tt and  |
+|    |                                  |          |                                        | ss_cold_low in tests/test_startup.py                                     |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 13 | CACE stops without tkinter       | moderate | `.ci/run` installs python3-tk where    | `.ci/run` on a clean clone with an empty HOME and a PATH without pyenv's |
+|    |                                  |          | `python3 -c 'import tkinter'` fails    | shims                                                                    |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 14 | compliance reference taken at    | minor    | the reference V(RE) is taken with R_CE | test_off_at_the_nominal_branch_prints_no_figure (21 mV off, no figure)   |
+|    | the nominal counter branch       |          | at 2 Ohm; a block already 20 mV off at | and test_just_inside_at_the_nominal_branch_reads_by_hand (19 mV off, the |
+|    |                                  |          | 2 kOhm prints no figure                | drop by hand) in tests/test_compliance_psrr.py                           |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 15 | `make test` fails on a fresh     | moderate | the Makefile makes `.venv` and         | `make`, then `make test`, on a clean clone with an empty HOME and the    |
+|    | machine                          |          | installs `.[test,cace]` where it is    | usual PATH                                                               |
+|    |                                  |          | missing; `.ci/run` installs system     |                                                                          |
+|    |                                  |          | packages only                          |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 16 | CACE shows a missed stretch row  | minor    | CACE judges every row; `gamut.benches  | test_missed_stretch_row_is_named_and_does_not_gate,                      |
+|    | as Pass                          |          | cace` gates the binding rows and names | test_failed_binding_row_gates_beside_a_stretch_miss_in_either_order and  |
+|    |                                  |          | each missed stretch row                | the other summary cases in tests/test_benches.py; `make cace-typical` in |
+|    |                                  |          |                                        | CI names the psrr row (51.3 dB at tt)                                    |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 
 Finding 10 holds for the mirror as first drawn, and tests/test_mirror_mismatch.py keeps that case
 (tests/cases/netlists/output_mirror_8_4.spice, 40 samples at 2.7 V, typical models, cascode gate at
@@ -72,8 +100,10 @@ Finding 11 was worked by reasoning only. The start-up bench judges V(RE) against
 at the same corner, supply and cell, and prints no time for a run that ends outside the 10 mV band.
 
 Finding 4 holds only in part for the tree as drawn. With the start-up branch removed (the fault
-startup_removed), the core still leaves its zero-current state through leakage at ngspice's default
-gmin. The start-up bench on the faulted netlist, run by hand and not kept, settled in 2.2 ms at tt
-and 0.3 ms at ff_hot_high after a 1 us ramp. At ss_cold_low it takes 18.4 ms, and the fault's run in
-``signoff run`` fails the start-up row there. In the same hand runs with gmin set to 1e-15 the core
-stayed dead at ss_cold_low after both ramps and at ff_hot_high after the 10 ms ramp.
+startup_removed), the core still leaves its zero-current state through leakage. At ngspice's default
+gmin the start-up bench on the faulted netlist, run by hand and not kept, settled in 2.2 ms at tt and
+0.3 ms at ff_hot_high after a 1 us ramp, so the fault was caught at ss_cold_low alone (finding 12).
+With gmin at 1e-15 in the bench, the fault's run in ``signoff run`` gives no settled value at
+ss_cold_low and ff_hot_high, and the row fails there. At tt the tree without its branch still starts
+through the devices' own leakage, in 2.96 ms after the 1 us ramp, which meets the 5 ms row. The
+typical corner alone therefore cannot show that the branch works.

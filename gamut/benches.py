@@ -23,6 +23,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import yaml
@@ -294,12 +295,71 @@ def disagreements(first, second, relative=1e-3, absolute=1e-9):
     return out
 
 
+def stretch_figures(limits=spice.LIMITS):
+    """{"bench.figure": row name} of the stretch rows of the locked limits."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the limits {limits}: {error}") from None
+    return {row["figure"]: row["name"] for row in rows if row.get("stretch")}
+
+
+SUMMARY_ROW = re.compile(r"^\|(.*)\|\s*$")
+
+
+def cace_statuses(summary, sheet=DATASHEET):
+    """{"bench.figure": (status, line)} of every spec entry of the datasheet, read from CACE's
+    summary.md; a missing, repeated or unreadable row fails."""
+    data = yaml.safe_load(Path(sheet).read_text())
+    shown = {}
+    for bench, parameter in data["parameters"].items():
+        for figure, spec in (parameter.get("spec") or {}).items():
+            shown[((spec or {}).get("display") or parameter.get("display") or bench, figure)] = f"{bench}.{figure}"
+    try:
+        lines = Path(summary).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read CACE's summary: {error}") from None
+    found = {}
+    for line in lines:
+        row = SUMMARY_ROW.match(line.strip())
+        if not row:
+            continue
+        # CACE fills an empty cell with a zero-width space
+        cells = [cell.replace("\u200b", "").strip() for cell in row[1].split("|")]
+        if len(cells) != 10:
+            raise BenchError(f"{summary}: a table row of {len(cells)} columns, not 10: {line.strip()}")
+        if cells[0] == "Parameter" or set(cells[0]) <= set(":- "):
+            continue
+        key = shown.get((cells[0], cells[2]))
+        if key is None:
+            raise BenchError(f"{summary}: a row that no spec entry of the datasheet names: {line.strip()}")
+        if key in found:
+            raise BenchError(f"{summary}: two rows for {key}")
+        status = cells[9].split()[0] if cells[9] else ""
+        if status not in ("Pass", "Fail"):
+            raise BenchError(f"{summary}: {key} has status {cells[9]!r}, neither Pass nor Fail")
+        found[key] = (status, " | ".join(cells))
+    if missing := sorted(set(shown.values()) - set(found)):
+        raise BenchError(f"{summary} has no row for {', '.join(missing)}")
+    return found
+
+
+def judge(statuses, stretch):
+    """The binding rows that CACE failed, and the stretch rows that it failed, each as a list of keys."""
+    failed = sorted(key for key, (status, _) in statuses.items() if status == "Fail")
+    return [key for key in failed if key not in stretch], [key for key in failed if key in stretch]
+
+
 def cace(typical=False, jobs=None):
-    """Run CACE on the schematic; a failed parameter or a CACE error fails.
+    """Run CACE on the schematic. CACE judges every row, stretch rows too; a binding row that
+    fails, or a CACE error, fails here, and each stretch row that misses is named.
 
     At the typical condition, CACE's figures must also equal those of the plain decks at the
     locked typical corner, so that the datasheet cannot drift from the decks that the sign-off runs."""
-    if not shutil.which("cace"):
+    # the venv's own cace first, so that make needs no activated venv
+    program = Path(sys.executable).parent / "cace"
+    program = str(program) if program.is_file() else shutil.which("cace")
+    if not program:
         raise BenchError("cace is not installed (pip install '.[cace]')")
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     runs = ROOT / "build" / "cace" / ("typical" if typical else "runs")
@@ -307,19 +367,32 @@ def cace(typical=False, jobs=None):
     sheet = typical_sheet() if typical else DATASHEET
     # each job is one ngspice run of one thread, as in the sign-off
     jobs = jobs or os.cpu_count() or 1
-    command = ["cace", str(sheet), "--source", "schematic", "-j", str(jobs), "--no-progress-bar",
+    command = [program, str(sheet), "--source", "schematic", "-j", str(jobs), "--no-progress-bar",
                "--no-plot", "--run-path", str(runs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (ROOT / "build" / "cace" / "cace.log").write_text(log)
-    if done.returncode != 0:
+    # CACE exits 2 where a row misses its limits, and otherwise 0 only when all went well
+    if done.returncode not in (0, 2):
         raise BenchError(f"cace exited {done.returncode}; its log is build/cace/cace.log:\n{log[-3000:]}")
+    summaries = sorted(runs.glob("*/summary.md"))
+    if len(summaries) != 1:
+        raise BenchError(f"{len(summaries)} CACE summaries under {runs}, not one")
+    statuses = cace_statuses(summaries[0])
+    binding, stretch = judge(statuses, stretch_figures())
+    if done.returncode == 2 and not binding and not stretch:
+        raise BenchError("cace exited 2, but its summary shows no row that fails")
+    if done.returncode == 0 and (binding or stretch):
+        raise BenchError(f"cace exited 0, but its summary fails {', '.join(binding + stretch)}")
+    if binding:
+        raise BenchError("CACE fails binding rows:\n" + "\n".join(statuses[key][1] for key in binding))
+    misses = [f"stretch row {stretch_figures()[key]} missed in CACE: {statuses[key][1]}" for key in stretch]
     if not typical:
-        return log, {}
+        return log, {}, misses
     measured = cace_figures(runs)
     if differ := disagreements(measured, sim("tt")):
         raise BenchError("CACE and the plain decks disagree at the typical condition: " + "; ".join(differ))
-    return log, measured
+    return log, measured, misses
 
 
 def main():
@@ -347,8 +420,10 @@ def main():
                 for figure, value in values.items():
                     print(f"{args.corner} {bench}.{figure} = {value:.6g}")
         else:
-            log, measured = cace(args.typical)
+            log, measured, misses = cace(args.typical)
             print(log[-4000:])
+            for line in misses:
+                print(line)
             for bench, values in measured.items():
                 for figure, value in values.items():
                     print(f"CACE typical {bench}.{figure} = {value:.6g}, as the plain deck at tt")

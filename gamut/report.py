@@ -198,7 +198,8 @@ def bench_sections(p, benches):
     out += ["Stretch rows", "------------", "",
             "The same run gives the figures of the stretch rows, which gate nothing. The electrode potential",
             "is V(RE) - V(WE) at 30 uA, the compliance is the counter-branch drop at which V(RE) has moved by",
-            "20 mV at 60 uA, and the supply rejection is read at vout at 100 Hz and 60 uA.", ""]
+            "20 mV at 60 uA from its value with R_CE at 2 Ohm, and the supply rejection is read at vout at",
+            "100 Hz and 60 uA.", ""]
     rows = [[corner, f"{found['dc']['potential_mv']:.0f}", f"{found['compliance']['drop_v']:.2f}",
              f"{found['psrr']['psrr_db']:.1f}"] for corner, found in benches.items()]
     out += [table(["corner", "potential (mV), 500 to 800", "compliance (V), at least 0.4",

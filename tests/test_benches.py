@@ -185,7 +185,8 @@ def test_datasheet_limits_are_the_specification():
             for key, bound in (("minimum", "min"), ("maximum", "max")):
                 if bound in row:
                     assert spec[key]["value"] == row[bound], f"{name}.{figure} {key}"
-                    assert spec[key].get("fail", True) != row.get("stretch", False), f"{name}.{figure} {key}"
+                    # CACE judges the stretch rows too; only gamut.benches tells them apart
+                    assert "fail" not in spec[key], f"{name}.{figure} {key}"
                     checked += 1
                 else:
                     assert key not in spec, f"{name}.{figure} {key}"
@@ -271,3 +272,70 @@ def test_typical_sheet_keeps_one_value_of_each_condition(tmp_path):
             assert "typical" in spec, name
     assert sheet["default_conditions"]["corner"]["typical"] == "tt"
     assert sheet["parameters"]["loop"]["conditions"]["cdl_we"]["typical"] == "200n"
+
+
+# CACE's summary: every row judged, only the binding rows gate
+
+SHEET = ROOT / "cace" / "potentiostat.yaml"
+HEAD = ["| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |",
+        "| :--- | :--- | :--- | ---: | ---: | ---: | ---: | ---: | ---: | :---: |"]
+
+
+def summary(tmp_path, status=None, drop=(), extra=()):
+    """A summary.md in CACE's form with a row for each spec entry of the datasheet, every row
+    passing but those named in `status`."""
+    status = status or {}
+    sheet = yaml.safe_load(SHEET.read_text())
+    rows = []
+    for bench, parameter in sheet["parameters"].items():
+        for figure, spec in parameter["spec"].items():
+            key = f"{bench}.{figure}"
+            if key in drop:
+                continue
+            shown = spec.get("display") or parameter["display"]
+            rows.append(f"| {shown} | ngspice | {figure} | | | | | | 1.0 | {status.get(key, 'Pass ✅')} |")
+    path = tmp_path / "summary.md"
+    path.write_text("\n# CACE Summary for potentiostat\n\n" + "\n".join(HEAD + rows + list(extra)) + "\n")
+    return path
+
+
+def test_cace_summary_where_all_pass(tmp_path):
+    statuses = benches.cace_statuses(summary(tmp_path), SHEET)
+    assert {status for status, _ in statuses.values()} == {"Pass"}
+    assert benches.judge(statuses, benches.stretch_figures()) == ([], [])
+
+
+def test_missed_stretch_row_is_named_and_does_not_gate(tmp_path):
+    statuses = benches.cace_statuses(summary(tmp_path, {"psrr.psrr_db": "Fail ❌"}), SHEET)
+    assert benches.judge(statuses, benches.stretch_figures()) == ([], ["psrr.psrr_db"])
+    assert benches.stretch_figures()["psrr.psrr_db"] == "psrr"
+
+
+@pytest.mark.parametrize("first, second", [("dc.gain_error_pct", "psrr.psrr_db"), ("psrr.psrr_db", "dc.gain_error_pct")])
+def test_failed_binding_row_gates_beside_a_stretch_miss_in_either_order(tmp_path, first, second):
+    statuses = benches.cace_statuses(summary(tmp_path, {first: "Fail ❌", second: "Fail ❌"}), SHEET)
+    assert benches.judge(statuses, benches.stretch_figures()) == (["dc.gain_error_pct"], ["psrr.psrr_db"])
+
+
+@pytest.mark.parametrize("status", ["Error ❗", "Skip 🟧", "", "Unknown"])
+def test_row_neither_passed_nor_failed_fails(tmp_path, status):
+    with pytest.raises(benches.BenchError, match="neither Pass nor Fail"):
+        benches.cace_statuses(summary(tmp_path, {"idle.idd_ua": status}), SHEET)
+
+
+def test_summary_missing_a_row_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no row for dc.potential_mv"):
+        benches.cace_statuses(summary(tmp_path, drop={"dc.potential_mv"}), SHEET)
+
+
+@pytest.mark.parametrize("extra", ["| phase margin (deg) | ngspice | pm_deg | | | | | | | Pass ✅ |",
+                                   "| something else | ngspice | x | | | | | | | Pass ✅ |",
+                                   "| phase margin (deg) | ngspice | pm_deg | Pass ✅ |"])
+def test_garbled_or_repeated_summary_row_fails(tmp_path, extra):
+    with pytest.raises(benches.BenchError):
+        benches.cace_statuses(summary(tmp_path, extra=[extra]), SHEET)
+
+
+def test_missing_summary_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="summary"):
+        benches.cace_statuses(tmp_path / "summary.md", SHEET)

@@ -147,14 +147,13 @@ def test_clean_copy_netlists_with_its_start_up_devices(tmp_path):
     assert len(START_UP.findall(netlist)) == 14
 
 
-def test_startup_removed_builds_without_start_up_devices(tmp_path, faulted):
+@pytest.mark.parametrize("corner", ["ss_cold_low", "ff_hot_high"])
+def test_startup_removed_builds_without_start_up_devices(tmp_path, faulted, corner):
     assert START_UP.findall(faulted.read_text()) == []
-    # the cold slow corner starts late without its start-up, or never
-    log = benches.plain_run(DECK, CORNERS["ss_cold_low"], tmp_path, cell_netlist=faulted)
-    try:
-        assert read(log)["settle_ms"] > LIMIT
-    except benches.BenchError:
-        assert NOTHING in log
+    # at gmin 1e-15 the tree without its start-up stays dead after one ramp or both at these corners
+    log = benches.plain_run(DECK, CORNERS[corner], tmp_path, cell_netlist=faulted)
+    assert NOTHING in log
+    refused(log)
 
 
 # the deck against a second simulation
@@ -166,7 +165,7 @@ def second_run(folder, analysis, ramp=None, corner="tt", netlist=benches.NETLIST
     supply = f"vsupply vdd 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})" if ramp else "vsupply vdd 0 {vdd}"
     body = [Path(netlist).read_text(), f".include {ROOT / 'models' / 'three_electrode_cell.spice'}",
             "xdut vdd 0 re ce iout vout potentiostat", supply, "viout iout vout 0", CELL, "vwe we 0 0",
-            "cre re 0 10p", "cce ce 0 10p", ".control", analysis, ".endc"]
+            "cre re 0 10p", "cce ce 0 10p", ".option gmin=1e-15", ".control", analysis, ".endc"]
     return spice.run(folder, "startup check", CORNERS[corner], "\n".join(body))
 
 
@@ -203,9 +202,23 @@ def test_deck_at_tt_against_a_second_simulation(tmp_path):
     assert values["settle_10ms_ms"] == pytest.approx(1e3 * crossings["slow"][1], abs=0.01)
 
 
-def test_faulted_tree_at_ss_cold_low_against_a_second_simulation(tmp_path, faulted):
-    # without its start-up the tree starts after the end of either ramp here, so both ramps' ends count
-    values, crossings = compare(tmp_path, "ss_cold_low", faulted)
+def test_faulted_tree_at_tt_against_a_second_simulation(tmp_path, faulted):
+    # without its start-up the tree starts through leakage after the end of either ramp here, so
+    # both ramps' ends count; it meets the row, which tt alone therefore cannot fail
+    values, crossings = compare(tmp_path, "tt", faulted)
     assert crossings["slow"][0] > 10e-3
     assert values["settle_1us_ms"] == pytest.approx(1e3 * crossings["fast"][1], rel=0.02)
     assert values["settle_10ms_ms"] == pytest.approx(1e3 * crossings["slow"][1], rel=0.02)
+    assert values["settle_ms"] < LIMIT
+
+
+def test_faulted_tree_at_ss_cold_low_against_a_second_simulation(tmp_path, faulted):
+    # the deck prints no time, and separate transients show V(RE) still far outside the band at their ends
+    log = benches.plain_run(DECK, CORNERS["ss_cold_low"], tmp_path / "deck", cell_netlist=faulted)
+    refused(log)
+    level = benches.figures(second_run(tmp_path / "op", "op\nlet vre = v(re)\nprint vre", corner="ss_cold_low",
+                                       netlist=faulted), ["vre"])["vre"]
+    for name, ramp, stop in (("fast", 1e-6, "20.001m"), ("slow", 10e-3, "30m")):
+        second_run(tmp_path / name, f"tran 10u {stop}\nwrdata wave.txt v(re)", ramp, "ss_cold_low", faulted)
+        last = (tmp_path / name / "wave.txt").read_text().split()[-1]
+        assert abs(float(last) - level) > 0.1, name

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {compliance bench: 60 uA, the counter-branch resistance raised until V(RE) has moved by 20 mV} -320 -260 0 0 0.3 0.3 {}
+T {compliance bench: 60 uA, the counter-branch resistance raised until V(RE) has moved by 20 mV from its value at 2 Ohm} -320 -260 0 0 0.3 0.3 {}
 T {the counter-branch drop is V(CE) minus the solution node, across R_CE and R_S1} -320 -225 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
@@ -42,21 +42,29 @@ C {code_shown.sym} 0 140 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 let target = 60u
 let drift_limit = 20m
-let low = 2k
+let smallest = 2
+let nominal = 2k
+let low = nominal
 let high = 200k
-let r_ce = 2k
+let r_ce = smallest
 let step = 0
 let pass = 0
 let rnew = 0
-let vre_nominal = 0
+let vre_reference = 0
 let drift = 0
+let drift_at_nominal = 0
 let drop = 0
 let drop_at_low = 0
 let miss = 0
 let miss_at_low = 0
-* nominal counter branch first, then a bisection on a log scale between low and high
-while step < 21
-  if step > 0
+* the reference potential is taken with the counter branch at its smallest, so that a block
+* already out of regulation at the nominal branch cannot hide its drift there
+* step 0 is the smallest branch, step 1 the nominal, then a bisection on a log scale between low and high
+while step < 22
+  if step = 1
+    let r_ce = nominal
+  end
+  if step > 1
     let r_ce = sqrt(low * high)
   end
   alter r.xcell.rce = $&r_ce
@@ -70,12 +78,19 @@ while step < 21
     let pass = pass + 1
   end
   if step = 0
-    let vre_nominal = v(re) - v(we)
+    let vre_reference = v(re) - v(we)
   end
-  let drift = abs(v(re) - v(we) - vre_nominal)
+  let drift = abs(v(re) - v(we) - vre_reference)
   let drop = v(ce) - v(xcell.solution)
   let miss = abs(i(vwe) / target - 1)
-  if step > 0
+  if step = 1
+    let drift_at_nominal = drift
+    if drift < drift_limit
+      let drop_at_low = drop
+      let miss_at_low = miss
+    end
+  end
+  if step > 1
     if drift < drift_limit
       let low = r_ce
       let drop_at_low = drop
@@ -90,11 +105,12 @@ setplot const
 * figures begin
 let drop_v = drop_at_low
 * figures end
-if high > 199k
-  echo the drift stayed under 20 mV up to the highest counter resistance, so no figure is written
+let drift_at_nominal_mv = 1e3 * drift_at_nominal
+if drift_at_nominal > drift_limit
+  echo V(RE) has moved by $&drift_at_nominal_mv mV already at the nominal counter branch, so no figure is written
 else
-  if drop_at_low = 0
-    echo the drift passed 20 mV already at the first step, so no figure is written
+  if high > 199k
+    echo the drift stayed under 20 mV up to the highest counter resistance, so no figure is written
   else
     if miss_at_low > 0.01
       echo the sensor current missed 60 uA by more than 1 percent, so no figure is written

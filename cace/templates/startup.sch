@@ -38,6 +38,9 @@ C {code_shown.sym} 0 140 0 0 {name=control only_toplevel=false value="
 .include CACE\{DUT_path\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .temp CACE\{temperature\}
+* gmin is lowered from ngspice's 1e-12 because the default junction conductances alone pull a
+* tree without its start-up branch out of its dead state, which would hide a missing branch
+.option gmin=1e-15
 .control
 set num_threads=1
 * every scalar and waveform is made here, in the constant plot, so that it outlives the runs

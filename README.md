@@ -42,28 +42,53 @@ of the working node, so the current is within 1% of its target at every corner.
 | idle | `idd_ua` | no sensor current (R_WE of 1 GOhm) |
 | noise | `in_rms_na`, the larger of 6 and 60 uA | 1 Hz to 1 kHz, the cell's resistors noiseless, `cdl_we` |
 | loop | `pm_deg`, `phase_min_deg` | double injection at the RE pin, 6 and 60 uA, `cdl_we`, `c_pin`, `r_re` |
-| startup | `settle_ms`, the larger of a 1 us and a 10 ms supply ramp | no sensor current, judged against the operating point |
-| compliance | `drop_v` | 60 uA, R_CE raised until V(RE) moves by 20 mV |
+| startup | `settle_ms`, the larger of a 1 us and a 10 ms supply ramp | no sensor current, judged against the operating point, gmin at 1e-15 |
+| compliance | `drop_v` | 60 uA, R_CE raised until V(RE) moves by 20 mV from its value with R_CE at 2 Ohm |
 | psrr | `psrr_db` | 100 Hz on the supply, 60 uA |
+
+The compliance bench prints no figure for a block whose V(RE) has already moved by 20 mV with the
+nominal 2 kOhm counter branch. The start-up bench lowers ngspice's gmin to 1e-15, because at the
+default the junction conductances alone pulled a bias tree without its start-up branch out of its
+dead state at tt and ff_hot_high. Even at 1e-15 such a tree starts at tt through the devices' own
+leakage (2.96 ms), so the start-up fault is caught at ss_cold_low and ff_hot_high.
 
     make sim CORNER=ss_cold_low   # every deck at one locked corner with plain ngspice
     make cace                     # CACE over every combination of the datasheet's conditions
     make cace-typical             # CACE at the typical condition alone, held equal to the decks
 
-CACE's corner moves the transistors only; the sign-off's corners move the passives too. `make cace`
-runs 360 simulations, one for each bench and combination of corner, supply and temperature (and
-C_WE for the loop bench), one ngspice job per core; it took 236 s on an 8-core machine.
+CACE judges every row, stretch rows too, so a missed stretch row shows as Fail in its summary.
+`gamut.benches cace` fails only on a binding row, or on a row that CACE could not judge, and prints
+each missed stretch row by name. CACE's corner moves the transistors only; the sign-off's corners
+move the passives too. `make cace` runs 360 simulations, one for each bench and combination of
+corner, supply and temperature (and C_WE for the loop bench), one ngspice job per core. It took
+236 s on an 8-core machine.
 
 ## Tools
 
-The project needs Magic, xschem, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3.11 with
-PyYAML and CACE (`pip install -e '.[test,cace]'`), and `signoff`, the sign-off command. Only the
-last line of `signoff run` reading SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending.
+The project needs Magic, xschem, ngspice, the sky130A PDK under `PDK_ROOT`, and `signoff`, the
+sign-off command. Only the last line of `signoff run` reading SIGNOFF PASS is signed off. Items not
+met yet are listed in signoff/pending.
+
+The Python packages (PyYAML, pytest and CACE 2.13.0) live in `.venv`, which `make` creates on first
+use with `python3 -m venv` and fills with `pip install -e '.[test,cace]'`. The venv is made from the
+`python3` found on PATH, which must be 3.11 or newer: with pyenv's shims on PATH that is 3.11, and
+without them Debian's own 3.13. `make PYTHON3=python3.11` picks another. CACE imports matplotlib's
+Tk backend, so that Python needs tkinter (Debian's `python3-tk`, which `.ci/run` installs where it is
+missing). They are installed again when pyproject.toml changes.
+
+`xschem/xschemrc` sources the kit's xschemrc and adds the project's symbols and the bench templates.
+xschem reads it when started in that folder, so a schematic is opened with
+
+    cd xschem && xschem potentiostat.sch
+
+The Makefile netlists the cells with it. The bench templates are netlisted with the kit's xschemrc,
+as CACE does, so that the potentiostat's symbol stays a primitive there.
 
 ## Commands
 
     make          # every view: device fit, sizing, xschem netlists, generated layouts, sizing report
     make test     # the build, pytest, the whole sign-off and a CACE pass at the typical condition
 
-`make size` writes the sizes into the committed schematics and `make lock` copies the locked limits.
-Both are run by hand.
+Both set themselves up on a fresh machine, and `.ci/run` installs only the system packages and calls
+`make test`. `make size` writes the sizes into the committed schematics and `make lock` copies the
+locked limits. Both are run by hand.

@@ -14,10 +14,10 @@ SIZES = build/sizing/sizes.json
 SIZED = $(CELLS:%=build/sizing/xschem/%.sch)
 
 REPORT = build/sizing/sizing.rst
-BENCHES = dc idle noise loop startup compliance psrr
+BENCHES = dc idle noise loop startup compliance psrr mismatch
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all venv fit sizing sized size netlist layout report benches sim cace cace-typical test pytest signoff lock clean
+.PHONY: all venv fit sizing sized size netlist layout report benches sim mc cace cace-typical test pytest signoff lock clean
 
 all: sizing netlist layout report benches
 
@@ -91,6 +91,14 @@ $(BENCH_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) cace/
 CORNER ?= tt
 sim: all | $(SETUP)
 	$(PYTHON) -m gamut.benches sim --corner $(CORNER)
+
+# the mismatch bench through the sign-off's own sampling at 2.7 V and the row's currents, with the
+# statistics of each current; commit a 300-sample table as doc/mismatch.rst
+SAMPLES ?= 300
+mc: all | $(SETUP)
+	signoff sim signoff/potentiostat.toml mismatch --samples $(SAMPLES) --out build/mc/runs
+	$(PYTHON) -m gamut.mc build/mc/runs --samples $(SAMPLES) --out build/mc/mismatch.rst \
+		--command 'make mc SAMPLES=$(SAMPLES)'
 
 # CACE over every combination of the datasheet's conditions, or at the typical condition alone
 cace: all | $(SETUP)

@@ -217,3 +217,49 @@ parameters:
         format: ascii
         suffix: .data
         variables: [psrr_db]
+  mismatch:
+    display: mismatch bench
+    description: Monte Carlo over the kit's mismatch models at 2.7 V and the typical corner, one sample for each iteration (its seed), at 6, 30 and 60 uA; R_WE set from the working node's potential, iout joined to vout through a 0 V source
+    spec:
+      gain_pct:
+        display: gain mismatch (%)
+        description: signed gain deviation 100 x (I(iout) / I(sensor) - 1) of each sample, in percent; CACE holds every sample within the bounds, while the sign-off holds the mean plus and minus 3 sigma of 40 samples within them
+        minimum:
+          value: -3
+        maximum:
+          value: 3
+    conditions:
+      vdd:
+        display: supply
+        description: supply voltage
+        unit: V
+        typical: 2.7
+      temperature:
+        display: temperature
+        description: ambient temperature
+        unit: °C
+        typical: 27
+      corner:
+        display: corner
+        description: the kit's typical corner with its mismatch models
+        typical: tt_mm
+      isense:
+        display: sensor current
+        description: target of the current through R_WE
+        unit: A
+        typical: 6u
+        enumerate: [6u, 30u, 60u]
+      iterations:
+        display: iterations
+        description: one mismatch sample each, seeded by its number
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: mismatch.sch
+        collate: iterations
+        format: ascii
+        suffix: .data
+        variables: [gain_pct, potential_mv]

@@ -49,12 +49,15 @@ built yet says so and keeps its open item in signoff/pending.
 |    |                                  |          | refuses it; RL keeps vout under 0.95 V | tests/test_sizing.py; the dc bench at ff_hot_high and ss_cold_low in     |
 |    |                                  |          | at 60 uA, high-R corner                | signoff run                                                              |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 9  | wider mirror, same mismatch      | moderate | the mirror's length is chosen for      | tests/test_mirror_mismatch.py (40 samples at 2.7 V)                      |
-|    |                                  |          | mismatch, its width for headroom       |                                                                          |
+| 9  | wider mirror, same mismatch      | moderate | the mirror's length is chosen for      | tests/test_mirror_mismatch.py (40 samples at 2.7 V); the mismatch bench  |
+|    |                                  |          | mismatch, its width for headroom       | in signoff run (40 samples at each current, 1.47% worst at 6 uA); make   |
+|    |                                  |          |                                        | mc with 300 samples in doc/mismatch.rst                                  |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 10 | mismatch sampled at 30 uA only   | serious  | the mirror is sized at 6 uA, and the   | tests/test_mirror_mismatch.py runs the output mirror at 6, 30 and 60 uA  |
-|    | while 6 uA is worst              |          | row bounds the signed gain at 6, 30    | and checks that 6 uA is worst; the potentiostat's mismatch bench is not  |
-|    |                                  |          | and 60 uA                              | written yet                                                              |
+| 10 | mismatch sampled at 30 uA only   | serious  | the mirror is sized at 6 uA, and the   | the mismatch bench of the whole potentiostat in signoff run, 40 samples  |
+|    | while 6 uA is worst              |          | row bounds the signed gain at 6, 30    | at each of 6, 30 and 60 uA (mean plus 3 sigma 1.47% at 6 uA, the worst); |
+|    |                                  |          | and 60 uA                              | doc/mismatch.rst (300 samples, make mc); tests/test_mismatch.py;         |
+|    |                                  |          |                                        | tests/test_mirror_mismatch.py runs the output mirror alone and checks    |
+|    |                                  |          |                                        | that 6 uA is worst                                                       |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 11 | start-up row passes when V(RE)   | serious  | the settled value is V(RE) from an     | test_waveform_that_settles_60_mv_high_fails and                          |
 |    | settles at a wrong potential     |          | operating point at the same corner,    | test_waveforms_60_mv_high_would_pass_against_their_last_point in         |

@@ -39,9 +39,10 @@ OUT = ROOT / "build" / "benches"
 
 PLACEHOLDER = re.compile(r"CACE\{([^{}]*)\}")
 DATA_LINE = re.compile(r"(?i)^(\s*)echo\s+((?:\$&\w+\s+)+)>\s*CACE\{simpath\}/CACE\{filename\}_CACE\{N\}\.data\s*$")
-# lines that load what the sign-off supplies for each corner: the cell's netlist, the models, the temperature
+# lines that load what the sign-off supplies for each corner and sample: the cell's netlist, the
+# models, the temperature and the mismatch seed
 SUPPLIED = {"DUT_path": ".include", "include_DUT": ".include", "PDK_ROOT": ".lib", "PDK": ".lib",
-            "corner": ".lib", "temperature": ".temp"}
+            "corner": ".lib", "temperature": ".temp", "iterations": ".option"}
 # CACE's names for its own run; a plain deck has no use for them
 RUN_NAMES = {"simpath", "filename", "N", "random", "jobs", "templates", "DUT_name", "netlist_source"}
 
@@ -69,7 +70,7 @@ def datasheet(path=DATASHEET):
             raise BenchError(f"{path}: bench {name} needs a template and its variables")
         defaults = common | _typicals(parameter.get("conditions") or {}, path)
         found[name] = {"template": settings["template"], "variables": [str(v) for v in settings["variables"]],
-                       "defaults": defaults}
+                       "defaults": defaults, "collate": settings.get("collate")}
     if not found:
         raise BenchError(f"{path} has no ngspice bench")
     return found
@@ -83,6 +84,8 @@ def _typicals(conditions, path):
             values[name] = spec["typical"]
         elif spec.get("enumerate"):
             values[name] = spec["enumerate"][0]
+        elif "minimum" in spec:
+            values[name] = spec["minimum"]
         else:
             raise BenchError(f"{path}: condition {name} has no typical value")
     return values
@@ -250,36 +253,64 @@ def against(out=OUT, sheet=DATASHEET, cell_netlist=NETLIST):
     return found
 
 
+# CI's short CACE pass runs this many mismatch samples
+TYPICAL_ITERATIONS = 4
+
+
 def typical_sheet(sheet=DATASHEET, out=ROOT / "build" / "cace"):
-    """A copy of the datasheet with every condition at its typical value, for CI's short CACE pass."""
+    """A copy of the datasheet with every condition at its typical value, for CI's short CACE pass;
+    a collated Monte Carlo bench keeps its first few iterations."""
     data = yaml.safe_load(Path(sheet).read_text())
     for conditions in [data.get("default_conditions") or {}] + [
             (p or {}).get("conditions") or {} for p in (data.get("parameters") or {}).values()]:
         for name, spec in list(conditions.items()):
             conditions[name] = {key: value for key, value in spec.items() if key not in ("minimum", "maximum", "enumerate", "step", "stepsize")}
-            conditions[name]["typical"] = _typicals({name: spec}, sheet)[name]
+            if name == "iterations":
+                first = int(spec.get("minimum", 1))
+                conditions[name] |= {"minimum": first, "maximum": first + TYPICAL_ITERATIONS - 1,
+                                     "step": "linear", "stepsize": 1}
+            else:
+                conditions[name]["typical"] = _typicals({name: spec}, sheet)[name]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     data["paths"]["root"] = "../.."
     data["paths"]["templates"] = "cace/templates"
     path = out / "potentiostat.yaml"
-    path.write_text("# written by gamut.benches from cace/potentiostat.yaml: every condition at its typical value\n"
+    path.write_text("# written by gamut.benches from cace/potentiostat.yaml: every condition at its typical value,\n"
+                    f"# and {TYPICAL_ITERATIONS} iterations of each Monte Carlo bench\n"
                     + yaml.safe_dump(data, sort_keys=False, allow_unicode=True))
     return path
 
 
+def _data_values(path, variables):
+    words = path.read_text().split()
+    if len(words) != len(variables) or not all(re.fullmatch(spice.NUMBER, word) for word in words):
+        raise BenchError(f"{path} holds {' '.join(words)!r}, not one number for each of {', '.join(variables)}")
+    return dict(zip([v.lower() for v in variables], map(float, words)))
+
+
 def cace_figures(run_folder, sheet=DATASHEET):
-    """{bench: {figure: value}} from the data files of a CACE run at one condition."""
+    """{bench: {figure: value}} from the data files of a CACE run at one condition; the
+    collated Monte Carlo benches are left to cace_samples."""
     found = {}
     for name, bench in datasheet(sheet).items():
+        if bench["collate"]:
+            continue
         files = sorted(Path(run_folder).glob(f"*/parameters/{name}/run_*/{Path(bench['template']).stem}_*.data"))
         if len(files) != 1:
             raise BenchError(f"{len(files)} CACE data files of bench {name} under {run_folder}, not one")
-        words = files[0].read_text().split()
-        if len(words) != len(bench["variables"]) or not all(re.fullmatch(spice.NUMBER, word) for word in words):
-            raise BenchError(f"{files[0]} holds {' '.join(words)!r}, not one number for each of {', '.join(bench['variables'])}")
-        found[name] = dict(zip([v.lower() for v in bench["variables"]], map(float, words)))
+        found[name] = _data_values(files[0], bench["variables"])
     return found
+
+
+def cace_samples(run_folder, name, count, sheet=DATASHEET):
+    """[{figure: value}] of each iteration of a collated bench in a CACE run at one condition;
+    exactly `count` data files must be there."""
+    bench = datasheet(sheet)[name]
+    files = sorted(Path(run_folder).glob(f"*/parameters/{name}/run_*/run_*/{Path(bench['template']).stem}_*.data"))
+    if len(files) != count:
+        raise BenchError(f"{len(files)} CACE data files of bench {name} under {run_folder}, not {count}")
+    return [_data_values(path, bench["variables"]) for path in files]
 
 
 def disagreements(first, second, relative=1e-3, absolute=1e-9):
@@ -386,13 +417,21 @@ def cace(typical=False, jobs=None):
         raise BenchError(f"cace exited 0, but its summary fails {', '.join(binding + stretch)}")
     if binding:
         raise BenchError("CACE fails binding rows:\n" + "\n".join(statuses[key][1] for key in binding))
-    misses = [f"stretch row {stretch_figures()[key]} missed in CACE: {statuses[key][1]}" for key in stretch]
+    notes = [f"stretch row {stretch_figures()[key]} missed in CACE: {statuses[key][1]}" for key in stretch]
     if not typical:
-        return log, {}, misses
+        return log, {}, notes
     measured = cace_figures(runs)
-    if differ := disagreements(measured, sim("tt")):
+    plain = [name for name, bench in datasheet().items() if not bench["collate"]]
+    if differ := disagreements(measured, sim("tt", only=plain)):
         raise BenchError("CACE and the plain decks disagree at the typical condition: " + "; ".join(differ))
-    return log, measured, misses
+    # a Monte Carlo bench draws its samples by CACE's seeds, which the plain decks do not share
+    for name, bench in datasheet().items():
+        if bench["collate"]:
+            samples = cace_samples(runs, name, TYPICAL_ITERATIONS)
+            for figure in samples[0]:
+                values = [sample[figure] for sample in samples]
+                notes.append(f"CACE typical {name}.{figure}: {len(values)} samples from {min(values):.6g} to {max(values):.6g}")
+    return log, measured, notes
 
 
 def main():
@@ -420,9 +459,9 @@ def main():
                 for figure, value in values.items():
                     print(f"{args.corner} {bench}.{figure} = {value:.6g}")
         else:
-            log, measured, misses = cace(args.typical)
+            log, measured, notes = cace(args.typical)
             print(log[-4000:])
-            for line in misses:
+            for line in notes:
                 print(line)
             for bench, values in measured.items():
                 for figure, value in values.items():

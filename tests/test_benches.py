@@ -268,6 +268,9 @@ def test_typical_sheet_keeps_one_value_of_each_condition(tmp_path):
     conditions = [sheet["default_conditions"]] + [p.get("conditions") or {} for p in sheet["parameters"].values()]
     for group in conditions:
         for name, spec in group.items():
+            # a Monte Carlo bench keeps a few iterations (tests/test_mismatch.py)
+            if name == "iterations":
+                continue
             assert set(spec) & {"minimum", "maximum", "enumerate"} == set(), name
             assert "typical" in spec, name
     assert sheet["default_conditions"]["corner"]["typical"] == "tt"

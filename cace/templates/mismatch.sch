@@ -1,0 +1,80 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mismatch bench: one sensor current, R_WE set from the working node's potential, one mismatch sample a run} -320 -260 0 0 0.3 0.3 {}
+T {iout is joined to vout through viout; the signed gain deviation is 100 (I(iout) / I(sensor) - 1)} -320 -225 0 0 0.3 0.3 {}
+C {potentiostat.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -100 -20 0 0 {name=l3 lab=re}
+C {lab_pin.sym} 100 -20 0 0 {name=l4 lab=ce}
+C {lab_pin.sym} 100 20 0 0 {name=l5 lab=iout}
+C {lab_pin.sym} -100 20 0 0 {name=l6 lab=vout}
+C {vsource.sym} -300 0 0 0 {name=vsupply value=CACE\{vdd\} savecurrent=false}
+C {lab_pin.sym} -300 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -300 30 0 0 {name=l8 lab=0}
+C {vsource.sym} 200 60 0 0 {name=viout value=0 savecurrent=false}
+C {lab_pin.sym} 200 30 0 0 {name=l9 lab=iout}
+C {lab_pin.sym} 200 90 0 0 {name=l10 lab=vout}
+C {three_electrode_cell.sym} 400 0 0 0 {name=xcell cdl_we=200n r_we=100k r_ce=2k r_s1=200 r_s2=200 r_re=5k noisy=1}
+C {lab_pin.sym} 320 -20 0 0 {name=l11 lab=ce}
+C {lab_pin.sym} 320 20 0 0 {name=l12 lab=re}
+C {lab_pin.sym} 480 0 0 0 {name=l13 lab=we}
+C {vsource.sym} 600 0 0 0 {name=vwe value=0 savecurrent=false}
+C {lab_pin.sym} 600 -30 0 0 {name=l14 lab=we}
+C {lab_pin.sym} 600 30 0 0 {name=l15 lab=0}
+C {capa.sym} -200 200 0 0 {name=cre value=10p m=1}
+C {lab_pin.sym} -200 170 0 0 {name=l16 lab=re}
+C {lab_pin.sym} -200 230 0 0 {name=l17 lab=0}
+C {capa.sym} -100 200 0 0 {name=cce value=10p m=1}
+C {lab_pin.sym} -100 170 0 0 {name=l18 lab=ce}
+C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
+C {code_shown.sym} 0 140 0 0 {name=control only_toplevel=false value="
+.include CACE\{root\}/models/three_electrode_cell.spice
+.include CACE\{DUT_path\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.temp CACE\{temperature\}
+* one seed for each iteration, so that each draws its own mismatch; the sign-off seeds its own samples
+.option seed=CACE\{iterations\}
+* the target current, carried into the control block as a voltage since a parameter is not read there
+iref 0 ref CACE\{isense\}
+rref ref 0 1
+.control
+set num_threads=1
+* every scalar is made here, in the constant plot, so that it outlives the operating points; no
+* name is that of a node, or the operating point's vector of that node would take the value
+let target = 0
+let pass = 0
+let rnew = 0
+let sensor = 0
+let output = 0
+let vre = 0
+op
+let target = v(ref)
+* R_WE from the potential of the working node, three times, so the current settles on its target
+while pass < 3
+  let rnew = v(xcell.working) / target
+  alter r.xcell.rwe = $&rnew
+  op
+  let pass = pass + 1
+end
+let sensor = i(vwe)
+let output = i(viout)
+let vre = v(re) - v(we)
+setplot const
+let target_miss_pct = 100 * abs(sensor / target - 1)
+* figures begin
+let gain_pct = 100 * (output / sensor - 1)
+let potential_mv = 1e3 * vre
+* figures end
+if target_miss_pct > 1
+  echo the sensor current missed its target by $&target_miss_pct percent, so no figure is written
+else
+  echo $&gain_pct $&potential_mv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
+.endc
+"}

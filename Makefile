@@ -79,6 +79,7 @@ build/netlist/potentiostat.spice: xschem/bias_tree.sch xschem/bias_tree.sym xsch
 
 layout: $(SIZES) | $(SETUP)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
+	$(PYTHON) -m gamut.cells.bias_tree build/layout --sizes $(SIZES)
 
 # the plain decks of the CACE testbenches, which the sign-off runs
 benches: $(BENCH_DECKS)

@@ -22,7 +22,8 @@ def _row(cells, widths):
 def si(value, unit, digits=3):
     for factor, prefix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""),
                            (1e3, "k"), (1e6, "M")):
-        if abs(value) < factor * 1000:
+        # compare after rounding, so that 999.97 nA reads 1 uA and not 1e+03 nA
+        if abs(float(f"{value / factor:.{digits}g}")) < 1000:
             return f"{value / factor:.{digits}g} {prefix}{unit}"
     return f"{value:.{digits}g} {unit}"
 

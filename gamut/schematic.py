@@ -5,6 +5,7 @@ from pathlib import Path
 
 ATTRIBUTES = ("W", "L", "mult")
 KIT_SYMBOL = re.compile(r"^C \{sky130_fd_pr/\S+\.sym\}")
+FIXED_WIDTH = re.compile(r"^C \{sky130_fd_pr/res_\w+_(\dp\d+)\.sym\}")
 
 
 class SchematicError(ValueError):
@@ -45,11 +46,18 @@ def apply_sizes(text, sizes, cell):
         if name in seen:
             raise SchematicError(f"{cell}: {name} is drawn twice")
         seen.add(name)
+        fixed = FIXED_WIDTH.search(lines[start])
         for attribute in ATTRIBUTES:
             value = sizes[name].get(attribute)
             if value is None:
                 raise SchematicError(f"{cell}: the sizing gives {name} no {attribute}")
             rows = [k for k in range(start + 1, end) if lines[k].startswith(f"{attribute}=")]
+            # a resistor symbol of one fixed width carries it in its name and has no W
+            if fixed and attribute == "W" and not rows:
+                width = float(fixed[1].replace("p", "."))
+                if abs(width - value) > 1e-9:
+                    raise SchematicError(f"{cell}: {name} is drawn {width:g} um wide, but the sizing gives W={value:g}")
+                continue
             if len(rows) != 1:
                 raise SchematicError(f"{cell}: {name} has {len(rows)} lines of {attribute}, not one")
             lines[rows[0]] = f"{attribute}={value:g}"

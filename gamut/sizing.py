@@ -58,6 +58,13 @@ FILTER_CAP_UNITS = 2
 REFERENCE_WIDTH = 0.69
 FILTER_WIDTH = 0.35
 LOAD_WIDTH = 1.41
+# straight segments of each poly resistor in the layout; a length is rounded so that every
+# segment is a whole number of 10 nm, because the kit's generator centres the body and Magic
+# would round both ends of a length on the odd 5 nm grid outwards
+REFERENCE_SEGMENTS = 10
+FILTER_SEGMENTS = 12
+LOAD_SEGMENTS = 2
+SEGMENT_GRID = 0.01
 # the margin of the loop: the RE pole is placed this many times above the crossover
 RE_POLE_RATIO = 3.0
 
@@ -160,6 +167,16 @@ def width_for_inversion(unit, current, l, coefficient):
 
 def round_up(value, step=1.0):
     return math.ceil(value / step - 1e-9) * step
+
+
+def segmented_length(length, segments):
+    """The length nearest to `length` that splits into `segments` equal lengths on the segment grid."""
+    if not isinstance(segments, int) or segments < 1:
+        raise SizingError(f"{segments!r} segments")
+    steps = round(length / (segments * SEGMENT_GRID))
+    if steps < 1:
+        raise SizingError(f"a length of {length} um cannot be cut into {segments} segments")
+    return round(steps * segments * SEGMENT_GRID, 3)
 
 
 # thesis equations
@@ -308,11 +325,11 @@ class Sizing:
         core_vgs = vgs(unit, REFERENCE_CURRENT, w, CORE_L)
         resistance = reference_resistor(core_vgs, REFERENCE_CURRENT)
         resistor = self.resistor("tt", "res_xhigh_po")
-        length = round((resistance - resistor["head"]) / resistor["ohm_per_um"], 2)
+        length = segmented_length((resistance - resistor["head"]) / resistor["ohm_per_um"], REFERENCE_SEGMENTS)
         self.core_w = w
         for name in ("MA", "MB", "MCB", "MS13"):
             self.place("bias_tree", name, w, CORE_L, name=NFET)
-        self.sizes["bias_tree"]["RREF"] = {"W": REFERENCE_WIDTH, "L": length, "mult": 1}
+        self.sizes["bias_tree"]["RREF"] = {"W": REFERENCE_WIDTH, "L": length, "mult": 1, "segments": REFERENCE_SEGMENTS}
         self.predictions["core"] = {"w_over_l": w / CORE_L, "vgs_tt": core_vgs, "r_ohm": resistance,
                                     "square_law": square_law_holds(unit, REFERENCE_CURRENT, w, CORE_L)}
         currents = {}
@@ -479,8 +496,8 @@ class Sizing:
     def size_filter(self):
         resistor = self.resistor("tt", "res_xhigh_po")
         per_um = resistor["ohm_per_um"] * REFERENCE_WIDTH / FILTER_WIDTH
-        length = round((FILTER_R - resistor["head"]) / per_um, 2)
-        self.sizes["bias_tree"]["RF"] = {"W": FILTER_WIDTH, "L": length, "mult": 1}
+        length = segmented_length((FILTER_R - resistor["head"]) / per_um, FILTER_SEGMENTS)
+        self.sizes["bias_tree"]["RF"] = {"W": FILTER_WIDTH, "L": length, "mult": 1, "segments": FILTER_SEGMENTS}
         cox = self.unit("tt", PFET, CAP_L).cox
         self.place("bias_tree", "MCF", *capacitor_unit(FILTER_C / FILTER_CAP_UNITS, cox), FILTER_CAP_UNITS)
         self.predictions["filter"] = {"pole_hz": 1 / (2 * math.pi * FILTER_R * FILTER_C)}
@@ -491,8 +508,8 @@ class Sizing:
         high = self.resistor(self.high_r, "res_high_po")
         spread = high["ohm_per_um"] / typical["ohm_per_um"]
         load = load_resistor(VOUT_TARGET, SENSOR_MAX, spread)
-        length = round((load - typical["head"]) / typical["ohm_per_um"], 2)
-        self.sizes["potentiostat"]["RL"] = {"W": LOAD_WIDTH, "L": length, "mult": 1}
+        length = segmented_length((load - typical["head"]) / typical["ohm_per_um"], LOAD_SEGMENTS)
+        self.sizes["potentiostat"]["RL"] = {"W": LOAD_WIDTH, "L": length, "mult": 1, "segments": LOAD_SEGMENTS}
         worst = output_voltage(SENSOR_MAX, high["head"] + high["ohm_per_um"] * length)
         self.check("vout at 60 uA, high-R corner", worst, VOUT_LIMIT, unit="V")
         self.load = load

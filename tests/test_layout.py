@@ -112,3 +112,23 @@ def test_l_shaped_ring_gets_a_well_over_its_bounding_box():
     outer = ring.outer
     assert outer[0] == (-reach - 0.5 - 0.3, -reach - 0.5 - 0.3)
     assert outer[2] == (30 + reach + 0.5 + 0.3, 25 + reach + 0.5 + 0.3)
+
+
+def test_substrate_bar_crosses_a_ring_without_the_well():
+    ring = guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), well=False, substrate_bars=[12])
+    strips = [b for b in _painted(ring.tcl, "mvpsd") if (b[0], b[2]) == (-0.3, 20.3) and abs(b[3] - b[1] - 0.6) < 1e-9]
+    assert sorted(round((b[1] + b[3]) / 2, 3) for b in strips) == [0.0, 12.0, 30.0]
+    assert _painted(ring.tcl, "mvnsd") == []
+
+
+@pytest.mark.parametrize("options", [{"well": True}, {"well": False, "vertices": L_SHAPE, "box": None}])
+def test_substrate_bar_in_a_well_or_an_odd_ring_fails(options):
+    arguments = {"box": (0, 0, 20, 30), **options}
+    with pytest.raises(LayoutError, match="substrate bars"):
+        guard_ring("g", "vdd", "vss", substrate_bars=[12], **arguments)
+
+
+@pytest.mark.parametrize("height", [0.5, 29.5])
+def test_substrate_bar_outside_the_ring_fails(height):
+    with pytest.raises(LayoutError, match="not inside the ring"):
+        guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), well=False, substrate_bars=[height])

@@ -69,3 +69,22 @@ def test_committed_schematics_carry_the_sizing():
     for cell, values in sizes.items():
         text = (ROOT / "xschem" / f"{cell}.sch").read_text()
         assert schematic.apply_sizes(text, values, cell) == text, cell
+
+
+FIXED = """C {sky130_fd_pr/res_xhigh_po_0p69.sym} 160 -20 0 0 {name=RREF
+L=100
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}"""
+
+
+def test_fixed_width_resistor_takes_its_length_and_no_width_line():
+    text = schematic.apply_sizes(FIXED, {"RREF": {"W": 0.69, "L": 260.6, "mult": 1}}, "tree")
+    assert "L=260.6" in text and "W=" not in text
+
+
+@pytest.mark.parametrize("width", [0.35, 0.7])
+def test_fixed_width_resistor_of_another_width_fails(width):
+    with pytest.raises(SchematicError, match="0.69 um wide"):
+        schematic.apply_sizes(FIXED, {"RREF": {"W": width, "L": 260.6, "mult": 1}}, "tree")

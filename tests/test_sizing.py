@@ -171,3 +171,34 @@ def test_m2_runs_where_the_square_law_is_refused():
     result = sizing.size(built_fit())
     assert result["predictions"]["m2"]["square_law"] is False
     assert result["predictions"]["m2"]["inversion"] < 1
+
+
+def test_segmented_length_by_hand():
+    # 260.57 um in ten segments of whole 10 nm: 26.06 um each, not 26.055
+    assert sizing.segmented_length(260.57, 10) == 260.6
+    assert sizing.segmented_length(260.54, 10) == 260.5
+    assert sizing.segmented_length(61.44, 2) == 61.44
+    assert sizing.segmented_length(61.436, 2) == 61.44
+
+
+@pytest.mark.parametrize("segments", [0, -2, 2.5, "10"])
+def test_bad_segment_count_fails(segments):
+    with pytest.raises(SizingError):
+        sizing.segmented_length(260.57, segments)
+
+
+def test_length_too_short_for_its_segments_fails():
+    with pytest.raises(SizingError):
+        sizing.segmented_length(0.01, 10)
+
+
+def test_every_resistor_splits_onto_the_grid():
+    sizes = json.loads((ROOT / "build" / "sizing" / "sizes.json").read_text())["sizes"]
+    found = 0
+    for cell in sizes.values():
+        for name, entry in cell.items():
+            if "segments" in entry:
+                steps = entry["L"] / entry["segments"] / sizing.SEGMENT_GRID
+                assert abs(steps - round(steps)) < 1e-6, name
+                found += 1
+    assert found == 3

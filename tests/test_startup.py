@@ -1,8 +1,10 @@
 """The startup deck's figure lines are taken from the generated deck, between '* figures begin' and
 '* figures end', and run on made-up waveforms: fast_time and fast_vre after the 1 us ramp,
 slow_time and slow_vre after the 10 ms ramp, vre_op from the operating point."""
+import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -137,14 +139,45 @@ def make_netlist(folder):
     return folder / "build" / "netlist" / "potentiostat.spice"
 
 
+def build_bias_tree(folder):
+    # the layout takes its sizes from the sizing that this checkout has just run
+    sizes = ROOT / "build" / "sizing" / "sizes.json"
+    assert sizes.is_file(), "no sizes; run make sizing first"
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    done = subprocess.run([sys.executable, "-m", "gamut.cells.bias_tree", "build/layout", "--sizes", str(sizes)],
+                          cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "build" / "layout"
+
+
 @pytest.fixture(scope="module")
-def faulted(tmp_path_factory):
-    return make_netlist(patched_copy(tmp_path_factory.mktemp("startup_removed"), FAULTS / "startup_removed.patch"))
+def faulted_copy(tmp_path_factory):
+    return patched_copy(tmp_path_factory.mktemp("startup_removed"), FAULTS / "startup_removed.patch")
+
+
+@pytest.fixture(scope="module")
+def faulted(faulted_copy):
+    return make_netlist(faulted_copy)
 
 
 def test_clean_copy_netlists_with_its_start_up_devices(tmp_path):
     netlist = make_netlist(tracked_copy(tmp_path)).read_text()
     assert len(START_UP.findall(netlist)) == 14
+
+
+def start_up_cells(layout):
+    spice = (layout / "bias_tree.layout.spice").read_text()
+    cells = re.findall(r"(?m)^use \S+\s+(MS\d+)", (layout / "bias_tree" / "bias_tree.mag").read_text())
+    return re.findall(r"(?m)^XMS\d+", spice), cells
+
+
+def test_clean_copy_lays_out_its_start_up_devices(tmp_path):
+    devices, cells = start_up_cells(build_bias_tree(tracked_copy(tmp_path)))
+    assert len(devices) == len(cells) == 14
+
+
+def test_startup_removed_lays_out_no_start_up_device(faulted_copy):
+    assert start_up_cells(build_bias_tree(faulted_copy)) == ([], [])
 
 
 @pytest.mark.parametrize("corner", ["ss_cold_low", "ff_hot_high"])

@@ -132,10 +132,9 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po.sym} 160 -20 0 0 {name=RREF
-W=0.69
-L=260.57
-model=res_xhigh_po
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 160 -20 0 0 {name=RREF
+L=260.6
+model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1
 }
@@ -433,10 +432,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po.sym} 2260 -300 0 0 {name=RF
-W=0.35
-L=321.58
-model=res_xhigh_po
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2260 -300 0 0 {name=RF
+L=321.6
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
 }

@@ -93,10 +93,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {output_mirror.sym} 1200 -260 0 0 {name=x2}
-C {sky130_fd_pr/res_high_po.sym} 1520 -300 0 0 {name=RL
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1520 -300 0 0 {name=RL
 L=61.44
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }

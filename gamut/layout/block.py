@@ -39,6 +39,25 @@ class Placed:
 
 
 @dataclass
+class Generated:
+    """A device cell that its kit generator draws from its own parameters, centred on (x, y)."""
+
+    name: str
+    generator: str
+    w: float
+    l: float
+    options: str
+    model: str
+    parameters: str
+    terminals: tuple
+    x: float
+    y: float
+
+    def spice(self):
+        return f"X{self.name} {' '.join(self.terminals)} {self.model} {self.parameters}"
+
+
+@dataclass
 class Track:
     """A metal 2 strap that ends at x_end, where a spine can pick it up."""
 
@@ -59,7 +78,12 @@ class Block:
 
     @property
     def units(self):
-        return sorted({(d.unit.device.generator, d.unit.w, d.unit.l) for d in self.devices})
+        return sorted({(d.unit.device.generator, d.unit.w, d.unit.l) for d in self.devices
+                       if isinstance(d, Placed)})
+
+    @property
+    def cells(self):
+        return sorted({(d.generator, d.w, d.l, d.options) for d in self.devices if isinstance(d, Generated)})
 
     def spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]

@@ -83,21 +83,26 @@ def _bar_height(value, points):
     return y
 
 
-def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True, bars=()):
+def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True, bars=(), substrate_bars=()):
     """An n+ ring in an n-well and a p+ substrate ring outside it, strapped in metal 1.
 
     The n+ ring follows the outline. The n-well and the p+ ring are drawn on the
     outline's bounding box, so an outline that is not a rectangle gets a rectangular
     well. bars are heights of n+ strips across the ring's inside, which keep every
     p-diffusion within the latch-up distance of a tap. With well=False only the p+
-    ring is drawn, on the outline itself.
+    ring is drawn, on the outline itself, and substrate_bars are heights of p+ strips
+    across it, which keep every n-diffusion within the latch-up distance of a
+    substrate tap.
     """
     points = outline(box, vertices)
     if bars and len(points) != 5:
         raise LayoutError("tap bars are drawn only across a rectangular ring")
     if bars and not well:
         raise LayoutError("tap bars are n+ strips and need the n-well")
+    if substrate_bars and (well or len(points) != 5):
+        raise LayoutError("substrate bars are drawn only across a rectangular ring without the n-well")
     bars = [_bar_height(y, points) for y in bars]
+    substrate_bars = [_bar_height(y, points) for y in substrate_bars]
     block = Block(name, [well_net, substrate_net] if well else [substrate_net])
     if well:
         reach = TAP_WIDTH / 2 + WELL_ENCLOSURE
@@ -109,6 +114,9 @@ def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True
         outer = outline(box=_bounds(points, reach + RING_GAP + TAP_WIDTH / 2))
     else:
         outer = points
+        left, _, right, _ = _bounds(points, 0.0)
+        for y in substrate_bars:
+            block.tcl += _tap([(left, y), (right, y)], "p")
     block.tcl += _tap(outer, "p")
     block.bbox = _bounds(outer, TAP_WIDTH / 2)
     block.inner = points

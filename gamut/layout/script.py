@@ -38,6 +38,9 @@ def magic_script(top, block, ports):
     for generator, w, l in block.units:
         lines.append(f'set gamut_generated({generator},{w:g},{l:g}) '
                      f'[magic::gencell_makecell {generator} w {w:g} l {l:g} nf 1 guard 0 full_metal 1]')
+    for generator, w, l, options in block.cells:
+        lines.append(f'set gamut_generated({generator},{w:g},{l:g}) '
+                     f'[magic::gencell_makecell {generator} w {w:g} l {l:g} {options}]')
     lines += [f"load {top} -silent", "units microns", "box values 0 0 0 0"]
     lines += block.tcl
     for index, (name, layer, box, direction, use) in enumerate(ports, 1):

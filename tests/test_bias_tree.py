@@ -1,0 +1,139 @@
+import json
+import re
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from gamut.cells import bias_tree
+from gamut.layout import LayoutError, Unit, device, device_chain, poly_resistor
+from gamut.layout import pattern
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "build" / "sizing" / "sizes.json"
+PFET = device("pfet_g5v0d10v5")
+
+
+def table():
+    assert SIZES.is_file(), "no sizes; run make sizing"
+    return json.loads(SIZES.read_text())["sizes"]["bias_tree"]
+
+
+def chain(count=3, links=("s1", "s2"), ends=("vdd", "x")):
+    names = [f"MS{index}" for index in range(1, count + 1)]
+    return device_chain("stack", Unit(PFET, 0.42, 20), count, ends, "vss", "vdd", names, list(links))
+
+
+# the series chain
+
+def test_chain_runs_drain_to_source_from_end_to_end():
+    lines = [line.split() for line in chain().spice().splitlines() if line.startswith("X")]
+    assert [words[1:5] for words in lines] == [["s1", "vss", "vdd", "vdd"], ["s2", "vss", "s1", "vdd"],
+                                              ["x", "vss", "s2", "vdd"]]
+
+
+def test_chain_ends_and_gate_leave_on_tracks_a_via_pad_apart():
+    tracks = sorted(chain(12, [f"s{k}" for k in range(1, 12)]).tracks, key=lambda track: track.y)
+    assert [track.net for track in tracks] == ["vdd", "x", "vss"]
+    assert min(b.y - a.y for a, b in zip(tracks, tracks[1:])) >= 0.74
+
+
+def test_lone_unit_takes_its_ends_on_separate_tracks():
+    block = device_chain("kick", Unit(device("nfet_g5v0d10v5"), 1, 1), 1, ("nr", "pd"), "x", "vss", ["MS14"], [])
+    heights = sorted(track.y for track in block.tracks)
+    assert len(heights) == 3 and min(b - a for a, b in zip(heights, heights[1:])) >= 0.74
+
+
+@pytest.mark.parametrize("count, links", [(0, []), (3, ["s1"]), (2.5, ["s1"]), (3, ["s1", "s1"]), (3, ["s1", "x"])])
+def test_bad_chain_fails(count, links):
+    with pytest.raises(LayoutError):
+        device_chain("stack", Unit(PFET, 0.42, 20), count, ("vdd", "x"), "vss", "vdd",
+                     [f"MS{k}" for k in range(3)], links)
+
+
+def test_nokit_chain_fails():
+    with pytest.raises(LayoutError):
+        device("nokit")
+
+
+# the bias tree
+
+def drawn():
+    """{instance: (total W, L)} of the laid-out tree, units of one instance summed."""
+    top, _ = bias_tree.layout(table())
+    found = defaultdict(lambda: [0.0, None])
+    for line in top.spice().splitlines():
+        if not line.startswith("X") or "dummy" in line:
+            continue
+        name = re.match(r"X(\w+?)(_\d+)?\s", line)[1]
+        sizes = dict(re.findall(r"\b([WL])=([0-9.]+)", line))
+        if "W" in sizes:
+            found[name][0] += float(sizes["W"])
+            found[name][1] = float(sizes["L"])
+        else:
+            # a resistor segment: its width is in the model's name, its lengths add up
+            width = re.search(r"_(\d)p(\d+)\s", line)
+            found[name][0] = float(f"{width[1]}.{width[2]}")
+            found[name][1] = (found[name][1] or 0.0) + float(sizes["L"])
+    return {name: tuple(value) for name, value in found.items()}
+
+
+def test_every_device_of_the_sizing_is_drawn_at_its_size():
+    sizes = table()
+    layout = drawn()
+    assert set(layout) == set(sizes)
+    for name, entry in sizes.items():
+        total_w = entry["W"] * (1 if name.startswith("R") else entry["mult"])
+        assert layout[name] == pytest.approx((total_w, entry["L"])), name
+
+
+def test_resistors_split_into_the_sizing_s_segments():
+    sizes = table()
+    for name, ends in (("RREF", ("vss", "nr")), ("RF", ("pbias", "pd"))):
+        entry = sizes[name]
+        block = poly_resistor(name.lower(), "res_xhigh_po", entry["W"], entry["L"], entry["segments"], ends, "vss")
+        assert len(block.devices) == entry["segments"]
+        assert sum(segment.l for segment in block.devices) == pytest.approx(entry["L"])
+
+
+def test_core_mirror_and_spare_share_one_centroid():
+    grid = pattern.common_centroid({"A": bias_tree.CORE_SPLIT, "B": bias_tree.CORE_SPLIT, "C": bias_tree.CORE_SPLIT},
+                                   rows=2)
+    assert len({pattern.centroid(grid, letter) for letter in "ABC"}) == 1
+    top, _ = bias_tree.layout(table())
+    places = defaultdict(list)
+    for placed in top.devices:
+        name = placed.name.split("_")[0]
+        if name in ("MP1", "MP2", "MSP"):
+            places[name].append((placed.x, placed.y))
+    centres = {tuple(round(sum(axis) / len(points), 3) for axis in zip(*points)) for points in places.values()}
+    assert len(centres) == 1
+
+
+def test_tracks_that_share_a_span_keep_a_via_pad_apart():
+    # tracks reach the spines on via 2 pads of 0.6 um, which need 0.14 um between them
+    top, _ = bias_tree.layout(table())
+    tracks = sorted(top.tracks, key=lambda track: track.y)
+    for index, track in enumerate(tracks):
+        for other in tracks[index + 1:]:
+            if other.y - track.y >= 0.74:
+                break
+            assert track.net == other.net, (track, other)
+
+
+def test_ports_are_on_metal_in_the_top_cell():
+    _, ports = bias_tree.layout(table())
+    assert [port[0] for port in ports] == bias_tree.PORTS == ["vdd", "vss", "pbias", "vcas", "spare"]
+    assert {port[1] for port in ports} == {"metal3"}
+
+
+def test_unit_split_off_the_grid_fails():
+    with pytest.raises(LayoutError, match="does not split"):
+        bias_tree.split(89.001, 4)
+
+
+def test_missing_size_fails():
+    sizes = table()
+    del sizes["MS14"]
+    with pytest.raises(LayoutError, match="MS14"):
+        bias_tree.layout(sizes)

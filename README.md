@@ -3,9 +3,10 @@
 An amperometric front end for enzyme-electrode glucose tests on SKY130, after the op-amp-free
 potentiostat of "A Low-Noise, Low-Power CMOS Amperometric Circuit for Glucose Sensing"
 (chapter 3). The sensor current flows through M4 into the diode M3, and M5 with its cascode Mc5
-mirrors it to the output. The first cell built is the output mirror, in pfet_g5v0d10v5 with
-common-centroid placement, dummies and an n-well guard ring. `gamut.layout` writes its layout
-as Magic Tcl.
+mirrors it to the output. `gamut.layout` is a library of layout primitives (device arrays,
+common-centroid mirrors, series chains, MOS capacitors, poly resistors, guard rings and metal 3
+spines) that writes Magic Tcl, and `gamut/cells` lays out the output mirror and the bias tree on
+it. doc/layout.rst describes the floorplans.
 
 | pin | direction | function |
 |---|---|---|

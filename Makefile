@@ -17,7 +17,7 @@ REPORT = build/sizing/sizing.rst
 BENCHES = dc idle noise loop startup compliance psrr mismatch
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all venv fit sizing sized size netlist layout report benches sim mc cace cace-typical test pytest signoff lock clean
+.PHONY: all venv fit sizing sized size netlist layout extraction report benches sim mc cace cace-typical test pytest signoff lock clean
 
 all: sizing netlist layout report benches
 
@@ -63,7 +63,7 @@ build/sizing/opcheck.json: build/netlist/potentiostat.spice $(SIZES) gamut/opche
 build/benches/against.json: $(BENCH_DECKS) build/netlist/potentiostat.spice models/three_electrode_cell.spice | $(SETUP)
 	$(PYTHON) -m gamut.benches against --out $@
 
-$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json gamut/report.py | $(SETUP)
+$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json build/sizing/g4.json build/extraction/rows.json gamut/report.py | $(SETUP)
 	$(PYTHON) -m gamut.report --out $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -77,9 +77,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile
 
 build/netlist/potentiostat.spice: xschem/bias_tree.sch xschem/bias_tree.sym xschem/output_mirror.sch xschem/output_mirror.sym
 
-layout: $(SIZES) | $(SETUP)
+LAYOUT = build/layout/potentiostat/potentiostat.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(SIZES) $(wildcard gamut/layout/*.py gamut/cells/*.py) | $(SETUP)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
 	$(PYTHON) -m gamut.cells.bias_tree build/layout --sizes $(SIZES)
+	$(PYTHON) -m gamut.cells.potentiostat build/layout --sizes $(SIZES)
+
+# every bench through the sign-off's own simulation, on the extracted layout and on the schematic,
+# for the report's comparison of the two
+EXTRACTED = build/extraction/layout/spec/values.csv build/extraction/schematic/spec/values.csv
+
+$(EXTRACTED) &: $(LAYOUT) $(BENCH_DECKS) $(CELLS:%=build/netlist/%.spice) signoff/potentiostat.toml
+	signoff sim signoff/potentiostat.toml $(BENCHES) --out build/extraction/layout > build/extraction.layout.txt
+	signoff sim signoff/potentiostat.toml $(BENCHES) --schematic --out build/extraction/schematic > build/extraction.schematic.txt
+
+extraction: build/extraction/rows.json build/sizing/g4.json
+
+build/extraction/rows.json: $(EXTRACTED) gamut/extraction.py signoff/potentiostat.limits.toml | $(SETUP)
+	$(PYTHON) -m gamut.extraction --out $@
+
+build/sizing/g4.json: $(EXTRACTED) gamut/loopstudy.py build/netlist/potentiostat.spice | $(SETUP)
+	$(PYTHON) -m gamut.loopstudy --out $@
 
 # the plain decks of the CACE testbenches, which the sign-off runs
 benches: $(BENCH_DECKS)

@@ -10,22 +10,27 @@ built yet says so and keeps its open item in signoff/pending.
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | #  | failing case                     | severity | fix                                    | test or run                                                              |
 +====+==================================+==========+========================================+==========================================================================+
-| 1  | noise through C_WE, 3.4-3.9 nA   | serious  | M2 and the Iin branch sized for        | noise bench at the three corners in signoff run (1.36 nA worst,          |
-|    |                                  |          | flicker, with the noise on V(RE)       | ff_hot_high, 60 uA); test_noise_at_60_ua_against_the_sizing (1 pF and    |
-|    |                                  |          | referred through 1/R_WE + j w C_WE     | 200 nF, within 20%) and test_m2_flicker_against_the_hand_check in        |
-|    |                                  |          |                                        | tests/test_noise.py; the bench beside the prediction in doc/sizing.rst   |
+| 1  | noise through C_WE, 3.4-3.9 nA   | serious  | M2 and the Iin branch sized for        | noise bench at the three corners in signoff run on the extracted layout  |
+|    |                                  |          | flicker, with the noise on V(RE)       | (1.36 nA worst, ff_hot_high, 60 uA);                                     |
+|    |                                  |          | referred through 1/R_WE + j w C_WE     | test_noise_at_60_ua_against_the_sizing (1 pF and 200 nF, within 20%) and |
+|    |                                  |          |                                        | test_m2_flicker_against_the_hand_check in tests/test_noise.py; the bench |
+|    |                                  |          |                                        | beside the prediction in doc/sizing.rst                                  |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 2  | single injection misreads margin | serious  | double injection                       | test_known_loop_reads_its_margin_by_hand and                             |
 |    |                                  |          |                                        | test_known_loop_by_voltage_injection_alone_misreads in                   |
 |    |                                  |          |                                        | tests/test_loop.py (tests/cases/loop/known_loop.spice)                   |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 3  | pole at RE, margin under 45 deg  | serious  | capacitor at g4 computed from the RE   | loop bench at three corners and three C_WE in signoff run (65.1 deg      |
-|    |                                  |          | pole and the 60 uA crossover           | worst, tt, 20 nF); test_pole_at_re_against_the_hand_calculation in       |
-|    |                                  |          |                                        | tests/test_loop.py; poles beside the bench in doc/sizing.rst             |
+| 3  | pole at RE, margin under 45 deg  | serious  | capacitor at g4 computed from the RE   | loop bench at three corners and three C_WE in signoff run on the         |
+|    |                                  |          | pole and the 60 uA crossover, counting | extracted layout (67.7 deg worst, ff_hot_high, 20 nF; 60.0 deg on the    |
+|    |                                  |          | M4's gate and the drains of M2 and M1  | schematic at tt, 20 nF); test_pole_at_re_against_the_hand_calculation in |
+|    |                                  |          |                                        | tests/test_loop.py; test_study_crossover_against_the_loop_bench in       |
+|    |                                  |          |                                        | tests/test_extraction.py; the capacitance at g4 device by device in      |
+|    |                                  |          |                                        | doc/sizing.rst                                                           |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias tree | start-up bench at three corners in signoff run (0.61 ms worst,           |
-|    |                                  |          |                                        | ss_cold_low); the fault startup_removed in signoff run (no settled value |
-|    |                                  |          |                                        | at ss_cold_low and ff_hot_high, see finding 12);                         |
+| 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias      | start-up bench at three corners in signoff run on the extracted layout   |
+|    |                                  |          | tree, schematic and layout             | (0.61 ms worst, ss_cold_low); the fault startup_removed in signoff run,  |
+|    |                                  |          |                                        | built with the layout, caught at ss_cold_low (7.18 ms after extraction,  |
+|    |                                  |          |                                        | see finding 12); test_startup_removed_lays_out_no_start_up_device,       |
 |    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices and                 |
 |    |                                  |          |                                        | test_deck_at_tt_against_a_second_simulation in tests/test_startup.py     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
@@ -64,15 +69,15 @@ built yet says so and keeps its open item in signoff/pending.
 |    |                                  |          | supply and cell                        | tests/test_startup.py; the start-up bench judges V(RE) against an        |
 |    |                                  |          |                                        | operating point at the same corner                                       |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 12 | start-up bench rescued by the    | serious  | the start-up bench runs with gmin at   | the fault startup_removed in signoff run: no settled value at            |
+| 12 | start-up bench rescued by the    | serious  | the start-up bench runs with gmin at   | on the schematic the fault startup_removed gives no settled value at     |
 |    | simulator's gmin                 |          | 1e-15                                  | ss_cold_low (V(RE) 822 mV off after both ramps) and ff_hot_high (569 mV  |
-|    |                                  |          |                                        | off after the 10 ms ramp); at tt the faulted tree settles in 2.96 ms     |
-|    |                                  |          |                                        | through leakage, which meets the row, so tt alone cannot show that the   |
-|    |                                  |          |                                        | branch works; the start-up bench with its branch in signoff run (0.61 ms |
-|    |                                  |          |                                        | worst, ss_cold_low);                                                     |
-|    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices (ss_cold_low and    |
-|    |                                  |          |                                        | ff_hot_high) and the faulted tree against a second simulation at tt and  |
-|    |                                  |          |                                        | ss_cold_low in tests/test_startup.py                                     |
+|    |                                  |          |                                        | off after the 10 ms ramp), and at tt settles in 2.96 ms through leakage, |
+|    |                                  |          |                                        | which meets the row; on the extracted layout it settles at every corner  |
+|    |                                  |          |                                        | and fails the row at ss_cold_low alone (7.18 ms, against 1.75 ms at tt   |
+|    |                                  |          |                                        | and 0.77 ms at ff_hot_high);                                             |
+|    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices (schematic,         |
+|    |                                  |          |                                        | ss_cold_low and ff_hot_high) and the faulted tree against a second       |
+|    |                                  |          |                                        | simulation at tt and ss_cold_low in tests/test_startup.py                |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 13 | CACE stops without tkinter       | moderate | `.ci/run` installs python3-tk where    | `.ci/run` on a clean clone with an empty HOME and a PATH without pyenv's |
 |    |                                  |          | `python3 -c 'import tkinter'` fails    | shims                                                                    |
@@ -104,9 +109,15 @@ at the same corner, supply and cell, and prints no time for a run that ends outs
 
 Finding 4 holds only in part for the tree as drawn. With the start-up branch removed (the fault
 startup_removed), the core still leaves its zero-current state through leakage. At ngspice's default
-gmin the start-up bench on the faulted netlist, run by hand and not kept, settled in 2.2 ms at tt and
-0.3 ms at ff_hot_high after a 1 us ramp, so the fault was caught at ss_cold_low alone (finding 12).
-With gmin at 1e-15 in the bench, the fault's run in ``signoff run`` gives no settled value at
-ss_cold_low and ff_hot_high, and the row fails there. At tt the tree without its branch still starts
-through the devices' own leakage, in 2.96 ms after the 1 us ramp, which meets the 5 ms row. The
-typical corner alone therefore cannot show that the branch works.
+gmin the start-up bench on the faulted schematic, run by hand and not kept, settled in 2.2 ms at tt
+and 0.3 ms at ff_hot_high after a 1 us ramp, so the fault was caught at ss_cold_low alone (finding
+12). With gmin at 1e-15 in the bench, the faulted schematic gives no settled value at ss_cold_low
+and ff_hot_high, and the row fails there. At tt the tree without its branch still starts through
+the devices' own leakage, in 2.96 ms after the 1 us ramp, which meets the 5 ms row. The typical
+corner alone therefore cannot show that the branch works.
+
+On the extracted layout the fault is caught at fewer corners. In the fault's run in ``signoff
+run`` the faulted tree settles at every corner, in 1.75 ms at tt, 0.77 ms at ff_hot_high and 7.18
+ms at ss_cold_low (each the slower of the two ramps), so the start-up row fails at ss_cold_low
+alone. The extracted netlist differs from the schematic in the wiring capacitance of the layout;
+which part of it lets the core start was not traced.

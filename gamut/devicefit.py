@@ -188,6 +188,38 @@ def small_signal_deck(device, corner, thresholds):
     return "\n".join(lines + control)
 
 
+def drain_deck(device, corner, thresholds):
+    """Each length at the fitting point with the drain area that xschem gives a unit of nf = 1, for
+    the capacitance that a drain adds to its node: the junction and the gate-drain overlap."""
+    sign = _sign(device)
+    lines = []
+    for index, length in enumerate(LENGTHS[device]):
+        lines.append(f"vg{index} g{index} 0 {sign * (thresholds[length] + OVERDRIVE):.6g}")
+        lines.append(f"vd{index} d{index} 0 {sign * DRAIN_V:g}")
+        lines.append(f"xj{index} d{index} g{index} 0 0 sky130_fd_pr__{device} W={UNIT_W:g} L={length:g} nf=1 "
+                     f"ad={UNIT_W * 0.29:g} pd={2 * (UNIT_W + 0.29):g} mult=1 m=1")
+    model = f"msky130_fd_pr__{device}"
+    control = [".control", "op"]
+    for index, _ in enumerate(LENGTHS[device]):
+        control += [f"echo junction_{index} = $&@m.xj{index}.{model}[capbd]",
+                    f"echo overlap_{index} = $&@m.xj{index}.{model}[cgdo]"]
+    control.append(".endc")
+    return "\n".join(lines + control)
+
+
+def read_drain(text, device):
+    """{length: capacitance of a drain per um of width}."""
+    names = [f"{kind}_{index}" for index in range(len(LENGTHS[device])) for kind in ("junction", "overlap")]
+    values = spice.printed(text, names)
+    found = {}
+    for index, length in enumerate(LENGTHS[device]):
+        junction, overlap = abs(values[f"junction_{index}"]), abs(values[f"overlap_{index}"])
+        if junction <= 0 or overlap <= 0:
+            raise FitError(f"{device} L={length:g}: no drain capacitance at the fitting point")
+        found[length] = {"cdrain_per_um": (junction + overlap) / UNIT_W}
+    return found
+
+
 def small_signal_names(device):
     names = []
     for index in range(len(LENGTHS[device])):
@@ -292,7 +324,12 @@ def _stage_two(folder, device, corner, thresholds):
     run = Path(folder) / f"{corner.name}_{device}_small"
     log = spice.run(run, f"{device} small signal at {corner.name}", corner,
                     small_signal_deck(device, corner, thresholds))
-    return read_small_signal(log, device)
+    found = read_small_signal(log, device)
+    drain = spice.run(Path(folder) / f"{corner.name}_{device}_drain", f"{device} drain at {corner.name}", corner,
+                      drain_deck(device, corner, thresholds))
+    for length, values in read_drain(drain, device).items():
+        found[length] |= values
+    return found
 
 
 def _stage_three(folder, device, corner):

@@ -28,7 +28,7 @@ def si(value, unit, digits=3):
     return f"{value:.{digits}g} {unit}"
 
 
-def report(fit, sizing, opcheck, benches):
+def report(fit, sizing, opcheck, benches, g4, extraction):
     p = sizing["predictions"]
     corners = list(fit["corners"])
     out = ["Sizing", "======", "",
@@ -105,11 +105,15 @@ def report(fit, sizing, opcheck, benches):
             "The pole at RE is set by R_RE + R_S1 || R_S2 into the pin capacitance and Cgs2 (review finding 3).",
             "The capacitor at g4 puts the 60 uA crossover a third of the way to that pole, with the loop gain",
             "at high frequency taken as gm2 times the follower's gain into R_S1 + R_S2 times the divider",
-            "R_S2 / (R_S1 + R_S2). The thesis's second pole, gm2 / Cgs2 (equation 3.29), is listed beside it.", ""]
+            "R_S2 / (R_S1 + R_S2). The thesis's second pole, gm2 / Cgs2 (equation 3.29), is listed beside it.",
+            "The capacitor is what remains of the capacitance at g4 once M4's gate and the drains of M2 and M1",
+            "are counted, each from the device fit.", ""]
     rows = [["gm2", si(loop["gm2"], "S")], ["Cgs2", si(loop["cgs2_f"], "F")],
             ["pole at RE", si(loop["re_pole_hz"], "Hz")], ["gm2 / Cgs2", si(loop["m2_pole_hz"], "Hz")],
             ["gm4 at 60 uA", si(loop["gm4_60u"], "S")], ["follower gain at 60 uA", f"{loop['follower_60u']:.3f}"],
             ["crossover at 60 uA", si(loop["crossover_hz"], "Hz")], ["capacitance at g4", si(loop["c_g4_f"], "F")],
+            ["M4's gate, less the part that its source follows", si(loop["c_follower_f"], "F")],
+            ["drains of M2 and M1 (junction and overlap)", si(loop["c_drains_f"], "F")],
             ["compensation capacitor", si(loop["cc_f"], "F")]]
     out += [table(["quantity", "value"], rows), ""]
 
@@ -154,11 +158,13 @@ def report(fit, sizing, opcheck, benches):
     rows = [[r["name"], f"{r['predicted']:.4g}", f"{r['simulated']:.4g}", f"{r['ratio']:.3f}",
              "yes" if r["agrees"] else "no"] for r in opcheck["rows"]]
     out += [table(["figure", "predicted", "simulated", "ratio", "within"], rows), ""]
-    out += bench_sections(p, benches)
+    out += bench_sections(p, benches, g4)
+    out += extraction_section(extraction)
+    out += stretch_section(p, benches)
     return "\n".join(out)
 
 
-def bench_sections(p, benches):
+def bench_sections(p, benches, g4):
     out = ["Noise against the noise bench", "-----------------------------", "",
            "The noise bench (``gamut.benches against``, plain ngspice on the sized schematic with the nominal",
            "cell of 200 nF and its resistors noiseless) beside the device-by-device prediction. The bench reads",
@@ -174,16 +180,11 @@ def bench_sections(p, benches):
     out += [table(["corner", "sensor current", "predicted (nA)", "bench (nA)", "ratio"], rows), ""]
 
     loop = p["loop"]
-    equivalent = loop["c_g4_f"] * loop["crossover_hz"] / (benches["tt"]["loop"]["crossover_khz"] * 1e3)
     out += ["Loop against the loop bench", "---------------------------", "",
             "The loop bench breaks the loop at the RE pin and combines a voltage and a current injection",
             "(review finding 2), here with C_WE of 200 nF, 10 pF on each pin and R_RE of 5 kOhm, and reads the pole",
-            "at RE and the block's input capacitance from the same runs. The pole at RE agrees with the",
-            "prediction. The crossover at 60 uA falls well below the prediction, as if g4 carried",
-            f"{equivalent * 1e12:.2f} pF at tt where the sizing counts {loop['c_g4_f'] * 1e12:.2f} pF. The capacitances that",
-            "make up the difference have not been traced. The margin is therefore larger than the sizing aimed",
-            "for, and the capacitor was kept. The sign-off's margin row runs the same bench with C_WE of 20 nF,",
-            "200 nF and 2 uF.", ""]
+            "at RE and the block's input capacitance from the same runs. The sign-off's margin row runs the same",
+            "bench with C_WE of 20 nF, 200 nF and 2 uF.", ""]
     rows = []
     for corner, found in benches.items():
         measured = found["loop"]
@@ -195,8 +196,56 @@ def bench_sections(p, benches):
                    "crossover at 60 uA, predicted", "bench", "margin (deg)"], rows), ""]
     out += ["The predictions in both tables are the sizing's at tt for the loop and at each corner for the",
             "noise.", ""]
+    return out + g4_section(loop, g4, benches["tt"]["loop"]["crossover_khz"] * 1e3)
 
-    out += ["Stretch rows", "------------", "",
+
+def g4_section(loop, g4, bench_crossover):
+    """The capacitance at g4, device by device, on the schematic and after extraction."""
+    out = ["Capacitance at g4", "-----------------", "",
+           "``gamut.loopstudy`` holds RE at AC ground at tt and 60 uA, injects a current into g4 and reads",
+           "the node's capacitance at 500 kHz, and lists what each device adds from its operating point: MCC's",
+           "gate, M4's gate less the part that its source follows, and the drains of M2 and M1 with their",
+           "junctions and gate-drain overlaps. The extracted netlist adds the wiring on g4. The crossover is",
+           "then gm2 x follower x divider / (2 pi C) with the simulated gm2, follower gain and capacitance.", ""]
+    rows = [["sizing", si(loop["cc_f"], "F"), si(loop["c_follower_f"], "F"), si(loop["c_drains_f"], "F"), "",
+             "", si(loop["c_g4_f"], "F"), si(loop["crossover_hz"], "Hz")]]
+    for name in ("schematic", "layout"):
+        found = g4[name]
+        parts = found["devices"]
+        rows.append([name if name == "schematic" else "extracted", si(parts["MCC"], "F"), si(parts["M4"], "F"),
+                     si(parts["M2"] + parts["M1"], "F"), si(found["wiring"], "F"), si(found["sum"], "F"),
+                     si(found["c_ac"], "F"), si(found["crossover_hz"], "Hz")])
+    out += [table(["netlist", "MCC", "M4", "M2 and M1 drains", "wiring", "sum", "at g4", "crossover"], rows), ""]
+    schematic, layout = g4["schematic"], g4["layout"]
+    out += ["Before this study the sizing counted M4's gate alone beside the capacitor, and the loop bench",
+            "read the 60 uA crossover on the schematic 1.6 times under the prediction. The drains of M2 and M1",
+            "were missing from that count: ten units of 25/6 put their junctions and gate-drain overlaps on g4.",
+            "The sizing now counts them from the fit and draws a smaller MCC. The bench's crossover at tt is",
+            f"still {loop['crossover_hz'] / bench_crossover:.2f} times under the prediction, because the parts listed account for",
+            f"{schematic['sum'] / schematic['c_ac']:.0%} of the schematic node's capacitance and the rest is not traced device by",
+            f"device. After extraction the wiring of g4 adds {si(layout['wiring'], 'F')}, because the metal 2 tracks of M2,",
+            "M4, MCC and M1 run to the spines at the right of the cell, so the extracted crossover lies under",
+            "the schematic's and the margin above it.", ""]
+    return out
+
+
+def extraction_section(rows):
+    """Each binding row's worst figure on the schematic beside the extracted one."""
+    out = ["What extraction changed", "-----------------------", "",
+           "Every bench through ``signoff sim`` on the schematic and on the extracted layout (``make",
+           "extraction``), at the three locked corners, with 40 mismatch samples at each current. Each cell",
+           "is the figure with the least margin of its row and where it was found.", ""]
+    table_rows = []
+    for name, found in rows.items():
+        unit = found["unit"]
+        (value, where), (extracted, place) = found["schematic"], found["layout"]
+        table_rows.append([name, f"{value:.4g} {unit}", where, f"{extracted:.4g} {unit}", place])
+    out += [table(["row", "schematic", "where", "extracted", "where"], table_rows), ""]
+    return out
+
+
+def stretch_section(p, benches):
+    out = ["Stretch rows", "------------", "",
             "The same run gives the figures of the stretch rows, which gate nothing. The electrode potential",
             "is V(RE) - V(WE) at 30 uA, the compliance is the counter-branch drop at which V(RE) has moved by",
             "20 mV at 60 uA from its value with R_CE at 2 Ohm, and the supply rejection is read at vout at",
@@ -223,9 +272,12 @@ def main():
     parser.add_argument("--sizes", default="build/sizing/sizes.json")
     parser.add_argument("--opcheck", default="build/sizing/opcheck.json")
     parser.add_argument("--benches", default="build/benches/against.json")
+    parser.add_argument("--g4", default="build/sizing/g4.json")
+    parser.add_argument("--extraction", default="build/extraction/rows.json")
     parser.add_argument("--out", default="build/sizing/sizing.rst")
     args = parser.parse_args()
-    text = report(*(json.loads(Path(path).read_text()) for path in (args.fit, args.sizes, args.opcheck, args.benches)))
+    text = report(*(json.loads(Path(path).read_text())
+                    for path in (args.fit, args.sizes, args.opcheck, args.benches, args.g4, args.extraction)))
     Path(args.out).write_text(text)
 
 

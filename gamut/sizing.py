@@ -87,6 +87,8 @@ class Device:
     temp: float
     gate: tuple
     per_square: tuple
+    # junction and gate-drain overlap of a drain, per um of width
+    cdrain: float = 0.0
 
     @property
     def thermal(self):
@@ -102,9 +104,13 @@ def device(fit, corner, name, length):
         values = fit["corners"][corner][name][f"{length:g}"]
     except KeyError:
         raise SizingError(f"the fit has no {name} of L={length:g} at {corner}") from None
+    try:
+        cdrain = values["cdrain_per_um"]
+    except KeyError:
+        raise SizingError(f"the fit gives no drain capacitance of {name} L={length:g} at {corner}") from None
     return Device(values["vt"], values["kp"], values["n"], values["lambda"], tuple(map(tuple, values["k_flicker"])),
                   values["cgg_per_um2"], values["cox_per_um2"], fit["corners"][corner]["temp"],
-                  tuple(v for v, _ in values["curve"]), tuple(i for _, i in values["curve"]))
+                  tuple(v for v, _ in values["curve"]), tuple(i for _, i in values["curve"]), cdrain)
 
 
 def inversion(unit, current, w, l):
@@ -531,7 +537,11 @@ class Sizing:
         divider = CELL["r_s2"] / (CELL["r_s1"] + CELL["r_s2"])
         crossover = re_pole / RE_POLE_RATIO
         node = gm2 * follower * divider / (2 * math.pi * crossover)
-        parasitic = (2.0 / 3.0) * m4.cox * self.m4_w * M4_L * (1 - follower)
+        follower_gate = (2.0 / 3.0) * m4.cox * self.m4_w * M4_L * (1 - follower)
+        # the drains of M2 and M1 load g4 with their junctions and gate-drain overlaps
+        m1 = self.unit(corner, PFET, INPUT_BRANCH_L)
+        drains = m2.cdrain * self.m2_w * M2_UNITS + m1.cdrain * self.input_w
+        parasitic = follower_gate + drains
         capacitance = node - parasitic
         if capacitance <= 0:
             raise SizingError("g4 needs no capacitor for the crossover; the estimate is suspect")
@@ -539,7 +549,8 @@ class Sizing:
         self.place("potentiostat", "MCC", *capacitor_unit(capacitance, cox))
         self.predictions["loop"] = {"gm2": gm2, "cgs2_f": cgs2, "re_pole_hz": re_pole, "gm4_60u": gm4,
                                     "follower_60u": follower, "crossover_hz": crossover,
-                                    "c_g4_f": node, "cc_f": capacitance,
+                                    "c_g4_f": node, "cc_f": capacitance, "c_follower_f": follower_gate,
+                                    "c_drains_f": drains,
                                     "m2_pole_hz": gm2 / (2 * math.pi * cgs2)}
 
     def predict(self):

@@ -8,9 +8,11 @@ from gamut import devicefit, spice
 from gamut.devicefit import FitError
 from gamut.spice import SpiceError
 
-CASES = Path(__file__).resolve().parent / "cases" / "devicefit"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "devicefit"
 SLOW = spice.Corner("ss_cold_low", "ss", 2.7, -40.0, "high", "high")
 PFET = "pfet_g5v0d10v5"
+NFET = "nfet_g5v0d10v5"
 
 
 def sweep_text():
@@ -152,3 +154,33 @@ def test_built_fit_covers_every_locked_corner():
     fit = json.loads(path.read_text())
     assert sorted(fit["corners"]) == sorted(c.name for c in spice.corners())
     assert any(line.startswith(f"{PFET} L=2 ") for line in fit["reported"])
+
+
+def test_drain_capacitance_by_hand(monkeypatch):
+    # 65 fF of junction and 72 fF of overlap on a unit of 10 um: 13.7 fF per um
+    monkeypatch.setitem(devicefit.LENGTHS, PFET, (6.0,))
+    found = devicefit.read_drain("junction_0 = 6.5e-14\noverlap_0 = -7.2e-14\n", PFET)
+    assert found[6.0]["cdrain_per_um"] == pytest.approx(13.7e-15)
+
+
+@pytest.mark.parametrize("text", ["junction_0 = 6.5e-14\n", "junction_0 = 0\noverlap_0 = 1e-14\n",
+                                  "junction_0 = x\noverlap_0 = 1e-14\n"])
+def test_missing_or_garbled_drain_capacitance_fails(monkeypatch, text):
+    monkeypatch.setitem(devicefit.LENGTHS, PFET, (6.0,))
+    with pytest.raises((SpiceError, devicefit.FitError)):
+        devicefit.read_drain(text, PFET)
+
+
+def test_drain_capacitance_against_a_second_simulation(tmp_path):
+    # the fit's figure for M2's unit against an operating point of a drain of 25 um with its own area
+    fit = json.loads((ROOT / "build" / "devicefit" / "fit.json").read_text())
+    per_um = fit["corners"]["tt"][NFET]["6"]["cdrain_per_um"]
+    typical = next(corner for corner in spice.corners() if corner.name == "tt")
+    deck = "\n".join([
+        "vg g 0 1.0", "vd d 0 2.2",
+        f"xm d g 0 0 sky130_fd_pr__{NFET} W=25 L=6 nf=1 ad={25 * 0.29:g} pd={2 * 25.29:g} mult=1 m=1",
+        ".control", "op",
+        f"let drain = @m.xm.msky130_fd_pr__{NFET}[capbd] + @m.xm.msky130_fd_pr__{NFET}[cgdo]", "print drain",
+        ".endc"])
+    drain = spice.printed(spice.run(tmp_path, "drain", typical, deck), ["drain"])["drain"]
+    assert per_um * 25 == pytest.approx(drain, rel=0.05)

@@ -132,3 +132,13 @@ def test_substrate_bar_in_a_well_or_an_odd_ring_fails(options):
 def test_substrate_bar_outside_the_ring_fails(height):
     with pytest.raises(LayoutError, match="not inside the ring"):
         guard_ring("g", "vdd", "vss", box=(0, 0, 20, 30), well=False, substrate_bars=[height])
+
+
+def test_tap_strip_of_either_kind_and_a_bad_one():
+    from gamut.layout.ring import tap_strip
+    assert any("mvpsd" in line for line in tap_strip("p", 0, 10, 5))
+    assert any("mvnsd" in line for line in tap_strip("n", 0, 10, 5))
+    with pytest.raises(LayoutError, match="'n' or 'p'"):
+        tap_strip("x", 0, 10, 5)
+    with pytest.raises(LayoutError, match="too short"):
+        tap_strip("p", 0, 1.1, 5)

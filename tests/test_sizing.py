@@ -202,3 +202,15 @@ def test_every_resistor_splits_onto_the_grid():
                 assert abs(steps - round(steps)) < 1e-6, name
                 found += 1
     assert found == 3
+
+
+def test_capacitor_at_g4_is_what_the_gates_and_drains_leave():
+    sizes = json.loads((ROOT / "build" / "sizing" / "sizes.json").read_text())
+    loop = sizes["predictions"]["loop"]
+    assert loop["cc_f"] == pytest.approx(loop["c_g4_f"] - loop["c_follower_f"] - loop["c_drains_f"])
+    # by hand: the fitted drain capacitance per um times ten units of M2 and one M1
+    fit = built_fit()["corners"]["tt"]
+    m2, m1 = sizes["sizes"]["potentiostat"]["M2"], sizes["sizes"]["potentiostat"]["M1"]
+    by_hand = (fit[sizing.NFET][f"{m2['L']:g}"]["cdrain_per_um"] * m2["W"] * m2["mult"]
+               + fit[sizing.PFET][f"{m1['L']:g}"]["cdrain_per_um"] * m1["W"])
+    assert loop["c_drains_f"] == pytest.approx(by_hand)

@@ -22,6 +22,10 @@ def via2(x, y):
     return [square("metal2", x, y, 0.6), square("via2", x, y, 0.4)]
 
 
+def via3(x, y):
+    return [square("metal3", x, y, 0.6), square("via3", x, y, 0.4), square("metal4", x, y, 0.6)]
+
+
 @dataclass
 class Placed:
     name: str
@@ -68,6 +72,17 @@ class Track:
 
 
 @dataclass
+class Subcell:
+    """A cell drawn and written earlier, placed with its origin at (x, y); folder holds its .mag."""
+
+    cell: str
+    name: str
+    folder: str
+    x: float
+    y: float
+
+
+@dataclass
 class Block:
     name: str
     ports: list
@@ -75,6 +90,7 @@ class Block:
     devices: list = field(default_factory=list)
     tracks: list = field(default_factory=list)
     bbox: tuple = (0.0, 0.0, 0.0, 0.0)
+    subcells: list = field(default_factory=list)
 
     @property
     def units(self):

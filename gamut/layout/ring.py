@@ -65,6 +65,16 @@ def _tap(points, kind):
     return tcl
 
 
+def tap_strip(kind, x0, x1, y):
+    """A tap strip of kind 'n' or 'p' from x0 to x1 at height y, strapped in metal 1; drawn
+    against a ring's side, it is tied by the ring."""
+    if kind not in LAYERS:
+        raise LayoutError(f"a tap strip is 'n' or 'p', not {kind!r}")
+    if x1 - x0 < 2 * TAP_WIDTH:
+        raise LayoutError(f"a tap strip from {x0:g} to {x1:g} is too short")
+    return _tap([(snap(x0), snap(y)), (snap(x1), snap(y))], kind)
+
+
 def _bounds(points, distance):
     xs = [x for x, _ in points]
     ys = [y for _, y in points]

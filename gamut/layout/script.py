@@ -41,7 +41,11 @@ def magic_script(top, block, ports):
     for generator, w, l, options in block.cells:
         lines.append(f'set gamut_generated({generator},{w:g},{l:g}) '
                      f'[magic::gencell_makecell {generator} w {w:g} l {l:g} {options}]')
+    lines += [f"addpath {subcell.folder}" for subcell in block.subcells]
     lines += [f"load {top} -silent", "units microns", "box values 0 0 0 0"]
+    for subcell in block.subcells:
+        lines += [f"getcell {subcell.cell} child 0 0 parent {subcell.x:g} {subcell.y:g}", f"identify {subcell.name}",
+                  "select clear"]
     lines += block.tcl
     for index, (name, layer, box, direction, use) in enumerate(ports, 1):
         lines.append(rect(layer, *box))

@@ -1,0 +1,82 @@
+"""Each binding row's worst figure on the schematic beside the extracted one, from the spec/values.csv
+that `signoff sim` leaves for the two netlists (make extraction)."""
+import argparse
+import csv
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from . import spice
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+def binding_rows(path=spice.LIMITS):
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ExtractionError(f"cannot read the limits {path}: {error}") from None
+    return {row["name"]: row for row in rows if not row.get("stretch")}
+
+
+def margin(value, row):
+    """How far a value lies inside its row's bounds, in the row's unit; negative outside."""
+    room = []
+    if "max" in row:
+        room.append(row["max"] - value)
+    if "min" in row:
+        room.append(value - row["min"])
+    if not room:
+        raise ExtractionError(f"row {row['name']} has no bound")
+    return min(room)
+
+
+def worst(path, rows):
+    """{row: (value, where)} of the value with the least margin of each binding row in a values.csv."""
+    try:
+        with Path(path).open() as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+    if not records or set(records[0]) < {"row", "where", "value"}:
+        raise ExtractionError(f"{path} has no row, where and value columns")
+    found = {}
+    for record in records:
+        name = record["row"]
+        if name not in rows:
+            continue
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise ExtractionError(f"{path}: {name} at {record['where']} has the value {record['value']!r}") from None
+        if not math.isfinite(value):
+            raise ExtractionError(f"{path}: {name} at {record['where']} is not finite")
+        if name not in found or margin(value, rows[name]) < margin(found[name][0], rows[name]):
+            found[name] = (value, record["where"])
+    if missing := sorted(set(rows) - set(found)):
+        raise ExtractionError(f"{path} has no value of {', '.join(missing)}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="worst figures on the schematic and after extraction")
+    parser.add_argument("--schematic", default="build/extraction/schematic/spec/values.csv")
+    parser.add_argument("--layout", default="build/extraction/layout/spec/values.csv")
+    parser.add_argument("--out", default="build/extraction/rows.json")
+    args = parser.parse_args()
+    try:
+        rows = binding_rows()
+        schematic, layout = worst(args.schematic, rows), worst(args.layout, rows)
+        found = {name: {"unit": rows[name].get("unit", ""), "schematic": schematic[name], "layout": layout[name]}
+                 for name in rows}
+    except ExtractionError as error:
+        sys.exit(f"gamut.extraction: {error}")
+    Path(args.out).write_text(json.dumps(found, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,75 @@
+import json
+import re
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from gamut.cells import potentiostat
+from gamut.layout import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "build" / "sizing" / "sizes.json"
+
+
+def table():
+    assert SIZES.is_file(), "no sizes; run make sizing"
+    return json.loads(SIZES.read_text())["sizes"]
+
+
+def test_front_end_devices_are_drawn_at_their_sizes():
+    top, _ = potentiostat.layout(table())
+    found = defaultdict(lambda: [0.0, 0.0])
+    for line in top.spice().splitlines():
+        if not line.startswith("X") or "dummy" in line:
+            continue
+        name = re.match(r"X(\w+?)(_\d+)?\s", line)[1]
+        sizes = dict(re.findall(r"\b([WL])=([0-9.]+)", line))
+        if "W" in sizes:
+            found[name] = [found[name][0] + float(sizes["W"]), float(sizes["L"])]
+        else:
+            width = re.search(r"_(\d)p(\d+)\s", line)
+            found[name] = [float(f"{width[1]}.{width[2]}"), found[name][1] + float(sizes["L"])]
+    for name, entry in table()["potentiostat"].items():
+        total_w = entry["W"] * (1 if name.startswith("R") else entry["mult"])
+        assert found[name] == pytest.approx([total_w, entry["L"]]), name
+
+
+def test_subcells_are_placed_side_by_side_with_their_tops_level():
+    top, _ = potentiostat.layout(table())
+    assert [subcell.cell for subcell in top.subcells] == ["bias_tree", "output_mirror"]
+    tree, mirror = top.subcells
+    assert mirror.x > tree.x
+
+
+def test_ports_in_the_schematic_s_order_on_the_top_edge():
+    top, ports = potentiostat.layout(table())
+    assert [port[0] for port in ports] == ["vdd", "vss", "re", "ce", "iout", "vout"]
+    assert {port[2][3] for port in ports} == {top.bbox[3]}
+
+
+def test_g4_is_labelled_in_the_top_cell():
+    top, _ = potentiostat.layout(table())
+    assert "label g4 c metal3" in top.tcl
+
+
+def test_tracks_that_share_a_span_keep_a_via_pad_apart():
+    top, _ = potentiostat.layout(table())
+    tracks = sorted(top.tracks, key=lambda track: track.y)
+    for index, track in enumerate(tracks):
+        for other in tracks[index + 1:]:
+            if other.y - track.y >= 0.74:
+                break
+            assert track.net == other.net, (track, other)
+
+
+def test_build_without_its_subcells_fails(tmp_path):
+    with pytest.raises(LayoutError, match="first"):
+        potentiostat.build(tmp_path, SIZES)
+
+
+def test_missing_size_fails():
+    sizes = table()
+    del sizes["potentiostat"]["MCC"]
+    with pytest.raises(LayoutError, match="MCC"):
+        potentiostat.layout(sizes)

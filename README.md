@@ -5,8 +5,9 @@ potentiostat of "A Low-Noise, Low-Power CMOS Amperometric Circuit for Glucose Se
 (chapter 3). The sensor current flows through M4 into the diode M3, and M5 with its cascode Mc5
 mirrors it to the output. `gamut.layout` is a library of layout primitives (device arrays,
 common-centroid mirrors, series chains, MOS capacitors, poly resistors, guard rings and metal 3
-spines) that writes Magic Tcl, and `gamut/cells` lays out the output mirror and the bias tree on
-it. doc/layout.rst describes the floorplans.
+spines) that writes Magic Tcl, and `gamut/cells` lays out the output mirror, the bias tree and the
+potentiostat's top cell, which holds the other two as subcells. doc/layout.rst describes the
+floorplans. Every binding row is met on the extracted layout at the three locked corners.
 
 | pin | direction | function |
 |---|---|---|
@@ -27,7 +28,10 @@ the three-electrode cell is `models/three_electrode_cell.spice`.
 `gamut.devicefit` fits the kit's unit devices and resistors at every locked corner with short ngspice
 runs, and `gamut.sizing` sizes the potentiostat from the thesis equations and that fit. Both write
 into `build/`. `make size` writes the sizes into the schematics and regenerates doc/sizing.rst, which
-must be committed with them. The sign-off holds both equal to what the build makes.
+must be committed with them. The sign-off holds both equal to what the build makes. The report
+also sets each row's worst figure on the schematic beside the extracted one and traces the
+capacitance on the loop node g4, from `signoff sim` runs of every bench on both netlists (`make
+extraction`, part of `make`) and from `gamut.loopstudy`.
 
 ## Benches
 

@@ -19,7 +19,7 @@ BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all venv fit sizing sized size netlist layout extraction report benches sim mc cace cace-typical test pytest signoff lock clean
 
-all: sizing netlist layout report benches
+all: sizing netlist layout report benches $(LEF)
 
 venv: $(SETUP)
 
@@ -52,8 +52,9 @@ sized: $(SIZED)
 
 # writes the sizes into the committed schematics and the report into doc; run by hand and commit both
 size: sized
-	$(MAKE) report
+	$(MAKE) report $(LEF)
 	cp $(REPORT) doc/sizing.rst
+	mkdir -p lef && cp $(LEF) lef/potentiostat.lef
 
 report: $(REPORT)
 
@@ -85,6 +86,12 @@ $(LAYOUT): $(SIZES) $(wildcard gamut/layout/*.py gamut/cells/*.py) | $(SETUP)
 	$(PYTHON) -m gamut.cells.output_mirror build/layout --sizes $(SIZES)
 	$(PYTHON) -m gamut.cells.bias_tree build/layout --sizes $(SIZES)
 	$(PYTHON) -m gamut.cells.potentiostat build/layout --sizes $(SIZES)
+
+# the LEF abstract of the built block; make size copies it into lef/
+LEF = build/lef/potentiostat.lef
+
+$(LEF): $(LAYOUT) gamut/layout/script.py | $(SETUP)
+	$(PYTHON) -m gamut.cells.potentiostat build/layout --lef $@
 
 # every bench through the sign-off's own simulation, on the extracted layout and on the schematic,
 # for the report's comparison of the two

@@ -53,7 +53,7 @@ pins:
   vout:
     description: top of RL; tied to iout for a voltage output
     type: signal
-    direction: inout
+    direction: input
 
 default_conditions:
   vdd:

@@ -132,4 +132,4 @@ C {iopin.sym} 60 -430 0 0 {name=p2 lab=vss}
 C {ipin.sym} 80 -400 0 0 {name=p3 lab=re}
 C {opin.sym} 600 -460 0 0 {name=p4 lab=ce}
 C {opin.sym} 600 -430 0 0 {name=p5 lab=iout}
-C {iopin.sym} 600 -400 0 0 {name=p6 lab=vout}
+C {ipin.sym} 600 -400 0 0 {name=p6 lab=vout}

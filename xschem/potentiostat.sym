@@ -4,6 +4,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+description="op-amp-free potentiostat with its bias tree and output mirror"
 }
 V {}
 S {}
@@ -18,12 +19,12 @@ L 7 -100 -20 -80 -20 {}
 L 7 80 -20 100 -20 {}
 L 7 80 20 100 20 {}
 L 7 -100 20 -80 20 {}
-B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=re dir=in}
-B 5 97.5 -22.5 102.5 -17.5 {name=ce dir=out}
-B 5 97.5 17.5 102.5 22.5 {name=iout dir=out}
-B 5 -102.5 17.5 -97.5 22.5 {name=vout dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout function="2.7 to 3.6 V, 3.3 V nominal"}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout function="block ground and working electrode"}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=re dir=in function="reference electrode (M2 gate)"}
+B 5 97.5 -22.5 102.5 -17.5 {name=ce dir=out function="counter electrode (M4 source)"}
+B 5 97.5 17.5 102.5 22.5 {name=iout dir=out function="mirrored sensor current"}
+B 5 -102.5 17.5 -97.5 22.5 {name=vout dir=in function="top of RL; tie to iout for a voltage output"}
 T {@symname} 0 -10 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 20 0 0 0.2 0.2 {hcenter=true}
 T {vdd} 4 -58 0 0 0.15 0.15 {}

@@ -9,13 +9,13 @@ from gamut.layout.block import Subcell, Track, rect, via1, via2, via3
 from gamut.layout.kit import snap
 from gamut.layout.ring import tap_strip
 from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH
-from gamut.layout.script import magic_script, run_magic
+from gamut.layout.script import magic_script, run_magic, write_lef
 
 SIZES = Path("build/sizing/sizes.json")
 
 PORTS = ["vdd", "vss", "re", "ce", "iout", "vout"]
 DIRECTIONS = {"vdd": ("inout", "power"), "vss": ("inout", "ground"), "re": ("input", "signal"),
-              "ce": ("output", "signal"), "iout": ("output", "signal"), "vout": ("inout", "signal")}
+              "ce": ("output", "signal"), "iout": ("output", "signal"), "vout": ("input", "signal")}
 # g4 stands first, beside re, away from the supplies and the output
 SPINES = ["g4", "re", "ce", "in", "pbias", "vout", "vss", "vdd"]
 # metal 4 tracks of the channel above the two subcells, bottom first
@@ -200,7 +200,11 @@ def main():
     parser = argparse.ArgumentParser(description="generate the potentiostat's top cell with Magic")
     parser.add_argument("folder", nargs="?", default="build/layout")
     parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--lef", help="write the LEF abstract of the built cell here, and build nothing")
     args = parser.parse_args()
+    if args.lef:
+        write_lef("potentiostat", args.folder, args.lef, subcells=("bias_tree", "output_mirror"))
+        return
     top = build(args.folder, args.sizes)
     x0, y0, x1, y1 = top.bbox
     print(f"potentiostat: {x1 - x0:.2f} x {y1 - y0:.2f} um, {area(top):.0f} um2")

@@ -96,3 +96,29 @@ def run_magic(script_path, folder, log_path):
         detail = "\n".join(problems[:10]) or f"exit {result.returncode}, no '{DONE}'"
         raise LayoutError(f"Magic failed on {script_path} (log {log_path}):\n{detail}")
     return output
+
+
+def write_lef(cell, folder, out, subcells=()):
+    """A LEF abstract of a built cell: each port a pin on its own label's metal, the rest hidden
+    under one obstruction a layer."""
+    folder, out = Path(folder).resolve(), Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    script = folder / f"{cell}.lef.tcl"
+    lines = [f"addpath {folder / cell}"] + [f"addpath {folder / name}" for name in subcells]
+    lines += ["if {[catch {", f"load {cell}", f"lef write {out} -hide -pinonly", "} message]} {",
+              f'    puts "{FAILED}: $message"', "} else {", f'    puts "{DONE}"', "}", "quit -noprompt"]
+    script.write_text("\n".join(lines) + "\n")
+    log = folder / f"{cell}.lef.txt"
+    out.unlink(missing_ok=True)
+    magic = shutil.which("magic")
+    if magic is None:
+        raise LayoutError("magic is not installed")
+    rc = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rc.is_file():
+        raise LayoutError(f"no Magic start-up file at {rc}")
+    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or DONE not in result.stdout or not out.is_file():
+        raise LayoutError(f"Magic wrote no LEF of {cell} (log {log})")
+    return out

@@ -17,9 +17,9 @@ REPORT = build/sizing/sizing.rst
 BENCHES = dc idle noise loop startup compliance psrr mismatch
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all venv fit sizing sized size netlist layout extraction report benches sim mc cace cace-typical test pytest signoff lock clean
+.PHONY: all venv fit sizing sized size netlist layout extraction model crossings report benches sim mc cace cace-typical test pytest signoff lock clean
 
-all: sizing netlist layout report benches $(LEF)
+all: sizing netlist layout report benches $(LEF) model
 
 venv: $(SETUP)
 
@@ -55,6 +55,8 @@ size: sized
 	$(MAKE) report $(LEF)
 	cp $(REPORT) doc/sizing.rst
 	mkdir -p lef && cp $(LEF) lef/potentiostat.lef
+	$(MAKE) $(MODEL)
+	cp $(MODEL) models/potentiostat.va
 
 report: $(REPORT)
 
@@ -109,6 +111,20 @@ build/extraction/rows.json: $(EXTRACTED) gamut/extraction.py signoff/potentiosta
 build/sizing/g4.json: $(EXTRACTED) gamut/loopstudy.py build/netlist/potentiostat.spice | $(SETUP)
 	$(PYTHON) -m gamut.loopstudy --out $@
 
+# the Verilog-A model, fitted from the extracted block; make size copies it into models/, and the
+# committed model is the one compiled
+MODEL = build/models/potentiostat.va
+OSDI = build/models/potentiostat.osdi
+
+model: $(MODEL) $(OSDI)
+
+$(MODEL): $(EXTRACTED) $(BENCH_DECKS) gamut/vamodel.py gamut/loopstudy.py | $(SETUP)
+	$(PYTHON) -m gamut.vamodel --out $@
+
+$(OSDI): models/potentiostat.va
+	mkdir -p build/models
+	openvaf models/potentiostat.va -o $@
+
 # the plain decks of the CACE testbenches, which the sign-off runs
 benches: $(BENCH_DECKS)
 
@@ -128,6 +144,11 @@ mc: all | $(SETUP)
 	signoff sim signoff/potentiostat.toml mismatch --samples $(SAMPLES) --out build/mc/runs
 	$(PYTHON) -m gamut.mc build/mc/runs --samples $(SAMPLES) --out build/mc/mismatch.rst \
 		--command 'make mc SAMPLES=$(SAMPLES)'
+
+# the dc, idle and start-up benches on the extracted layout at the crossings of the specification's
+# ranges that the locked corners leave out; run by hand and commit doc/crossings.rst
+crossings: extraction | $(SETUP)
+	$(PYTHON) -m gamut.crossings --netlist build/extraction/layout/netlists/potentiostat.spice --out doc/crossings.rst
 
 # CACE over every combination of the datasheet's conditions, or at the typical condition alone
 cace: all | $(SETUP)

@@ -191,7 +191,7 @@ def write(out=OUT, sheet=DATASHEET, templates=TEMPLATES, symbols=SYMBOLS, only=N
     return written
 
 
-def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT, params=None):
+def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT, params=None, init=()):
     """The deck run with plain ngspice at one corner; the deck's own defaults of vdd and of
     `params` give way, as they do to the sign-off's."""
     deck, cell_netlist = Path(deck), Path(cell_netlist)
@@ -207,7 +207,7 @@ def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT, params=None
     body += [f".param {name}={value}" for name, value in params.items()]
     text = cell_netlist.read_text() + "\n" + "\n".join(body)
     try:
-        return spice.run(folder, f"{deck.stem} at {corner.name}", corner, text)
+        return spice.run(folder, f"{deck.stem} at {corner.name}", corner, text, init=init)
     except spice.SpiceError as error:
         raise BenchError(f"{deck.stem} at {corner.name}: {error}") from None
 

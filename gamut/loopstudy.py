@@ -72,7 +72,8 @@ def deck(text, devices, sensor=SENSOR, frequency=FREQUENCY):
              ".control", "set num_threads=1", "let pass = 0", "let rnew = 0", "op",
              "while pass < 4", f"  let rnew = v(xcell.working) / {sensor:g}", "  alter r.xcell.rwe = $&rnew",
              "  op", "  let pass = pass + 1", "end",
-             "let sensor_ua = 1e6 * i(vwe)", "print sensor_ua"]
+             "let sensor_ua = 1e6 * i(vwe)", "print sensor_ua", "let vgs4 = v(g4) - v(ce)", "print vgs4",
+             "let vg4 = v(g4)", "print vg4"]
     for role, found in devices.items():
         terms = {"M2": ("cdd", "capbd", "cgdo", "gm"), "M4": ("cgg", "cgs", "gm"), "MCC": ("cgg",),
                  "M1": ("cdd", "capbd", "cgdo")}[role]
@@ -83,12 +84,13 @@ def deck(text, devices, sensor=SENSOR, frequency=FREQUENCY):
             lines.append(f"print {role.lower()}_{term}")
     lines += [f"ac lin 1 {frequency:g} {frequency:g}", "let y = 1 / v(g4)",
               "let c_ac = real(imag(y) / (2 * pi * real(frequency)))", "print c_ac",
+              "let g_ac = real(y)", "print g_ac",
               "let follower = real(v(ce) / v(g4))", "print follower", ".endc"]
     return "\n".join(lines)
 
 
 NAMES = ["sensor_ua", "m2_cdd", "m2_capbd", "m2_cgdo", "m2_gm", "m4_cgg", "m4_cgs", "m4_gm", "mcc_cgg", "m1_cdd",
-         "m1_capbd", "m1_cgdo", "c_ac", "follower"]
+         "m1_capbd", "m1_cgdo", "c_ac", "g_ac", "follower", "vgs4", "vg4"]
 
 
 def study(netlist, folder, corner_name="tt"):
@@ -112,7 +114,8 @@ def study(netlist, folder, corner_name="tt"):
     divider = 0.5
     crossover = values["m2_gm"] * follower * divider / (2 * math.pi * values["c_ac"])
     return {"devices": parts, "wiring": wiring, "sum": sum(parts.values()) + wiring, "c_ac": values["c_ac"],
-            "gm2": values["m2_gm"], "follower": follower, "crossover_hz": crossover}
+            "g_ac": values["g_ac"], "gm2": values["m2_gm"], "follower": follower, "crossover_hz": crossover,
+            "vgs4": values["vgs4"], "vg4": values["vg4"]}
 
 
 def wiring_capacitance(text):

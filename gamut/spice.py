@@ -97,11 +97,13 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, title, corner, body, mismatch=False, seed=1, timeout=900):
-    """Run one ngspice deck in its own folder with one thread; returns the log text."""
+def run(folder, title, corner, body, mismatch=False, seed=1, timeout=900, init=()):
+    """Run one ngspice deck in its own folder with one thread; returns the log text. init holds more
+    lines of the .spiceinit, such as the osdi command that loads a compiled Verilog-A model."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                       + "".join(f"{line}\n" for line in init))
     deck = folder / "deck.sp"
     deck.write_text(f"* {title}\n{header(corner, mismatch, seed)}{body}\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

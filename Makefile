@@ -14,6 +14,11 @@ SIZES = build/sizing/sizes.json
 SIZED = $(CELLS:%=build/sizing/xschem/%.sch)
 
 REPORT = build/sizing/sizing.rst
+LAYOUT = build/layout/potentiostat/potentiostat.gds
+LEF = build/lef/potentiostat.lef
+MODEL = build/models/potentiostat.va
+OSDI = build/models/potentiostat.osdi
+EXTRACTED = build/extraction/layout/spec/values.csv build/extraction/schematic/spec/values.csv
 BENCHES = dc idle noise loop startup compliance psrr mismatch
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 
@@ -80,8 +85,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile
 
 build/netlist/potentiostat.spice: xschem/bias_tree.sch xschem/bias_tree.sym xschem/output_mirror.sch xschem/output_mirror.sym
 
-LAYOUT = build/layout/potentiostat/potentiostat.gds
-
 layout: $(LAYOUT)
 
 $(LAYOUT): $(SIZES) $(wildcard gamut/layout/*.py gamut/cells/*.py) | $(SETUP)
@@ -90,15 +93,11 @@ $(LAYOUT): $(SIZES) $(wildcard gamut/layout/*.py gamut/cells/*.py) | $(SETUP)
 	$(PYTHON) -m gamut.cells.potentiostat build/layout --sizes $(SIZES)
 
 # the LEF abstract of the built block; make size copies it into lef/
-LEF = build/lef/potentiostat.lef
-
 $(LEF): $(LAYOUT) gamut/layout/script.py | $(SETUP)
 	$(PYTHON) -m gamut.cells.potentiostat build/layout --lef $@
 
 # every bench through the sign-off's own simulation, on the extracted layout and on the schematic,
 # for the report's comparison of the two
-EXTRACTED = build/extraction/layout/spec/values.csv build/extraction/schematic/spec/values.csv
-
 $(EXTRACTED) &: $(LAYOUT) $(BENCH_DECKS) $(CELLS:%=build/netlist/%.spice) signoff/potentiostat.toml
 	signoff sim signoff/potentiostat.toml $(BENCHES) --out build/extraction/layout > build/extraction.layout.txt
 	signoff sim signoff/potentiostat.toml $(BENCHES) --schematic --out build/extraction/schematic > build/extraction.schematic.txt
@@ -113,9 +112,6 @@ build/sizing/g4.json: $(EXTRACTED) gamut/loopstudy.py build/netlist/potentiostat
 
 # the Verilog-A model, fitted from the extracted block; make size copies it into models/, and the
 # committed model is the one compiled
-MODEL = build/models/potentiostat.va
-OSDI = build/models/potentiostat.osdi
-
 model: $(MODEL) $(OSDI)
 
 $(MODEL): $(EXTRACTED) $(BENCH_DECKS) gamut/vamodel.py gamut/loopstudy.py | $(SETUP)

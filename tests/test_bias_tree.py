@@ -7,6 +7,7 @@ import pytest
 
 from gamut.cells import bias_tree
 from gamut.layout import LayoutError, Unit, device, device_chain, poly_resistor
+from gamut.layout.route import crowded
 from gamut.layout import pattern
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,15 +111,9 @@ def test_core_mirror_and_spare_share_one_centroid():
     assert len(centres) == 1
 
 
-def test_tracks_that_share_a_span_keep_a_via_pad_apart():
-    # tracks reach the spines on via 2 pads of 0.6 um, which need 0.14 um between them
+def test_no_two_tracks_of_different_nets_crowd_their_via_pads():
     top, _ = bias_tree.layout(table())
-    tracks = sorted(top.tracks, key=lambda track: track.y)
-    for index, track in enumerate(tracks):
-        for other in tracks[index + 1:]:
-            if other.y - track.y >= 0.74:
-                break
-            assert track.net == other.net, (track, other)
+    assert crowded(top.tracks) == []
 
 
 def test_ports_are_on_metal_in_the_top_cell():

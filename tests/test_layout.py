@@ -142,3 +142,12 @@ def test_tap_strip_of_either_kind_and_a_bad_one():
         tap_strip("x", 0, 10, 5)
     with pytest.raises(LayoutError, match="too short"):
         tap_strip("p", 0, 1.1, 5)
+
+
+@pytest.mark.parametrize("gap, expected", [(0.73, 1), (0.74, 0)])
+def test_tracks_of_two_nets_just_inside_and_outside_the_via_clearance(gap, expected):
+    from gamut.layout.block import Track
+    from gamut.layout.route import crowded
+    tracks = [Track("a", 10.0, 0, 5), Track("b", 10.0 + gap, 0, 5), Track("a", 9.7, 0, 5)]
+    assert len(crowded(tracks)) == expected
+    assert len(crowded(list(reversed(tracks)))) == expected

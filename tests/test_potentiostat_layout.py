@@ -7,6 +7,7 @@ import pytest
 
 from gamut.cells import potentiostat
 from gamut.layout import LayoutError
+from gamut.layout.route import crowded
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "build" / "sizing" / "sizes.json"
@@ -53,14 +54,9 @@ def test_g4_is_labelled_in_the_top_cell():
     assert "label g4 c metal3" in top.tcl
 
 
-def test_tracks_that_share_a_span_keep_a_via_pad_apart():
+def test_no_two_tracks_of_different_nets_crowd_their_via_pads():
     top, _ = potentiostat.layout(table())
-    tracks = sorted(top.tracks, key=lambda track: track.y)
-    for index, track in enumerate(tracks):
-        for other in tracks[index + 1:]:
-            if other.y - track.y >= 0.74:
-                break
-            assert track.net == other.net, (track, other)
+    assert crowded(top.tracks) == []
 
 
 def test_build_without_its_subcells_fails(tmp_path):

@@ -5,10 +5,10 @@ from pathlib import Path
 
 from gamut.layout import (Block, LayoutError, Unit, common_centroid, device, device_array, device_chain, guard_ring,
                           mos_capacitor, poly_resistor, spines)
-from gamut.layout.block import Track, rect, via1, via2
+from gamut.layout.block import Track, rect, via1
 from gamut.layout.kit import snap
-from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH
-from gamut.layout.script import magic_script, run_magic
+from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, crowded, tie_rings
+from gamut.layout.script import build_cell
 
 SIZES = Path("build/sizing/sizes.json")
 
@@ -197,12 +197,10 @@ def layout(table=None):
     y_top = snap(well.bbox[3])
     places = spines(top, SPINES, x_first, y_bottom, y_top)
 
-    # ring ties: the n+ ring to vdd, and the p+ rings to vss, on metal 2 stubs to their spines
-    for ring_point, net in ((well.inner[1], "vdd"), (well.outer[1], "vss"), (substrate.outer[1], "vss")):
-        x, y = ring_point
-        top.tcl += via1(x, y)
-        top.tcl.append(rect("metal2", x - 0.3, y - 0.3, places[net], y + 0.3))
-        top.tcl += via2(places[net], y)
+    # the n+ ring to vdd, and the p+ rings to vss
+    tie_rings(top, [(well.inner[1], "vdd"), (well.outer[1], "vss"), (substrate.outer[1], "vss")], places)
+    if clash := crowded(top.tracks):
+        raise LayoutError(f"tracks of {clash[0][0].net} and {clash[0][1].net} are too close for their via pads")
 
     top.bbox = (min(well.bbox[0], substrate.bbox[0]), substrate.bbox[1],
                 snap(x_first + (len(SPINES) - 1) * SPINE_PITCH + SPINE_WIDTH / 2 + 0.5), well.bbox[3])
@@ -226,14 +224,8 @@ def area(top):
 
 
 def build(folder, sizes_path=SIZES):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     top, ports = layout(sizes(sizes_path))
-    script = folder / "bias_tree.tcl"
-    script.write_text(magic_script("bias_tree", top, ports))
-    (folder / "bias_tree.layout.spice").write_text(top.spice())
-    run_magic(script, folder / "bias_tree", folder / "bias_tree.magic.txt")
-    return top
+    return build_cell("bias_tree", top, ports, folder)
 
 
 def main():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from gamut.layout import Block, LayoutError, Unit, current_mirror, device, device_array, guard_ring, spines
 from gamut.layout.route import SPINE_WIDTH, drop_to_metal1
-from gamut.layout.script import magic_script, run_magic
+from gamut.layout.script import build_cell
 from gamut.layout.kit import snap
 
 SIZES = Path("build/sizing/sizes.json")
@@ -99,15 +99,8 @@ def area(top):
 
 
 def build(folder, sizes_path=SIZES):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     top, ports = layout(sizes(sizes_path))
-    script = folder / "output_mirror.tcl"
-    script.write_text(magic_script("output_mirror", top, ports))
-    (folder / "output_mirror.layout.spice").write_text(top.spice())
-    cell_folder = folder / "output_mirror"
-    run_magic(script, cell_folder, folder / "output_mirror.magic.txt")
-    return top
+    return build_cell("output_mirror", top, ports, folder)
 
 
 def main():

@@ -5,11 +5,11 @@ from pathlib import Path
 from gamut.cells import bias_tree, output_mirror
 from gamut.layout import (Block, LayoutError, Unit, device, device_array, guard_ring, mos_capacitor, poly_resistor,
                           spines)
-from gamut.layout.block import Subcell, Track, rect, via1, via2, via3
+from gamut.layout.block import Subcell, Track, rect, via1, via3
 from gamut.layout.kit import snap
 from gamut.layout.ring import tap_strip
-from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH
-from gamut.layout.script import magic_script, run_magic, write_lef
+from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, crowded, tie_rings
+from gamut.layout.script import build_cell, write_lef
 
 SIZES = Path("build/sizing/sizes.json")
 
@@ -134,11 +134,9 @@ def layout(table=None, folder="build/layout"):
     y_bottom = snap(well.outer[0][1] - 0.6)
     y_top = snap(substrate.bbox[3])
     places = spines(top, SPINES, x_first, y_bottom, y_top)
-    for ring_point, net in ((substrate.outer[1], "vss"), (well.inner[1], "vdd"), (well.outer[1], "vss")):
-        x, y = ring_point
-        top.tcl += via1(x, y)
-        top.tcl.append(rect("metal2", x - 0.3, y - 0.3, places[net], y + 0.3))
-        top.tcl += via2(places[net], y)
+    tie_rings(top, [(substrate.outer[1], "vss"), (well.inner[1], "vdd"), (well.outer[1], "vss")], places)
+    if clash := crowded(top.tracks):
+        raise LayoutError(f"tracks of {clash[0][0].net} and {clash[0][1].net} are too close for their via pads")
 
     # channel: metal 3 stubs rise from each port to a metal 4 track or to the top edge
     heights = {net: snap(CHANNEL_START + index * CHANNEL_PITCH) for index, net in enumerate(CHANNEL)}
@@ -189,11 +187,7 @@ def build(folder, sizes_path=SIZES):
         if not (folder / cell / f"{cell}.mag").is_file():
             raise LayoutError(f"build {cell} into {folder} first")
     top, ports = layout(sizes(sizes_path))
-    script = folder / "potentiostat.tcl"
-    script.write_text(magic_script("potentiostat", top, ports))
-    (folder / "potentiostat.layout.spice").write_text(top.spice())
-    run_magic(script, folder / "potentiostat", folder / "potentiostat.magic.txt")
-    return top
+    return build_cell("potentiostat", top, ports, folder)
 
 
 def main():

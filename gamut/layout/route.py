@@ -4,6 +4,8 @@ from .kit import snap
 
 SPINE_WIDTH = 0.6
 SPINE_PITCH = 1.2
+# two via 2 pads of 0.6 um where two tracks meet the spines, and the metal 2 spacing between them
+TRACK_CLEARANCE = 0.74
 
 
 def spines(block, order, x_first, y_bottom, y_top):
@@ -27,3 +29,24 @@ def spines(block, order, x_first, y_bottom, y_top):
 def drop_to_metal1(x, y, up=0.7):
     """A via stack from a metal 1 strap at (x, y) to a metal 3 spine above it."""
     return via1(x, y) + [rect("metal2", x - 0.3, y - 0.3, x + 0.3, y + up + 0.3)] + via2(x, y + up)
+
+
+def crowded(tracks):
+    """Pairs of tracks of different nets closer than their via pads allow."""
+    found = []
+    ordered = sorted(tracks, key=lambda track: track.y)
+    for index, track in enumerate(ordered):
+        for other in ordered[index + 1:]:
+            if other.y - track.y >= TRACK_CLEARANCE:
+                break
+            if other.net != track.net:
+                found.append((track, other))
+    return found
+
+
+def tie_rings(block, ties, places):
+    """Each (corner point of a ring, net) tied to its spine by a via 1, a metal 2 stub and a via 2."""
+    for (x, y), net in ties:
+        block.tcl += via1(x, y)
+        block.tcl.append(rect("metal2", x - 0.3, y - 0.3, places[net], y + 0.3))
+        block.tcl += via2(places[net], y)

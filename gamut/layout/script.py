@@ -98,6 +98,17 @@ def run_magic(script_path, folder, log_path):
     return output
 
 
+def build_cell(name, top, ports, folder):
+    """The cell's Magic Tcl and SPICE written into folder, and Magic run on them into folder/name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / f"{name}.tcl"
+    script.write_text(magic_script(name, top, ports))
+    (folder / f"{name}.layout.spice").write_text(top.spice())
+    run_magic(script, folder / name, folder / f"{name}.magic.txt")
+    return top
+
+
 def write_lef(cell, folder, out, subcells=()):
     """A LEF abstract of a built cell: each port a pin on its own label's metal, the rest hidden
     under one obstruction a layer."""

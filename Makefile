@@ -21,8 +21,12 @@ OSDI = build/models/potentiostat.osdi
 EXTRACTED = build/extraction/layout/spec/values.csv build/extraction/schematic/spec/values.csv
 BENCHES = dc idle noise loop startup compliance psrr mismatch
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
+# benches that are reported and judge nothing; the sign-off does not run them
+REPORTED = tempco margin_rre dummy_cell
+REPORTED_DECKS = $(REPORTED:%=build/benches/%.spice)
+SWEEPS = build/sweeps/sweeps.json
 
-.PHONY: all venv fit sizing sized size netlist layout extraction model crossings report benches sim mc cace cace-typical test pytest signoff lock clean
+.PHONY: all venv fit sizing sized size netlist layout extraction model crossings sweeps datasheet report benches sim mc cace cace-typical test pytest signoff lock clean
 
 all: sizing netlist layout report benches $(LEF) model
 
@@ -122,9 +126,9 @@ $(OSDI): models/potentiostat.va
 	openvaf models/potentiostat.va -o $@
 
 # the plain decks of the CACE testbenches, which the sign-off runs
-benches: $(BENCH_DECKS)
+benches: $(BENCH_DECKS) $(REPORTED_DECKS)
 
-$(BENCH_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) cace/templates/three_electrode_cell.sym xschem/potentiostat.sym gamut/benches.py | $(SETUP)
+$(BENCH_DECKS) $(REPORTED_DECKS) &: cace/potentiostat.yaml $(BENCHES:%=cace/templates/%.sch) $(REPORTED:%=cace/templates/%.sch) cace/templates/three_electrode_cell.sym xschem/potentiostat.sym gamut/benches.py | $(SETUP)
 	mkdir -p "$(HOME)/.xschem"
 	$(PYTHON) -m gamut.benches write
 
@@ -145,6 +149,19 @@ mc: all | $(SETUP)
 # ranges that the locked corners leave out; run by hand and commit doc/crossings.rst
 crossings: extraction | $(SETUP)
 	$(PYTHON) -m gamut.crossings --netlist build/extraction/layout/netlists/potentiostat.spice --out doc/crossings.rst
+
+# the reported benches on the extracted layout: the potential over temperature at tt, ss and ff, the
+# loop margin against R_RE at every corner with C_WE of 20 nF, and the dummy cell at tt
+sweeps: $(SWEEPS)
+
+$(SWEEPS): $(EXTRACTED) $(REPORTED_DECKS) gamut/sweeps.py | $(SETUP)
+	$(PYTHON) -m gamut.sweeps --netlist build/extraction/layout/netlists/potentiostat.spice --out $@
+
+# the datasheet and its plots, from make extraction, make sweeps, the area of the last signoff run and the
+# committed mismatch and crossings pages; run by hand after make signoff, and commit doc/potentiostat.rst
+# and doc/plots
+datasheet: extraction sweeps build/signoff/potentiostat/report.json doc/mismatch.rst doc/crossings.rst | $(SETUP)
+	$(PYTHON) -m gamut.datasheet --out doc/potentiostat.rst
 
 # CACE over every combination of the datasheet's conditions, or at the typical condition alone
 cace: all | $(SETUP)

@@ -3,6 +3,8 @@
 # the sign-off; `make cace` runs this datasheet over every combination of its conditions, and
 # `make cace-typical` runs it at the typical condition alone, as CI does.
 # The limits are the specification's (signoff/potentiostat.limits.toml); a test holds them equal.
+# The tempco, margin_rre and dummy_cell parameters are reported and judge nothing: each spec entry
+# has only a typical target of `any`, which CACE shows as passed once the figure has a value.
 # CACE judges the stretch rows as it judges the others, so a missed one shows as Fail here;
 # `gamut.benches cace` gates only the binding rows and names each stretch row that misses.
 # The figures are printed in the unit that their names end with (mV, %, uA), as the sign-off
@@ -263,3 +265,90 @@ parameters:
         format: ascii
         suffix: .data
         variables: [gain_pct, potential_mv]
+  tempco:
+    display: temperature bench
+    description: V(RE) - V(WE) at 30 uA, R_WE set from the working node's potential at each temperature, swept inside the deck at -40, -15, 10, 27, 60 and 85 C, iout joined to vout through a 0 V source; reported, not judged
+    conditions:
+      vdd:
+        display: supply
+        description: supply voltage
+        unit: V
+        typical: 3.3
+      temperature:
+        display: temperature
+        description: the deck sweeps its own temperatures; this one is only the starting point
+        unit: °C
+        typical: 27
+      corner:
+        display: corner
+        description: transistor corner of the kit
+        typical: tt
+        enumerate: [tt, ss, ff]
+    spec:
+      tc_uv_per_c:
+        display: potential tempco (uV/C)
+        description: least-squares slope of V(RE) - V(WE) over the six temperatures, in uV/C; reported, gating nothing
+        typical:
+          value: any
+      potential_mv:
+        display: potential at 27 C (mV)
+        description: V(RE) - V(WE) at 27 C, in mV; reported, gating nothing
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: tempco.sch
+        format: ascii
+        suffix: .data
+        variables: [tc_uv_per_c, potential_mv, vre_m40_mv, vre_m15_mv, vre_10_mv, vre_27_mv, vre_60_mv, vre_85_mv]
+  margin_rre:
+    display: margin against R_RE bench
+    description: the loop bench's double injection at the RE pin, at 6 and 60 uA, with the cell's R_RE swept inside the deck over 1, 2, 5, 10, 20, 30 and 50 kOhm; reported, not judged
+    conditions:
+      cdl_we:
+        display: double-layer capacitance
+        description: double-layer capacitance of the working electrode, the loop row's worst after extraction
+        unit: F
+        typical: 20n
+      c_pin:
+        display: pin capacitance
+        description: capacitance from re and from ce to ground
+        unit: F
+        typical: 10p
+    spec:
+      largest_r_re_kohm:
+        display: largest R_RE (kOhm)
+        description: largest R_RE at which the smaller margin of 6 and 60 uA is still 45 degrees or more, interpolated between the two resistances around the crossing, or the largest of the sweep where it never falls under 45, in kOhm; reported, gating nothing
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: margin_rre.sch
+        format: ascii
+        suffix: .data
+        variables: [largest_r_re_kohm, pm_1k_deg, pm_2k_deg, pm_5k_deg, pm_10k_deg, pm_20k_deg, pm_30k_deg, pm_50k_deg]
+  dummy_cell:
+    display: dummy cell bench
+    description: a cell of resistors alone, CE to RE through 10 kOhm and RE to WE through R_WE of 10 kOhm, 100 kOhm and 1 GOhm in turn, no double layer, iout joined to vout through a 0 V source; reported, not judged
+    spec:
+      ratio_10k:
+        display: output to expected at 10 kOhm
+        description: I(iout) over V(RE) / R_WE with R_WE of 10 kOhm; reported, gating nothing
+        typical:
+          value: any
+      ratio_100k:
+        display: output to expected at 100 kOhm
+        description: I(iout) over V(RE) / R_WE with R_WE of 100 kOhm; reported, gating nothing
+        typical:
+          value: any
+      offset_na:
+        display: output at 1 GOhm (nA)
+        description: I(iout) with R_WE of 1 GOhm, in nA; reported, gating nothing
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: dummy_cell.sch
+        format: ascii
+        suffix: .data
+        variables: [ratio_10k, ratio_100k, offset_na, vre_10k_mv, expected_10k_ua, iout_10k_ua, vre_100k_mv, expected_100k_ua, iout_100k_ua]

@@ -340,12 +340,15 @@ SUMMARY_ROW = re.compile(r"^\|(.*)\|\s*$")
 
 def cace_statuses(summary, sheet=DATASHEET):
     """{"bench.figure": (status, line)} of every spec entry of the datasheet, read from CACE's
-    summary.md; a missing, repeated or unreadable row fails."""
+    summary.md; a missing, repeated or unreadable row fails. A row without a minimum or a maximum
+    is only reported, and its status is Reported where CACE shows it passed."""
     data = yaml.safe_load(Path(sheet).read_text())
-    shown = {}
+    shown, reported = {}, set()
     for bench, parameter in data["parameters"].items():
         for figure, spec in (parameter.get("spec") or {}).items():
             shown[((spec or {}).get("display") or parameter.get("display") or bench, figure)] = f"{bench}.{figure}"
+            if not {"minimum", "maximum"} & set(spec or {}):
+                reported.add(f"{bench}.{figure}")
     try:
         lines = Path(summary).read_text().splitlines()
     except OSError as error:
@@ -369,6 +372,11 @@ def cace_statuses(summary, sheet=DATASHEET):
         status = cells[9].split()[0] if cells[9] else ""
         if status not in ("Pass", "Fail"):
             raise BenchError(f"{summary}: {key} has status {cells[9]!r}, neither Pass nor Fail")
+        # CACE shows a row whose only target is `any` as passed once it has a value
+        if key in reported:
+            if status != "Pass":
+                raise BenchError(f"{summary}: {key} has no limit, but CACE shows it {cells[9]!r}")
+            status = "Reported"
         found[key] = (status, " | ".join(cells))
     if missing := sorted(set(shown.values()) - set(found)):
         raise BenchError(f"{summary} has no row for {', '.join(missing)}")

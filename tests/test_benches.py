@@ -178,10 +178,14 @@ def test_garbled_datasheet_fails(tmp_path):
 def test_datasheet_limits_are_the_specification():
     sheet = yaml.safe_load((ROOT / "cace" / "potentiostat.yaml").read_text())
     rows = {row["figure"]: row for row in LIMITS.values()}
-    checked = 0
+    checked, reported = 0, set()
     for name, parameter in sheet["parameters"].items():
         for figure, spec in parameter["spec"].items():
-            row = rows[f"{name}.{figure}"]
+            row = rows.get(f"{name}.{figure}")
+            if row is None:
+                assert spec["typical"] == {"value": "any"} and not {"minimum", "maximum"} & set(spec), f"{name}.{figure}"
+                reported.add(name)
+                continue
             for key, bound in (("minimum", "min"), ("maximum", "max")):
                 if bound in row:
                     assert spec[key]["value"] == row[bound], f"{name}.{figure} {key}"
@@ -192,6 +196,7 @@ def test_datasheet_limits_are_the_specification():
                     assert key not in spec, f"{name}.{figure} {key}"
             assert "unit" not in spec, f"{name}.{figure}: CACE would scale its limit"
     assert checked >= 5
+    assert reported == {"tempco", "margin_rre", "dummy_cell"}
 
 
 def test_disagreement_between_two_runs_is_found():
@@ -280,6 +285,7 @@ def test_typical_sheet_keeps_one_value_of_each_condition(tmp_path):
 # CACE's summary: every row judged, only the binding rows gate
 
 SHEET = ROOT / "cace" / "potentiostat.yaml"
+REPORTED = ("tempco", "margin_rre", "dummy_cell")
 HEAD = ["| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |",
         "| :--- | :--- | :--- | ---: | ---: | ---: | ---: | ---: | ---: | :---: |"]
 
@@ -304,8 +310,27 @@ def summary(tmp_path, status=None, drop=(), extra=()):
 
 def test_cace_summary_where_all_pass(tmp_path):
     statuses = benches.cace_statuses(summary(tmp_path), SHEET)
-    assert {status for status, _ in statuses.values()} == {"Pass"}
+    assert {status for key, (status, _) in statuses.items() if key.split(".")[0] not in REPORTED} == {"Pass"}
     assert benches.judge(statuses, benches.stretch_figures()) == ([], [])
+
+
+# CACE 2.13 writes a row whose only target is `any` in this form
+TEMPCO_ROW = ("| potential tempco (uV/C) | ngspice              | tc_uv_per_c          |               \u200b |"
+              "          \u200b |          any |   -1833.45 |            \u200b |          \u200b |   Pass ✅    |")
+
+
+def test_row_without_a_limit_is_reported_and_gates_nothing(tmp_path):
+    path = summary(tmp_path, drop={"tempco.tc_uv_per_c"}, extra=[TEMPCO_ROW])
+    statuses = benches.cace_statuses(path, SHEET)
+    assert statuses["tempco.tc_uv_per_c"][0] == "Reported"
+    assert {status for key, (status, _) in statuses.items() if key.split(".")[0] in REPORTED} == {"Reported"}
+    assert benches.judge(statuses, benches.stretch_figures()) == ([], [])
+
+
+@pytest.mark.parametrize("status", ["Fail ❌", "Error ❗", "Skip 🟧"])
+def test_row_without_a_limit_that_cace_did_not_pass_fails(tmp_path, status):
+    with pytest.raises(benches.BenchError, match="dummy_cell.offset_na"):
+        benches.cace_statuses(summary(tmp_path, {"dummy_cell.offset_na": status}), SHEET)
 
 
 def test_missed_stretch_row_is_named_and_does_not_gate(tmp_path):

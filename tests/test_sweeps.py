@@ -1,0 +1,182 @@
+"""The reported benches of make sweeps. The figure lines of the tempco and margin_rre decks are taken
+from the generated decks, between '* figures begin' and '* figures end', and run on made-up vectors."""
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from deck_lines import block, ngspice
+from gamut import benches, spice, sweeps
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "build" / "benches"
+CORNERS = {corner.name: corner for corner in spice.corners()}
+RESISTANCES = [1e3 * kohm for kohm in sweeps.R_RE_KOHM]
+
+
+def compose(name, values):
+    # compose reads "-40 -15" as one expression, so each value stands in parentheses
+    return f"compose {name} values " + " ".join(f"({value:.12g})" for value in values)
+
+
+def run_figures(tmp_path, bench, vectors, names):
+    lines = [f"* figure lines of the {bench} deck on made-up vectors", ".control"]
+    lines += [compose(name, values) for name, values in vectors.items()]
+    lines += block(DECKS / f"{bench}.spice") + [f"print {name}" for name in names] + [".endc", ".end"]
+    return ngspice(tmp_path, "\n".join(lines) + "\n", "figures.sp")
+
+
+# the tempco deck's figure lines
+
+def test_slope_is_the_least_squares_line_through_every_point(tmp_path):
+    wiggle = [-2e-3, 0.5e-3, -0.3e-3, 0.0, 0.4e-3, 2e-3]
+    vre = [0.700 - 1.8e-3 * (celsius - 27) + error for celsius, error in zip(sweeps.TEMPERATURES, wiggle)]
+    log = run_figures(tmp_path, "tempco", {"temperatures": sweeps.TEMPERATURES, "vre_pts": vre}, sweeps.TEMPCO)
+    values = benches.figures(log, sweeps.TEMPCO)
+    by_hand = 1e6 * statistics.linear_regression(sweeps.TEMPERATURES, vre).slope
+    ends = 1e6 * (vre[-1] - vre[0]) / (sweeps.TEMPERATURES[-1] - sweeps.TEMPERATURES[0])
+    assert values["tc_uv_per_c"] == pytest.approx(by_hand, rel=1e-5)
+    assert abs(by_hand - ends) > 5
+    assert values["potential_mv"] == values["vre_27_mv"] == pytest.approx(700.0, rel=1e-9)
+    assert [values[sweeps.temperature_name(celsius)] for celsius in sweeps.TEMPERATURES] == pytest.approx(
+        [1e3 * v for v in vre], rel=1e-9)
+
+
+# the margin_rre deck's figure lines
+
+def margins(tmp_path, low, high):
+    return run_figures(tmp_path, "margin_rre", {"resistances": RESISTANCES, "pm_6u_pts": low, "pm_60u_pts": high},
+                       sweeps.MARGIN)
+
+
+FALLING = [70.0, 68.0, 60.0, 50.0, 40.0, 35.0, 30.0]
+
+
+def test_largest_r_re_is_interpolated_between_the_points_around_45(tmp_path):
+    values = benches.figures(margins(tmp_path, FALLING, [m + 5 for m in FALLING]), sweeps.MARGIN)
+    # 50 degrees at 10 kOhm and 40 at 20 kOhm cross 45 halfway
+    assert values["largest_r_re_kohm"] == pytest.approx(15.0, rel=1e-9)
+    assert [values[f"pm_{kohm}k_deg"] for kohm in sweeps.R_RE_KOHM] == pytest.approx(FALLING)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_smaller_margin_of_the_two_currents_in_either_order(tmp_path, swap):
+    low = [70.0, 66.0, 62.0, 46.0, 40.0, 36.0, 30.0]
+    high = [72.0, 68.0, 60.0, 48.0, 42.0, 35.0, 31.0]
+    if swap:
+        low, high = high, low
+    values = benches.figures(margins(tmp_path, low, high), sweeps.MARGIN)
+    assert [values[f"pm_{kohm}k_deg"] for kohm in sweeps.R_RE_KOHM] == pytest.approx([70, 66, 60, 46, 40, 35, 30])
+    # 46 degrees at 10 kOhm and 40 at 20 kOhm cross 45 a sixth of the way
+    assert values["largest_r_re_kohm"] == pytest.approx(10 + 10 / 6, rel=1e-6)
+
+
+def test_margin_that_never_falls_under_45_gives_the_end_of_the_sweep(tmp_path):
+    steady = [80.0, 75.0, 70.0, 60.0, 52.0, 48.0, 45.0]
+    values = benches.figures(margins(tmp_path, steady, steady), sweeps.MARGIN)
+    assert values["largest_r_re_kohm"] == 50
+
+
+def test_first_fall_under_45_counts_when_the_margin_recovers(tmp_path):
+    dip = [70.0, 40.0, 50.0, 60.0, 60.0, 60.0, 60.0]
+    values = benches.figures(margins(tmp_path, dip, dip), sweeps.MARGIN)
+    assert values["largest_r_re_kohm"] == pytest.approx(1 + 25 / 30, rel=1e-6)
+
+
+def test_margin_under_45_at_the_smallest_r_re_gives_no_figure(tmp_path):
+    log = margins(tmp_path, [44.0] + FALLING[1:], FALLING)
+    with pytest.raises(benches.BenchError, match="largest_r_re_kohm"):
+        benches.figures(log, sweeps.MARGIN)
+
+
+# gamut.sweeps itself
+
+UNDER_45 = "the margin is under 45 degrees already at the smallest R_RE, so no figure is written"
+
+
+def fake_logs(drop=None, garble=None, echo=""):
+    logs = {}
+    for bench, corner, _ in sweeps.jobs():
+        lines = [f"{name} = {'1.2.3' if (bench, name) == garble else f'{index + 0.5:.6e}'}"
+                 for index, name in enumerate(sweeps.FIGURES[bench]) if (bench, name) != drop]
+        logs[bench, corner.name] = echo + "\n".join(lines) + "\n"
+    return logs
+
+
+def test_figures_are_the_datasheet_variables():
+    sheet = benches.datasheet()
+    for bench, names in sweeps.FIGURES.items():
+        assert sorted(names) == sorted(sheet[bench]["variables"]), bench
+
+
+def test_runs_and_their_corners():
+    found = [(bench, corner, params) for bench, corner, params in sweeps.jobs()]
+    assert [(bench, corner.process, corner.vdd, corner.temp, corner.res, corner.cap) for bench, corner, _ in found[:3]] == [
+        ("tempco", process, 3.3, 27, "typ", "typ") for process in ("tt", "ss", "ff")]
+    assert found[3:6] == [("margin_rre", CORNERS[name], {"cdl_we": "20n"}) for name in ("tt", "ss_cold_low", "ff_hot_high")]
+    assert found[6] == ("dummy_cell", CORNERS["tt"], {})
+
+
+def test_json_of_the_sweeps():
+    result = sweeps.collect(fake_logs(), "build/extraction/layout/netlists/potentiostat.spice")
+    assert list(result) == ["command", "netlist", "tempco", "margin_rre", "dummy_cell"]
+    assert result["command"] == "make sweeps"
+    assert result["netlist"] == "build/extraction/layout/netlists/potentiostat.spice"
+    assert list(result["tempco"]) == ["tt", "ss", "ff"]
+    assert result["tempco"]["ss"] == {"temperature_c": [-40, -15, 10, 27, 60, 85],
+                                      "potential_mv": [2.5, 3.5, 4.5, 5.5, 6.5, 7.5], "tc_uv_per_c": 0.5}
+    assert result["margin_rre"] == {"corner": "ff_hot_high", "cdl_we": "20n", "r_re_kohm": [1, 2, 5, 10, 20, 30, 50],
+                                    "pm_deg": [1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5], "largest_r_re_kohm": 0.5,
+                                    "largest_by_corner": {"tt": 0.5, "ss_cold_low": 0.5, "ff_hot_high": 0.5}}
+    dummy = result["dummy_cell"]
+    assert dummy["corner"] == "tt" and dummy["offset_na"] == 0.5
+    assert dummy["points"] == [{"r_we_kohm": 10, "vre_mv": 1.5, "expected_ua": 2.5, "iout_ua": 3.5, "ratio": 4.5},
+                               {"r_we_kohm": 100, "vre_mv": 5.5, "expected_ua": 6.5, "iout_ua": 7.5, "ratio": 8.5}]
+
+
+@pytest.mark.parametrize("logs, reason", [
+    (fake_logs(drop=("margin_rre", "largest_r_re_kohm")), "margin_rre at tt: .*largest_r_re_kohm"),
+    (fake_logs(garble=("tempco", "vre_m15_mv")), "tempco at tt: .*vre_m15_mv"),
+    (fake_logs(drop=("dummy_cell", "offset_na")), "dummy_cell at tt: .*offset_na"),
+    (fake_logs(drop=("margin_rre", "largest_r_re_kohm"), echo=UNDER_45 + "\n"), f"margin_rre at tt: {UNDER_45}")])
+def test_missing_or_garbled_figure_fails_naming_the_deck(logs, reason):
+    with pytest.raises(sweeps.SweepsError, match=reason):
+        sweeps.collect(logs, "x.spice")
+
+
+def test_missing_netlist_fails_the_command(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "gamut.sweeps", "--netlist", str(tmp_path / "absent.spice"),
+                           "--out", str(tmp_path / "sweeps.json")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "no netlist" in done.stderr
+    assert not (tmp_path / "sweeps.json").exists()
+
+
+# the decks on the schematic at tt
+
+def test_dummy_cell_by_hand(tmp_path):
+    values = benches.figures(benches.plain_run(DECKS / "dummy_cell.spice", CORNERS["tt"], tmp_path), sweeps.DUMMY)
+    for kohm in sweeps.R_WE_KOHM:
+        vre, expected, iout = values[f"vre_{kohm}k_mv"], values[f"expected_{kohm}k_ua"], values[f"iout_{kohm}k_ua"]
+        assert expected == pytest.approx(vre / kohm, rel=1e-6)
+        assert values[f"ratio_{kohm}k"] == pytest.approx(iout / expected, rel=1e-6)
+        assert 0.95 < values[f"ratio_{kohm}k"] < 1.05
+    assert 0 < values["offset_na"] < 0.01 * 1e3 * values["expected_10k_ua"]
+
+
+def test_temperature_set_inside_the_deck_against_runs_at_that_temperature(tmp_path):
+    values = benches.figures(benches.plain_run(DECKS / "tempco.spice", CORNERS["tt"], tmp_path / "tempco"), sweeps.TEMPCO)
+    # a second simulation: the mismatch deck at 30 uA without mismatch, its temperature set by .temp
+    for celsius in (-40, 85):
+        corner = spice.Corner(f"tt_{celsius}", "tt", 3.3, celsius)
+        log = benches.plain_run(DECKS / "mismatch.spice", corner, tmp_path / corner.name, params={"isense": "30u"})
+        at_temperature = benches.figures(log, ["potential_mv"])["potential_mv"]
+        assert values[sweeps.temperature_name(celsius)] == pytest.approx(at_temperature, abs=0.01)
+
+
+def test_margin_at_5_kohm_is_the_loop_bench_margin(tmp_path):
+    values = benches.figures(benches.plain_run(DECKS / "margin_rre.spice", CORNERS["tt"], tmp_path / "margin"), sweeps.MARGIN)
+    loop = benches.figures(benches.plain_run(DECKS / "loop.spice", CORNERS["tt"], tmp_path / "loop",
+                                             params={"cdl_we": "20n", "r_re": "5k"}), ["pm_deg"])
+    assert values["pm_5k_deg"] == pytest.approx(loop["pm_deg"], abs=0.01)

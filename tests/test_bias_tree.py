@@ -1,10 +1,10 @@
 import json
-import re
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
+from drawn_sizes import drawn_sizes
 from gamut.cells import bias_tree
 from gamut.layout import LayoutError, Unit, device, device_chain, poly_resistor
 from gamut.layout.route import crowded
@@ -60,23 +60,9 @@ def test_nokit_chain_fails():
 # the bias tree
 
 def drawn():
-    """{instance: (total W, L)} of the laid-out tree, units of one instance summed."""
+    """{instance: (total W, L)} of the laid-out tree."""
     top, _ = bias_tree.layout(table())
-    found = defaultdict(lambda: [0.0, None])
-    for line in top.spice().splitlines():
-        if not line.startswith("X") or "dummy" in line:
-            continue
-        name = re.match(r"X(\w+?)(_\d+)?\s", line)[1]
-        sizes = dict(re.findall(r"\b([WL])=([0-9.]+)", line))
-        if "W" in sizes:
-            found[name][0] += float(sizes["W"])
-            found[name][1] = float(sizes["L"])
-        else:
-            # a resistor segment: its width is in the model's name, its lengths add up
-            width = re.search(r"_(\d)p(\d+)\s", line)
-            found[name][0] = float(f"{width[1]}.{width[2]}")
-            found[name][1] = (found[name][1] or 0.0) + float(sizes["L"])
-    return {name: tuple(value) for name, value in found.items()}
+    return {name: tuple(value) for name, value in drawn_sizes(top.spice()).items()}
 
 
 def test_every_device_of_the_sizing_is_drawn_at_its_size():

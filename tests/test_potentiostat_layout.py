@@ -1,10 +1,9 @@
 import json
-import re
-from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
+from drawn_sizes import drawn_sizes
 from gamut.cells import potentiostat
 from gamut.layout import LayoutError
 from gamut.layout.route import crowded
@@ -20,17 +19,7 @@ def table():
 
 def test_front_end_devices_are_drawn_at_their_sizes():
     top, _ = potentiostat.layout(table())
-    found = defaultdict(lambda: [0.0, 0.0])
-    for line in top.spice().splitlines():
-        if not line.startswith("X") or "dummy" in line:
-            continue
-        name = re.match(r"X(\w+?)(_\d+)?\s", line)[1]
-        sizes = dict(re.findall(r"\b([WL])=([0-9.]+)", line))
-        if "W" in sizes:
-            found[name] = [found[name][0] + float(sizes["W"]), float(sizes["L"])]
-        else:
-            width = re.search(r"_(\d)p(\d+)\s", line)
-            found[name] = [float(f"{width[1]}.{width[2]}"), found[name][1] + float(sizes["L"])]
+    found = drawn_sizes(top.spice())
     for name, entry in table()["potentiostat"].items():
         total_w = entry["W"] * (1 if name.startswith("R") else entry["mult"])
         assert found[name] == pytest.approx([total_w, entry["L"]]), name

@@ -5,9 +5,9 @@ from pathlib import Path
 
 from gamut.layout import (Block, LayoutError, Unit, common_centroid, device, device_array, device_chain, guard_ring,
                           mos_capacitor, poly_resistor, spines)
-from gamut.layout.block import Track, rect, via1
+from gamut.layout.block import rect
 from gamut.layout.kit import snap
-from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, crowded, tie_rings
+from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, check_tracks, pin_tracks, tie_rings
 from gamut.layout.script import build_cell
 
 SIZES = Path("build/sizing/sizes.json")
@@ -53,18 +53,6 @@ def placed(build, left, top):
     trial = build((0.0, 0.0))
     x0, _, _, y1 = trial.bbox
     return build((snap(left - x0), snap(top - y1)))
-
-
-def resistor_tracks(block, pins, right, heights):
-    """Metal 2 tracks from resistor end contacts to the block's right edge, one height each."""
-    for (net, _, box), y in zip(pins, heights):
-        x = snap((box[0] + box[2]) / 2)
-        y = snap(y)
-        if not box[1] + 0.22 <= y <= box[3] - 0.22:
-            raise LayoutError(f"a track at y = {y:g} misses the contact of {net}")
-        block.tcl += via1(x, y)
-        block.tcl.append(rect("metal2", x - 0.3, y - 0.16, right, y + 0.16))
-        block.tracks.append(Track(net, y, x, right))
 
 
 def pmos_groups(table, left, top):
@@ -182,14 +170,14 @@ def layout(table=None):
     # resistor ends: the first end low in its contact, the second a track step above
     right = snap(max(n_box[2], p_box[2]))
     lowest = reference.pins[0][2][1] + 0.3
-    resistor_tracks(top, reference.pins[:2], right, [lowest, lowest + TRACK_STEP])
-    resistor_tracks(top, filter_block.pins[:2], right,
+    pin_tracks(top, reference.pins[:2], right, [lowest, lowest + TRACK_STEP])
+    pin_tracks(top, filter_block.pins[:2], right,
                     [filter_block.pins[0][2][1] + 0.3, filter_block.pins[0][2][1] + 0.3 + TRACK_STEP])
     # the left dummy of the reference joins its vss end; the right one leaves on its own track
     left_tie, right_tie = reference.pins[2], reference.pins[3]
     top.tcl.append(rect("metal1", left_tie[2][0], reference.pins[0][2][1], reference.pins[0][2][2],
                         reference.pins[0][2][1] + 0.3))
-    resistor_tracks(top, [right_tie], right, [lowest + 2 * TRACK_STEP])
+    pin_tracks(top, [right_tie], right, [lowest + 2 * TRACK_STEP])
 
     top.tcl += well.tcl + substrate.tcl
     x_first = snap(max(well.bbox[2], substrate.bbox[2]) + 1.0 + SPINE_WIDTH / 2)
@@ -199,8 +187,7 @@ def layout(table=None):
 
     # the n+ ring to vdd, and the p+ rings to vss
     tie_rings(top, [(well.inner[1], "vdd"), (well.outer[1], "vss"), (substrate.outer[1], "vss")], places)
-    if clash := crowded(top.tracks):
-        raise LayoutError(f"tracks of {clash[0][0].net} and {clash[0][1].net} are too close for their via pads")
+    check_tracks(top.tracks)
 
     top.bbox = (min(well.bbox[0], substrate.bbox[0]), substrate.bbox[1],
                 snap(x_first + (len(SPINES) - 1) * SPINE_PITCH + SPINE_WIDTH / 2 + 0.5), well.bbox[3])

@@ -5,10 +5,10 @@ from pathlib import Path
 from gamut.cells import bias_tree, output_mirror
 from gamut.layout import (Block, LayoutError, Unit, device, device_array, guard_ring, mos_capacitor, poly_resistor,
                           spines)
-from gamut.layout.block import Subcell, Track, rect, via1, via3
+from gamut.layout.block import Subcell, rect, via3
 from gamut.layout.kit import snap
 from gamut.layout.ring import tap_strip
-from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, crowded, tie_rings
+from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, check_tracks, pin_tracks, tie_rings
 from gamut.layout.script import build_cell, write_lef
 
 SIZES = Path("build/sizing/sizes.json")
@@ -119,11 +119,7 @@ def layout(table=None, folder="build/layout"):
         top.merge(group)
     top.tcl += substrate.tcl + strips + well.tcl
     right = max(group.bbox[2] for group in groups)
-    for (net, _, box), y in zip(rl.pins[:2], (rl.pins[0][2][1] + 0.3, rl.pins[0][2][1] + 0.3 + TRACK_STEP)):
-        x = snap((box[0] + box[2]) / 2)
-        top.tcl += via1(x, y)
-        top.tcl.append(rect("metal2", x - 0.3, y - 0.16, right, y + 0.16))
-        top.tracks.append(Track(net, snap(y), x, right))
+    pin_tracks(top, rl.pins[:2], right, [rl.pins[0][2][1] + 0.3, rl.pins[0][2][1] + 0.3 + TRACK_STEP])
 
     # the mirror's vss, on its outer ring, joins the front end's ring straight below it
     vss_box = pins[("mirror", "vss")]
@@ -135,8 +131,7 @@ def layout(table=None, folder="build/layout"):
     y_top = snap(substrate.bbox[3])
     places = spines(top, SPINES, x_first, y_bottom, y_top)
     tie_rings(top, [(substrate.outer[1], "vss"), (well.inner[1], "vdd"), (well.outer[1], "vss")], places)
-    if clash := crowded(top.tracks):
-        raise LayoutError(f"tracks of {clash[0][0].net} and {clash[0][1].net} are too close for their via pads")
+    check_tracks(top.tracks)
 
     # channel: metal 3 stubs rise from each port to a metal 4 track or to the top edge
     heights = {net: snap(CHANNEL_START + index * CHANNEL_PITCH) for index, net in enumerate(CHANNEL)}

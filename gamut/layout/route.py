@@ -1,4 +1,4 @@
-from .block import rect, via1, via2
+from .block import Track, rect, via1, via2
 from .errors import LayoutError
 from .kit import snap
 
@@ -42,6 +42,24 @@ def crowded(tracks):
             if other.net != track.net:
                 found.append((track, other))
     return found
+
+
+def check_tracks(tracks):
+    """Fail where two tracks of different nets crowd each other's via pads."""
+    if clash := crowded(tracks):
+        raise LayoutError(f"tracks of {clash[0][0].net} and {clash[0][1].net} are too close for their via pads")
+
+
+def pin_tracks(block, pins, right, heights):
+    """Metal 2 tracks from the metal 1 contacts of pins (net, layer, box) to x = right, one height each."""
+    for (net, _, box), y in zip(pins, heights):
+        x = snap((box[0] + box[2]) / 2)
+        y = snap(y)
+        if not box[1] + 0.22 <= y <= box[3] - 0.22:
+            raise LayoutError(f"a track at y = {y:g} misses the contact of {net}")
+        block.tcl += via1(x, y)
+        block.tcl.append(rect("metal2", x - 0.3, y - 0.16, right, y + 0.16))
+        block.tracks.append(Track(net, y, x, right))
 
 
 def tie_rings(block, ties, places):

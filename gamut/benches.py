@@ -23,7 +23,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import yaml
@@ -329,9 +328,9 @@ def disagreements(first, second, relative=1e-3, absolute=1e-9):
 def stretch_figures(limits=spice.LIMITS):
     """{"bench.figure": row name} of the stretch rows of the locked limits."""
     try:
-        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read the limits {limits}: {error}") from None
+        rows = spice.spec_rows(limits)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     return {row["figure"]: row["name"] for row in rows if row.get("stretch")}
 
 

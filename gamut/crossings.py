@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -73,9 +72,9 @@ CONDITIONS = [
 def limit_rows(path=spice.LIMITS, names=BENCHES):
     """{"bench.figure": row} of the locked rows of these benches, stretch rows too, in the benches' order."""
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingsError(f"cannot read the limits {path}: {error}") from None
+        rows = spice.spec_rows(path)
+    except spice.SpiceError as error:
+        raise CrossingsError(str(error)) from None
     found = {row["figure"]: row for bench in names for row in rows if row.get("figure", "").split(".")[0] == bench}
     if missing := [bench for bench in names if not any(figure.startswith(bench + ".") for figure in found)]:
         raise CrossingsError(f"{path} has no row of bench {', '.join(missing)}")

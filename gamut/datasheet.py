@@ -7,7 +7,6 @@ import os
 import re
 import sys
 import textwrap
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -111,9 +110,9 @@ def at_corners(found, row, corners):
 
 def limit_rows(path=spice.LIMITS):
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read the limits {path}: {error}") from None
+        rows = spice.spec_rows(path)
+    except spice.SpiceError as error:
+        raise DatasheetError(str(error)) from None
     return {row["name"]: row for row in rows}
 
 

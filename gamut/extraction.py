@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from . import spice
@@ -17,9 +16,9 @@ class ExtractionError(RuntimeError):
 
 def binding_rows(path=spice.LIMITS):
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ExtractionError(f"cannot read the limits {path}: {error}") from None
+        rows = spice.spec_rows(path)
+    except spice.SpiceError as error:
+        raise ExtractionError(str(error)) from None
     return {row["name"]: row for row in rows if not row.get("stretch")}
 
 

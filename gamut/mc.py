@@ -10,7 +10,6 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 from . import spice
@@ -100,9 +99,9 @@ def summarize(values, confidence=CONFIDENCE):
 def row_limits(path=spice.LIMITS):
     """The bounds and the currents of the mismatch row of the locked limits."""
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MonteCarloError(f"cannot read the limits {path}: {error}") from None
+        rows = spice.spec_rows(path)
+    except spice.SpiceError as error:
+        raise MonteCarloError(str(error)) from None
     row = next((row for row in rows if row.get("name") == ROW), None)
     if row is None or "min" not in row or "max" not in row:
         raise MonteCarloError(f"{path} has no two-sided row {ROW}")

@@ -10,6 +10,8 @@ from .layout.kit import DEVICES
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "potentiostat.limits.toml"
+CONFIG = ROOT / "signoff" / "potentiostat.toml"
+CELL_FIGURES = ("area_um2", "width_um", "height_um")
 KIT = "sky130"
 KIT_DEVICES = tuple(DEVICES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -49,6 +51,25 @@ def corners(path=LIMITS):
     if not found:
         raise SpiceError(f"{path} lists no corner")
     return found
+
+
+def spec_rows(path=LIMITS, config=CONFIG):
+    """The spec rows of the locked limits whose cell the configuration builds, in their order. A row
+    names its cell by `cell`, or by the figure of a cell's size; any other row is the top cell's."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SpiceError(f"cannot read the rows of {path} and the cells of {config}: {error}") from None
+    built = []
+    for row in rows:
+        if not isinstance(row, dict) or not {"name", "figure"} <= set(row):
+            raise SpiceError(f"a spec row of {path} has no name or figure: {row}")
+        prefix, _, figure = row["figure"].partition(".")
+        cell = row.get("cell") or (prefix if figure in CELL_FIGURES else cells[-1])
+        if cell in cells:
+            built.append(row)
+    return built
 
 
 def kit_library():

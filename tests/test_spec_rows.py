@@ -1,0 +1,68 @@
+import pytest
+
+from gamut import spice
+
+CONFIG = """[library]
+cells = ["output_mirror", "potentiostat"]
+"""
+LIMITS = """kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "gain_error"
+figure = "dc.gain_error_pct"
+max = 2
+
+[[spec]]
+name = "area"
+figure = "potentiostat.area_um2"
+max = 42500
+stretch = true
+
+[[spec]]
+name = "tear_gain_error"
+figure = "tear_dc.gain_error_pct"
+cell = "tear_channel"
+max = 2
+
+[[spec]]
+name = "tear_area"
+figure = "tear_channel.area_um2"
+max = 63916
+stretch = true
+"""
+
+
+def files(tmp_path, limits=LIMITS, config=CONFIG):
+    (tmp_path / "limits.toml").write_text(limits)
+    (tmp_path / "config.toml").write_text(config)
+    return tmp_path / "limits.toml", tmp_path / "config.toml"
+
+
+def test_rows_of_a_cell_not_built_are_left_out(tmp_path):
+    rows = spice.spec_rows(*files(tmp_path))
+    assert [row["name"] for row in rows] == ["gain_error", "area"]
+
+
+def test_rows_of_a_cell_once_built_are_kept(tmp_path):
+    config = CONFIG.replace('"potentiostat"]', '"potentiostat", "tear_channel"]')
+    rows = spice.spec_rows(*files(tmp_path, config=config))
+    assert [row["name"] for row in rows] == ["gain_error", "area", "tear_gain_error", "tear_area"]
+
+
+def test_locked_rows_of_the_tear_channel_are_not_built_yet():
+    names = [row["name"] for row in spice.spec_rows()]
+    assert "gain_error" in names and "area" in names
+    assert not [name for name in names if name.startswith("tear_")]
+
+
+@pytest.mark.parametrize("limits, config", [(LIMITS, "[library]\n"), (LIMITS + "[[spec\n", CONFIG),
+                                            (LIMITS + '[[spec]]\nname = "noise"\n', CONFIG)])
+def test_garbled_limits_or_configuration_fail(tmp_path, limits, config):
+    with pytest.raises(spice.SpiceError):
+        spice.spec_rows(*files(tmp_path, limits, config))
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.spec_rows(tmp_path / "absent.toml", files(tmp_path)[1])

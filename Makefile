@@ -173,8 +173,10 @@ cace-typical: all | $(SETUP)
 pytest: all | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# the pending list's stretch: rows must be the stretch rows that this run missed, with their figures
 signoff: all
 	signoff run signoff/potentiostat.toml -v
+	$(PYTHON) -m gamut.pending
 
 test: pytest signoff cace-typical
 

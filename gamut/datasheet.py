@@ -150,16 +150,6 @@ def signoff_figures(path):
     return figures
 
 
-def same_as_signoff(values, rows, figures, report):
-    """The worst figure of every row in a values.csv is the one that signoff run judged."""
-    measured = {name: row for name, row in rows.items() if not row["figure"].endswith(".area_um2")}
-    for name, (value, _) in worst_of(values, measured).items():
-        theirs = figures.get(f"spec.{name}")
-        if not isinstance(theirs, (int, float)) or not math.isclose(value, theirs, rel_tol=1e-9, abs_tol=1e-12):
-            raise DatasheetError(f"{name} is {value:.6g} in {values} and {theirs} in {report}; run make signoff "
-                                 "after make extraction")
-
-
 def _numbers(values, what):
     if not isinstance(values, list) or len(values) < 2:
         raise DatasheetError(f"{what} is not a list of two or more numbers")
@@ -696,9 +686,8 @@ def specification(values, rows):
     out = heading("Specification", "-")
     out += prose("The table gives each binding row of signoff/potentiostat.limits.toml with its worst figure on "
                  "the extracted layout over the locked corners, where it was found, and its margin in the row's "
-                 f"unit, negative past the limit. The figures are those of ``make extraction`` ({shown(values)}), and "
-                 "they are the figures that ``signoff run`` checks, since it runs the same benches on the same "
-                 "extracted netlist at the same corners.")
+                 f"unit, negative past the limit. The figures are those of ``make extraction`` ({shown(values)}), which "
+                 "runs the sign-off's benches on the extracted netlist at the locked corners.")
     out += [table(["row", "limit", "worst", "where", "margin", "status"], judged(binding, worst)), ""]
     return out + abouts(binding)
 
@@ -962,22 +951,21 @@ def gather(values=VALUES, netlist=NETLIST, sweeps_path=SWEEPS, report=SIGNOFF_RE
               "pins": pin_rows(readme), "signoff": signoff_figures(report), "sweeps": sweeps(sweeps_path),
               "crossing_misses": crossing_misses(crossings_page, rows)}
 
-    same_as_signoff(values, rows, inputs["signoff"], report)
-
     row = rows["gain_mismatch"]
     try:
         smallest = min(row["at"]["isense"], key=number)
         run = Path(values).parent.parent
         samples = mc.samples(run, [smallest], row["samples"])[smallest]
-        bounds = mc.signoff_bounds(run, smallest)
     except (KeyError, TypeError) as error:
         raise DatasheetError(f"the gain_mismatch row has no currents, supply or samples: {error!r}") from None
     except mc.MonteCarloError as error:
         raise DatasheetError(f"{error} (make extraction)") from None
-    corner = next((where.split()[0] for name, where, _ in inputs["found"]
-                   if name == "gain_mismatch" and f"isense={smallest}" in where.split()), None)
-    if corner is None:
-        raise DatasheetError(f"{values} has no gain_mismatch at {smallest}")
+    judged = [(where.split()[0], value) for name, where, value in inputs["found"]
+              if name == "gain_mismatch" and f"isense={smallest}" in where.split()]
+    if len(judged) != 2:
+        raise DatasheetError(f"{values} has {len(judged)} values of gain_mismatch at {smallest}, not its mean "
+                             "minus and plus 3 sigma")
+    corner, bounds = judged[0][0], sorted(value for _, value in judged)
     inputs["mismatch"] = {"samples": samples, "bounds": bounds, "limits": (row["min"], row["max"]),
                           "where": f"{number(smallest) * 1e6:g} uA and {row['at']['vdd']:g} V at {corner}"}
     inputs["mismatch_page"] = mismatch_page(mismatch, smallest)

@@ -260,9 +260,8 @@ def stretch_section(p, benches):
             "The supply rejection is set by the output mirror. Its cascode gate is biased two PMOS diodes",
             "below vdd, so M5's drain follows",
             "the supply and the cascode's own output resistance limits the rejection at tt and ff_hot_high.",
-            "At ss_cold_low the two diodes take the whole 2.7 V, and the cascode gate sits near ground (6 mV",
-            "in a hand run of the psrr deck, not kept). M5's drain then no longer follows the supply, so M5's",
-            "channel-length modulation reaches the output.", ""]
+            "At ss_cold_low the two diodes take nearly the whole 2.7 V, so the cascode gate sits near ground,",
+            "M5's drain no longer follows the supply, and M5's channel-length modulation reaches the output.", ""]
     return out
 
 

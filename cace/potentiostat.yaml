@@ -341,9 +341,14 @@ parameters:
         description: I(iout) over V(RE) / R_WE with R_WE of 100 kOhm; reported, gating nothing
         typical:
           value: any
-      offset_na:
+      iout_1g_na:
         display: output at 1 GOhm (nA)
-        description: I(iout) with R_WE of 1 GOhm, in nA; reported, gating nothing
+        description: I(iout) with R_WE of 1 GOhm, in nA, the current through R_WE included; reported, gating nothing
+        typical:
+          value: any
+      offset_na:
+        display: block offset at 1 GOhm (nA)
+        description: I(iout) - V(RE) / R_WE with R_WE of 1 GOhm, in nA, the block's own offset; reported, gating nothing
         typical:
           value: any
     tool:
@@ -351,4 +356,4 @@ parameters:
         template: dummy_cell.sch
         format: ascii
         suffix: .data
-        variables: [ratio_10k, ratio_100k, offset_na, vre_10k_mv, expected_10k_ua, iout_10k_ua, vre_100k_mv, expected_100k_ua, iout_100k_ua]
+        variables: [ratio_10k, ratio_100k, iout_1g_na, offset_na, vre_10k_mv, expected_10k_ua, iout_10k_ua, vre_100k_mv, expected_100k_ua, iout_100k_ua]

@@ -209,7 +209,7 @@ def sweeps(path):
         if not points:
             raise DatasheetError(f"{path}: dummy_cell has no point")
         dummy = {"corner": str(entry["corner"]), "points": points,
-                 "offset_na": _number(entry["offset_na"], f"{path}: dummy_cell offset_na")}
+                 **{key: _number(entry[key], f"{path}: dummy_cell {key}") for key in ("iout_1g_na", "offset_na")}}
     except (KeyError, TypeError, AttributeError) as error:
         raise DatasheetError(f"{path} does not follow the sweeps' schema: {error!r}") from None
     return {"tempco": tempco, "margin_rre": margin_rre, "dummy_cell": dummy}
@@ -871,14 +871,19 @@ def characteristics(inputs, runs, derived):
         + "; the smallest, {1:.4g} kOhm at {0}, is the most that the reference electrode, its wiring and the pad "
         "may add up to.".format(*smallest_r_re(margin["largest_by_corner"]))))
 
-    dummy = measured["dummy_cell"]
-    out += prose(f"``make sweeps`` also runs the block at {dummy['corner']} on a dummy cell. Each point gives R_WE, "
-                 "the potential that the block held, the current expected from the two, the output current and "
-                 f"their ratio. With no sensor current the output current, the offset, is {dummy['offset_na']:.3g} nA.")
+    out += dummy_cell(measured["dummy_cell"])
+    return out
+
+
+def dummy_cell(dummy):
+    out = prose(f"``make sweeps`` also runs the block at {dummy['corner']} on a dummy cell. Each point gives R_WE, "
+                "the potential that the block held, the current expected from the two, the output current and "
+                f"their ratio. With R_WE of 1 GOhm the output current is {dummy['iout_1g_na']:.3g} nA. Of this, "
+                f"{dummy['iout_1g_na'] - dummy['offset_na']:.3g} nA is V(RE) / R_WE, which really flows through R_WE, "
+                f"and the rest, {dummy['offset_na']:.3g} nA, is the block's own offset (I(iout) - V(RE) / R_WE).")
     body = [[f"{point['r_we_kohm']:.4g}", f"{point['vre_mv']:.4g}", f"{point['expected_ua']:.4g}",
              f"{point['iout_ua']:.4g}", f"{point['ratio']:.4f}"] for point in dummy["points"]]
-    out += [table(["R_WE (kOhm)", "V(RE) (mV)", "expected (uA)", "I(iout) (uA)", "ratio"], body), ""]
-    return out
+    return out + [table(["R_WE (kOhm)", "V(RE) (mV)", "expected (uA)", "I(iout) (uA)", "ratio"], body), ""]
 
 
 def caveats(inputs):

@@ -36,7 +36,7 @@ def temperature_name(celsius):
 
 TEMPCO = ["tc_uv_per_c", "potential_mv", *map(temperature_name, TEMPERATURES)]
 MARGIN = ["largest_r_re_kohm", *(f"pm_{kohm}k_deg" for kohm in R_RE_KOHM)]
-DUMMY = ["offset_na", *(f"{quantity}_{kohm}k{unit}" for kohm in R_WE_KOHM
+DUMMY = ["iout_1g_na", "offset_na", *(f"{quantity}_{kohm}k{unit}" for kohm in R_WE_KOHM
                         for quantity, unit in (("vre", "_mv"), ("expected", "_ua"), ("iout", "_ua"), ("ratio", "")))]
 FIGURES = {"tempco": TEMPCO, "margin_rre": MARGIN, "dummy_cell": DUMMY}
 
@@ -88,7 +88,7 @@ def margin_entry(values):
 def dummy_entry(values):
     points = [{"r_we_kohm": kohm, "vre_mv": values[f"vre_{kohm}k_mv"], "expected_ua": values[f"expected_{kohm}k_ua"],
                "iout_ua": values[f"iout_{kohm}k_ua"], "ratio": values[f"ratio_{kohm}k"]} for kohm in R_WE_KOHM]
-    return {"corner": DUMMY_CORNER, "points": points, "offset_na": values["offset_na"]}
+    return {"corner": DUMMY_CORNER, "points": points, "iout_1g_na": values["iout_1g_na"], "offset_na": values["offset_na"]}
 
 
 def collect(logs, netlist):
@@ -136,7 +136,9 @@ def main():
     for point in result["dummy_cell"]["points"]:
         print(f"dummy_cell {point['r_we_kohm']}k: V(RE) {point['vre_mv']:.4g} mV, expected {point['expected_ua']:.4g} uA, "
               f"iout {point['iout_ua']:.4g} uA, ratio {point['ratio']:.5g}")
-    print(f"dummy_cell offset at 1 GOhm: {result['dummy_cell']['offset_na']:.4g} nA; wrote {out}")
+    dummy = result["dummy_cell"]
+    print(f"dummy_cell 1 GOhm: iout {dummy['iout_1g_na']:.4g} nA, the block's own offset (iout - V(RE) / R_WE) "
+          f"{dummy['offset_na']:.4g} nA; wrote {out}")
 
 
 if __name__ == "__main__":

@@ -71,12 +71,25 @@ def spoiled(data, spoil):
     lambda data: data["tempco"]["tt"].update(tc_uv_per_c="fast"),
     lambda data: data["tempco"]["ss"]["potential_mv"].pop(),
     lambda data: data["margin_rre"]["pm_deg"].__setitem__(0, None),
-    lambda data: data["dummy_cell"]["points"][0].pop("ratio")])
+    lambda data: data["dummy_cell"]["points"][0].pop("ratio"),
+    lambda data: data["dummy_cell"].pop("iout_1g_na"),
+    lambda data: data["dummy_cell"].update(iout_1g_na="0.8 nA"),
+    lambda data: data["dummy_cell"].pop("offset_na"),
+    lambda data: data["dummy_cell"].update(offset_na=None)])
 def test_garbled_sweeps_fail(tmp_path, spoil):
     path = tmp_path / "sweeps.json"
     path.write_text(json.dumps(spoiled(json.loads(SWEEPS.read_text()), spoil)))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.sweeps(path)
+
+
+def test_dummy_cell_gives_the_output_current_and_the_block_offset():
+    dummy = datasheet.sweeps(SWEEPS)["dummy_cell"]
+    assert (dummy["iout_1g_na"], dummy["offset_na"]) == (12.7, 12.0)
+    text = " ".join(datasheet.dummy_cell(dummy))
+    assert "With R_WE of 1 GOhm the output current is 12.7 nA." in text
+    assert "0.7 nA is V(RE) / R_WE, which really flows through R_WE," in text
+    assert "the rest, 12 nA, is the block's own offset (I(iout) - V(RE) / R_WE)." in text
 
 
 def test_missing_or_unreadable_sweeps_fail(tmp_path):

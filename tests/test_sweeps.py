@@ -1,5 +1,6 @@
-"""The reported benches of make sweeps. The figure lines of the tempco and margin_rre decks are taken
-from the generated decks, between '* figures begin' and '* figures end', and run on made-up vectors."""
+"""The reported benches of make sweeps. The figure lines of the tempco, margin_rre and dummy_cell decks
+are taken from the generated decks, between '* figures begin' and '* figures end', and run on made-up
+vectors, and the dummy_cell deck runs whole on a stand-in potentiostat from tests/cases/benches."""
 import statistics
 import subprocess
 import sys
@@ -12,6 +13,7 @@ from gamut import benches, spice, sweeps
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches"
+CASES = ROOT / "tests" / "cases" / "benches"
 CORNERS = {corner.name: corner for corner in spice.corners()}
 RESISTANCES = [1e3 * kohm for kohm in sweeps.R_RE_KOHM]
 
@@ -91,6 +93,46 @@ def test_margin_under_45_at_the_smallest_r_re_gives_no_figure(tmp_path):
         benches.figures(log, sweeps.MARGIN)
 
 
+# the dummy_cell deck
+
+CELL_OHMS = 10e3
+HELD_GAIN = 1e4
+
+
+def held(r_we):
+    # the stand-in drives CE to 0.7 V + 1e4 x (0.7 V - V(RE)), and CE carries V(RE) / R_WE through
+    # the 10 kOhm to RE, so V(RE) x (1 + 10 kOhm / R_WE + 1e4) = 0.7 V x (1 + 1e4)
+    return 0.7 * (1 + HELD_GAIN) / (1 + CELL_OHMS / r_we + HELD_GAIN)
+
+
+@pytest.mark.parametrize("gain, extra", [(1.0, 0.0), (1.0, 0.5e-9), (1.1, -0.3e-9)])
+def test_dummy_cell_offset_by_hand(tmp_path, gain, extra):
+    log = benches.plain_run(DECKS / "dummy_cell.spice", CORNERS["tt"], tmp_path, CASES / "offset_mirror.spice",
+                            params={"gain": gain, "extra": extra})
+    values = benches.figures(log, sweeps.DUMMY)
+    # an ideal mirror reads 0.7 nA at 1 GOhm and no offset; 0.5 nA more reads 1.2 and 0.5 nA;
+    # a gain of 1.1 less 0.3 nA reads 0.47 and -0.23 nA
+    assert values["iout_1g_na"] == pytest.approx(1e9 * (gain * held(1e9) / 1e9 + extra), abs=1e-4)
+    assert values["offset_na"] == pytest.approx(1e9 * ((gain - 1) * held(1e9) / 1e9 + extra), abs=1e-4)
+    for kohm in sweeps.R_WE_KOHM:
+        vre, current = held(1e3 * kohm), held(1e3 * kohm) / (1e3 * kohm)
+        assert values[f"vre_{kohm}k_mv"] == pytest.approx(1e3 * vre, rel=1e-6)
+        assert values[f"expected_{kohm}k_ua"] == pytest.approx(1e6 * current, rel=1e-6)
+        assert values[f"iout_{kohm}k_ua"] == pytest.approx(1e6 * (gain * current + extra), rel=1e-6)
+        assert values[f"ratio_{kohm}k"] == pytest.approx(gain + extra / current, rel=1e-6)
+
+
+def test_offset_takes_r_we_as_the_run_used_it(tmp_path):
+    # the run is made to have used 500 MOhm for the nominal 1 GOhm: 2 nA less 0.69 V / 500 MOhm is
+    # 0.62 nA, where the nominal load would give 1.31 nA
+    vectors = {"loads": [1e4, 1e5, 1e9], "rwe_pts": [1e4, 1e5, 5e8], "vre_pts": [0.68, 0.685, 0.69],
+               "iout_pts": [68e-6, 6.9e-6, 2e-9]}
+    values = benches.figures(run_figures(tmp_path, "dummy_cell", vectors, sweeps.DUMMY), sweeps.DUMMY)
+    assert values["iout_1g_na"] == pytest.approx(2.0, rel=1e-6)
+    assert values["offset_na"] == pytest.approx(0.62, rel=1e-6)
+    assert values["ratio_100k"] == pytest.approx(6.9e-6 / (0.685 / 1e5), rel=1e-6)
+
+
 # gamut.sweeps itself
 
 UNDER_45 = "the margin is under 45 degrees already at the smallest R_RE, so no figure is written"
@@ -131,15 +173,18 @@ def test_json_of_the_sweeps():
                                     "pm_deg": [1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5], "largest_r_re_kohm": 0.5,
                                     "largest_by_corner": {"tt": 0.5, "ss_cold_low": 0.5, "ff_hot_high": 0.5}}
     dummy = result["dummy_cell"]
-    assert dummy["corner"] == "tt" and dummy["offset_na"] == 0.5
-    assert dummy["points"] == [{"r_we_kohm": 10, "vre_mv": 1.5, "expected_ua": 2.5, "iout_ua": 3.5, "ratio": 4.5},
-                               {"r_we_kohm": 100, "vre_mv": 5.5, "expected_ua": 6.5, "iout_ua": 7.5, "ratio": 8.5}]
+    assert dummy["corner"] == "tt" and dummy["iout_1g_na"] == 0.5 and dummy["offset_na"] == 1.5
+    assert dummy["points"] == [{"r_we_kohm": 10, "vre_mv": 2.5, "expected_ua": 3.5, "iout_ua": 4.5, "ratio": 5.5},
+                               {"r_we_kohm": 100, "vre_mv": 6.5, "expected_ua": 7.5, "iout_ua": 8.5, "ratio": 9.5}]
 
 
 @pytest.mark.parametrize("logs, reason", [
     (fake_logs(drop=("margin_rre", "largest_r_re_kohm")), "margin_rre at tt: .*largest_r_re_kohm"),
     (fake_logs(garble=("tempco", "vre_m15_mv")), "tempco at tt: .*vre_m15_mv"),
     (fake_logs(drop=("dummy_cell", "offset_na")), "dummy_cell at tt: .*offset_na"),
+    (fake_logs(garble=("dummy_cell", "offset_na")), "dummy_cell at tt: .*offset_na"),
+    (fake_logs(drop=("dummy_cell", "iout_1g_na")), "dummy_cell at tt: .*iout_1g_na"),
+    (fake_logs(garble=("dummy_cell", "iout_1g_na")), "dummy_cell at tt: .*iout_1g_na"),
     (fake_logs(drop=("margin_rre", "largest_r_re_kohm"), echo=UNDER_45 + "\n"), f"margin_rre at tt: {UNDER_45}")])
 def test_missing_or_garbled_figure_fails_naming_the_deck(logs, reason):
     with pytest.raises(sweeps.SweepsError, match=reason):
@@ -162,7 +207,9 @@ def test_dummy_cell_by_hand(tmp_path):
         assert expected == pytest.approx(vre / kohm, rel=1e-6)
         assert values[f"ratio_{kohm}k"] == pytest.approx(iout / expected, rel=1e-6)
         assert 0.95 < values[f"ratio_{kohm}k"] < 1.05
-    assert 0 < values["offset_na"] < 0.01 * 1e3 * values["expected_10k_ua"]
+    assert 0 < values["iout_1g_na"] < 0.01 * 1e3 * values["expected_10k_ua"]
+    # V(RE) at 1 GOhm sits within a few mV of its value at 100 kOhm, and V / 1 GOhm in nA is V
+    assert values["iout_1g_na"] - values["offset_na"] == pytest.approx(1e-3 * values["vre_100k_mv"], rel=0.01)
 
 
 def test_temperature_set_inside_the_deck_against_runs_at_that_temperature(tmp_path):

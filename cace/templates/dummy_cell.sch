@@ -45,6 +45,7 @@ compose loads values 10k 100k 1G
 let npts = length(loads)
 let vre_pts = vector(npts)
 let iout_pts = vector(npts)
+let rwe_pts = vector(npts)
 * every scalar is made here, in the constant plot, so that it outlives the operating points
 let k = 0
 let load = 0
@@ -54,11 +55,13 @@ while k < npts
   op
   let vre_pts[k] = v(re) - v(we)
   let iout_pts[k] = i(viout)
+  let rwe_pts[k] = @rwe[resistance]
   let k = k + 1
 end
 setplot const
 * figures begin
-let expected_pts = vre_pts / loads
+* R_WE is read back from the run, not taken from the list of loads
+let expected_pts = vre_pts / rwe_pts
 let vre_10k_mv = 1e3 * vre_pts[0]
 let expected_10k_ua = 1e6 * expected_pts[0]
 let iout_10k_ua = 1e6 * iout_pts[0]
@@ -67,8 +70,9 @@ let vre_100k_mv = 1e3 * vre_pts[1]
 let expected_100k_ua = 1e6 * expected_pts[1]
 let iout_100k_ua = 1e6 * iout_pts[1]
 let ratio_100k = iout_pts[1] / expected_pts[1]
-let offset_na = 1e9 * iout_pts[2]
+let iout_1g_na = 1e9 * iout_pts[2]
+let offset_na = 1e9 * (iout_pts[2] - expected_pts[2])
 * figures end
-echo $&ratio_10k $&ratio_100k $&offset_na $&vre_10k_mv $&expected_10k_ua $&iout_10k_ua $&vre_100k_mv $&expected_100k_ua $&iout_100k_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&ratio_10k $&ratio_100k $&iout_1g_na $&offset_na $&vre_10k_mv $&expected_10k_ua $&iout_10k_ua $&vre_100k_mv $&expected_100k_ua $&iout_100k_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -71,12 +71,16 @@ which `gamut.benches cace` reads as Reported.
 |---|---|---|
 | tempco | `tc_uv_per_c` (least-squares slope), `potential_mv` at 27 C, `vre_m40_mv` to `vre_85_mv` | 30 uA, temperature set inside the deck at -40, -15, 10, 27, 60 and 85 C |
 | margin_rre | `pm_1k_deg` to `pm_50k_deg`, `largest_r_re_kohm` | the loop bench's double injection, R_RE of 1 to 50 kOhm in 7 points, `cdl_we` of 20 nF |
-| dummy_cell | `vre_`, `expected_`, `iout_` and `ratio_` at `10k` and `100k`, `offset_na` | resistors alone: CE to RE 10 kOhm, RE to WE through R_WE of 10 kOhm, 100 kOhm and 1 GOhm |
+| dummy_cell | `vre_`, `expected_`, `iout_` and `ratio_` at `10k` and `100k`, `iout_1g_na`, `offset_na` | resistors alone: CE to RE 10 kOhm, RE to WE through R_WE of 10 kOhm, 100 kOhm and 1 GOhm |
 
 `largest_r_re_kohm` is the largest R_RE at which the smaller margin of 6 and 60 uA is still 45
 degrees or more, interpolated across the first fall under 45, or 50 where it never falls. `make
 sweeps` runs tempco at tt, ss and ff (3.3 V, 27 C, typical passives), margin_rre at every locked
 corner and dummy_cell at tt, on the extracted layout, into build/sweeps/sweeps.json.
+
+`iout_1g_na` is the output current with R_WE of 1 GOhm, which includes the V(RE) / R_WE that flows
+through R_WE. `offset_na` is the block's own offset, I(iout) - V(RE) / R_WE, with V(RE) and R_WE
+read from the same run.
 
 The compliance bench prints no figure for a block whose V(RE) has already moved by 20 mV with the
 nominal 2 kOhm counter branch. The start-up bench lowers ngspice's gmin to 1e-15, because at the

@@ -118,3 +118,14 @@ def test_missing_size_fails():
     del sizes["MS14"]
     with pytest.raises(LayoutError, match="MS14"):
         bias_tree.layout(sizes)
+
+
+@pytest.mark.parametrize("gap, room", [(0.5, False), (0.7, True)])
+def test_substrate_strip_needs_room_below_the_core(monkeypatch, gap, room):
+    # the strip is placed between the core row and the highest group below it, never across one
+    monkeypatch.setattr(bias_tree, "GROUP_GAP", gap)
+    if room:
+        bias_tree.layout(table())
+    else:
+        with pytest.raises(LayoutError, match="no room for the p\\+ strip"):
+            bias_tree.layout(table())

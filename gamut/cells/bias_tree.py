@@ -7,6 +7,7 @@ from gamut.layout import (Block, LayoutError, Unit, common_centroid, device, dev
                           mos_capacitor, poly_resistor, spines)
 from gamut.layout.block import rect
 from gamut.layout.kit import snap
+from gamut.layout.ring import TAP_WIDTH
 from gamut.layout.route import SPINE_PITCH, SPINE_WIDTH, check_tracks, pin_tracks, tie_rings
 from gamut.layout.script import build_cell
 
@@ -161,8 +162,11 @@ def layout(table=None):
     sub_box = (snap(n_box[0] - RING_MARGIN), snap(n_box[1] - RING_MARGIN),
                snap(n_box[2] + RING_MARGIN), snap(n_box[3] + RING_MARGIN))
     # a p+ strip under the NMOS core, whose middle lies farther than the latch-up distance from the ring
-    substrate = guard_ring("substrate", "vdd", "vss", box=sub_box, well=False,
-                           substrate_bars=[snap((nmos[0].bbox[1] + nmos[1].bbox[3]) / 2)])
+    below = max(group.bbox[3] for group in nmos[1:])
+    bar = snap((nmos[0].bbox[1] + below) / 2)
+    if not below + TAP_WIDTH / 2 <= bar <= nmos[0].bbox[1] - TAP_WIDTH / 2:
+        raise LayoutError(f"no room for the p+ strip between the NMOS core and the groups below it at y = {bar:g}")
+    substrate = guard_ring("substrate", "vdd", "vss", box=sub_box, well=False, substrate_bars=[bar])
 
     for group in pmos + nmos:
         top.merge(group)

@@ -138,11 +138,15 @@ sim: all | $(SETUP)
 	$(PYTHON) -m gamut.benches sim --corner $(CORNER)
 
 # the mismatch bench through the sign-off's own sampling at 2.7 V and the row's currents, with the
-# statistics of each current; commit a 300-sample table as doc/mismatch.rst
+# statistics of each current; commit a 300-sample page as doc/mismatch.rst. The tree's commit is
+# recorded before the run and moved into the run folder after it, because signoff sim empties that folder
 SAMPLES ?= 300
+MC_JOBS ?=
 mc: all | $(SETUP)
-	signoff sim signoff/potentiostat.toml mismatch --samples $(SAMPLES) --out build/mc/runs
-	$(PYTHON) -m gamut.mc build/mc/runs --samples $(SAMPLES) --out build/mc/mismatch.rst \
+	$(PYTHON) -m gamut.mc record build/mc/tree.json
+	signoff sim signoff/potentiostat.toml mismatch --samples $(SAMPLES) --out build/mc/runs $(if $(MC_JOBS),-j $(MC_JOBS))
+	mv build/mc/tree.json build/mc/runs/tree.json
+	$(PYTHON) -m gamut.mc page build/mc/runs --samples $(SAMPLES) --out build/mc/mismatch.rst \
 		--command 'make mc SAMPLES=$(SAMPLES)'
 
 # the dc, idle and start-up benches on the extracted layout at the crossings of the specification's

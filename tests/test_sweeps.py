@@ -91,6 +91,19 @@ def test_margin_under_45_at_the_smallest_r_re_gives_no_figure(tmp_path):
         benches.figures(log, sweeps.MARGIN)
 
 
+def test_margin_rre_reads_the_phase_as_the_loop_bench_does():
+    refinement = ("* refinement begins", "* refinement ends")
+    own = [line.strip() for line in block(DECKS / "margin_rre.spice", *refinement)]
+    assert own == [line.strip() for line in block(DECKS / "loop.spice", *refinement)]
+    text = (DECKS / "margin_rre.spice").read_text()
+    lines = {line.strip() for line in text.splitlines()}
+    loop = {line.strip() for line in block(DECKS / "loop.spice")}
+    for line in ["let margin = 180 + 180 / pi * cph(t)", "if vecmax(abs(margin[1, npts - 1] - margin[0, npts - 2])) > 90",
+                 "if crossing > 180", "let crossing = crossing - 360 * ceil((crossing - 180) / 360)"]:
+        assert line in lines and line in loop, line
+    assert "between two points in $&steep_runs runs, so no figure is written" in text
+
+
 # gamut.sweeps itself
 
 UNDER_45 = "the margin is under 45 degrees already at the smallest R_RE, so no figure is written"

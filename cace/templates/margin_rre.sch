@@ -84,6 +84,7 @@ let least = 0
 let fewest = 1e3
 let wrong_sign = 0
 let short = 0
+let steep_runs = 0
 op
 while step < nsteps
   let target = targets[step]
@@ -117,6 +118,97 @@ while step < nsteps
       ac dec 20 0.1 1g
       let icell = i(vinj)
       alter iinj acmag=0
+
+* refinement begins
+* cph goes the shorter way round between two points, so it adds a turn across a step of more than half a turn
+* every interval where the phase of T steps by more than 90 degrees is swept again densely, in up to three rounds
+      setplot const
+      let rounds = 3
+      let dense = 21
+      let most = 8
+      let round = 0
+      let steep = 1
+      let npts = 0
+      let tv = 0
+      let ti = 0
+      let t = 0
+      let flagged = 0
+      let grown = 0
+      let at = 0
+      let point = 0
+      let inner = 0
+      let refined = 0
+      let low = 0
+      let high = 0
+      let sweep_freq = 0
+      let sweep_vcell = 0
+      let sweep_vblock = 0
+      let sweep_icell = 0
+      let merged_freq = 0
+      let merged_vcell = 0
+      let merged_vblock = 0
+      let merged_icell = 0
+      while (round < rounds) and (steep > 0)
+        let npts = length(freq)
+        let tv = -vcell / vblock
+        let ti = -icell / (icell + 1)
+        let t = (tv * ti - 1) / (tv + ti + 2)
+        let flagged = abs(180 / pi * ph(t[1, npts - 1] / t[0, npts - 2])) gt 90
+        let steep = vecmax(flagged)
+        if steep > 0
+          let grown = npts + most * dense
+          let merged_freq = vector(grown)
+          let merged_vcell = vector(grown) * j(0)
+          let merged_vblock = vector(grown) * j(0)
+          let merged_icell = vector(grown) * j(0)
+          let at = 0
+          let refined = 0
+          let point = 0
+          while point < npts
+            let merged_freq[at] = freq[point]
+            let merged_vcell[at] = vcell[point]
+            let merged_vblock[at] = vblock[point]
+            let merged_icell[at] = icell[point]
+            let at = at + 1
+            if point < npts - 1
+              if (flagged[point] > 0) and (refined < most)
+                let low = freq[point]
+                let high = freq[point + 1]
+                alter vinj acmag=1
+                ac lin $&dense $&low $&high
+                let sweep_freq = real(frequency)
+                let sweep_vcell = v(re_cell)
+                let sweep_vblock = v(re)
+                alter vinj acmag=0
+                alter iinj acmag=1
+                ac lin $&dense $&low $&high
+                let sweep_icell = i(vinj)
+                alter iinj acmag=0
+* $& passes six digits, so only the new points strictly inside the interval are kept
+                let inner = 0
+                while inner < length(sweep_freq)
+                  if (sweep_freq[inner] > low) and (sweep_freq[inner] < high)
+                    let merged_freq[at] = sweep_freq[inner]
+                    let merged_vcell[at] = sweep_vcell[inner]
+                    let merged_vblock[at] = sweep_vblock[inner]
+                    let merged_icell[at] = sweep_icell[inner]
+                    let at = at + 1
+                  end
+                  let inner = inner + 1
+                end
+                let refined = refined + 1
+              end
+            end
+            let point = point + 1
+          end
+          let freq = merged_freq[0, at - 1]
+          let vcell = merged_vcell[0, at - 1]
+          let vblock = merged_vblock[0, at - 1]
+          let icell = merged_icell[0, at - 1]
+        end
+        let round = round + 1
+      end
+* refinement ends
       setplot const
 
 * i(vinj) flows from the cell side into the block, and iinj adds 1 A on the block side
@@ -130,6 +222,9 @@ while step < nsteps
       end
       let gain = mag(t)
       let margin = 180 + 180 / pi * cph(t)
+      if vecmax(abs(margin[1, npts - 1] - margin[0, npts - 2])) > 90
+        let steep_runs = steep_runs + 1
+      end
       if abs(margin[0] - 180) > 90
         let wrong_sign = wrong_sign + 1
       end
@@ -143,6 +238,11 @@ while step < nsteps
         if above[point] + above[point + 1] = 1
           let fraction = ln(gain[point]) / (ln(gain[point]) - ln(gain[point + 1]))
           let crossing = margin[point] + fraction * (margin[point + 1] - margin[point])
+* a margin above 180 degrees is lowered by whole turns into one turn, and one at or below 180 is kept,
+* so the wrap never lifts a failing margin (-220 stays -220, and is not read as 140)
+          if crossing > 180
+            let crossing = crossing - 360 * ceil((crossing - 180) / 360)
+          end
           let least = min(least, crossing)
           let crossings = crossings + 1
         end
@@ -197,16 +297,20 @@ else
   if short > 0
     echo $&short runs hold no complete loop gain, so no figure is written
   else
-    if fewest < 1
-      echo the loop gain never crosses unity at one of the currents and resistances, so no figure is written
+    if steep_runs > 0
+      echo the phase of the loop gain steps by more than 90 degrees between two points in $&steep_runs runs, so no figure is written
     else
-      if wrong_sign > 0
-        echo the loop gain is not positive at the lowest frequency in $&wrong_sign runs, so no figure is written
+      if fewest < 1
+        echo the loop gain never crosses unity at one of the currents and resistances, so no figure is written
       else
-        if first = 0
-          echo the margin is under 45 degrees already at the smallest R_RE, so no figure is written
+        if wrong_sign > 0
+          echo the loop gain is not positive at the lowest frequency in $&wrong_sign runs, so no figure is written
         else
-          echo $&largest_r_re_kohm $&pm_1k_deg $&pm_2k_deg $&pm_5k_deg $&pm_10k_deg $&pm_20k_deg $&pm_30k_deg $&pm_50k_deg > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+          if first = 0
+            echo the margin is under 45 degrees already at the smallest R_RE, so no figure is written
+          else
+            echo $&largest_r_re_kohm $&pm_1k_deg $&pm_2k_deg $&pm_5k_deg $&pm_10k_deg $&pm_20k_deg $&pm_30k_deg $&pm_50k_deg > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+          end
         end
       end
     end

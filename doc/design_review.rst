@@ -3,9 +3,10 @@ Design review
 
 Each finding of the design review of the potentiostat plan has a row here: the failing case, its
 severity, the fix, and the test or run that covers it in this project. Findings 10 and 11 come from
-the second review and were also filed as the cases of a later issue, and findings 12 to 16 from the
-third review, which ran the sized schematic. A finding whose part is not
-built yet says so and keeps its open item in signoff/pending.
+the second review and were also filed as the cases of a later issue, findings 12 to 16 from the
+third review, which ran the sized schematic, and findings 17 to 29 from the fourth review, which ran
+the signed-off block, and its reading of the stretch and tear channel plans. A finding whose part is
+not built yet names the step that builds it and keeps its open item in signoff/pending.
 
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | #  | failing case                     | severity | fix                                    | test or run                                                              |
@@ -29,8 +30,9 @@ built yet says so and keeps its open item in signoff/pending.
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 4  | dead bias tree passes every row  | serious  | start-up branch drawn in the bias      | start-up bench at three corners in signoff run on the extracted layout   |
 |    |                                  |          | tree, schematic and layout             | (0.61 ms worst, ss_cold_low); the fault startup_removed in signoff run,  |
-|    |                                  |          |                                        | built with the layout, caught at ss_cold_low (7.18 ms after extraction,  |
-|    |                                  |          |                                        | see finding 12); test_startup_removed_lays_out_no_start_up_device,       |
+|    |                                  |          |                                        | built with the layout, which after extraction is not caught at any       |
+|    |                                  |          |                                        | locked corner and stays pending (finding 21 and the study below);        |
+|    |                                  |          |                                        | test_startup_removed_lays_out_no_start_up_device,                        |
 |    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices and                 |
 |    |                                  |          |                                        | test_deck_at_tt_against_a_second_simulation in tests/test_startup.py     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
@@ -74,8 +76,7 @@ built yet says so and keeps its open item in signoff/pending.
 |    | simulator's gmin                 |          | 1e-15                                  | ss_cold_low (V(RE) 822 mV off after both ramps) and ff_hot_high (569 mV  |
 |    |                                  |          |                                        | off after the 10 ms ramp), and at tt settles in 2.96 ms through leakage, |
 |    |                                  |          |                                        | which meets the row; on the extracted layout it settles at every corner  |
-|    |                                  |          |                                        | and fails the row at ss_cold_low alone (7.18 ms, against 1.75 ms at tt   |
-|    |                                  |          |                                        | and 0.77 ms at ff_hot_high);                                             |
+|    |                                  |          |                                        | and meets the row (finding 21);                                          |
 |    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices (schematic,         |
 |    |                                  |          |                                        | ss_cold_low and ff_hot_high) and the faulted tree against a second       |
 |    |                                  |          |                                        | simulation at tt and ss_cold_low in tests/test_startup.py                |
@@ -97,6 +98,68 @@ built yet says so and keeps its open item in signoff/pending.
 |    |                                  |          | each missed stretch row                | the other summary cases in tests/test_benches.py; `make cace-typical` in |
 |    |                                  |          |                                        | CI names the psrr row (51.3 dB at tt)                                    |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 17 | loop bench phase can gain a turn | serious  | the low-frequency phase must lie       | test_known_loop_with_a_dip_reads_its_margin_by_hand,                     |
+|    |                                  |          | within 90 deg of zero; both injections | test_known_loop_with_a_dip_and_no_refinement_writes_no_figure,           |
+|    |                                  |          | are run again with 21 points across    | test_refined_and_plain_runs_give_the_smaller_margin,                     |
+|    |                                  |          | every interval in which the phase      | test_step_of_phase_between_two_points and                                |
+|    |                                  |          | steps by more than 90 deg (3 rounds, 8 | test_margin_at_a_crossing_is_lowered_into_one_turn_and_never_raised in   |
+|    |                                  |          | intervals a round at most), and a run  | tests/test_loop.py, and two listed misses,                               |
+|    |                                  |          | in which such a step remains writes no | test_crossing_inside_a_sharp_notch_reads_by_hand at q of 2e4 and 4e4 (a  |
+|    |                                  |          | figure; a crossing's margin above 180  | crossing inside a refined notch reads 1.4 to 2.7 deg high); the loop     |
+|    |                                  |          | deg is lowered by whole turns and      | bench at three corners and three C_WE in signoff run (figures unchanged, |
+|    |                                  |          | never raised                           | no run refined); the RC extraction is step 7a's run and was not run here |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 18 | datasheet names the wrong cause  | moderate | the cause is written by hand from the  | not built here: the datasheet repair issue moves the stretch causes into |
+|    | of the supply rejection          |          | project's own psrr run, not printed by | doc/stretch.rst, and step 7a adds V(RE)'s supply sensitivity to the psrr |
+|    |                                  |          | the generator                          | bench                                                                    |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 19 | M2's source and RL share the vss | moderate | M2's source gets its own path to the   | not built here: the floorplan of step 7b, then the dc bench on an RC     |
+|    | return                           |          | vss pin, apart from RL's and the       | extraction with M2's source potential printed                            |
+|    |                                  |          | mirror's returns                       |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 20 | missed stretch rows are not in   | moderate | each missed stretch row is a           | gamut.pending, run by make signoff after signoff run (so in CI), fails   |
+|    | the one list of unmet figures    |          | stretch:NAME row of signoff/pending    | when those rows differ from the stretch rows that the run missed;        |
+|    |                                  |          | with its worst figure and corner       | tests/test_pending.py                                                    |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 21 | start-up fault caught at one     | moderate | the README says so; what starts the    | the fault startup_removed in signoff run, now not caught at any locked   |
+|    | corner only after extraction     |          | extracted tree is traced below; the    | corner and pending; the study below (tests/cases/startup/study.py,       |
+|    |                                  |          | fault's layout, which had shorted RF,  | tests/test_startup_study.py)                                             |
+|    |                                  |          | is mended in the generator; the design |                                                                          |
+|    |                                  |          | is unchanged                           |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 22 | dummy-cell offset includes V(RE) | minor    | offset_na is I(iout) - V(RE) / R_WE    | the stand-in cases of tests/cases/benches/offset_mirror.spice in         |
+|    | / 1 GOhm                         |          | with R_WE read back from the run;      | tests/test_sweeps.py, by hand to 1e-4 nA; make sweeps at tt: 0.828 nA    |
+|    |                                  |          | iout_1g_na is the raw current          | raw, 0.142 nA the block's own                                            |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 23 | the project re-checks the        | moderate | removed from gamut.mc and              | none needed                                                              |
+|    | sign-off's own results           |          | gamut.datasheet; each page names the   |                                                                          |
+|    |                                  |          | run that its figures come from         |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 24 | RE runs beside CE and g4, and    | minor    | vss shields beside RE, the pins apart, | not built here: the floorplan of step 7b, with the coupling capacitances |
+|    | the RE and CE pins are 0.6 um    |          | the front end's spines beside the      | printed by the layout report                                             |
+|    | apart                            |          | front end                              |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 25 | area row missed by floorplan,    | moderate | end dummies only, bands side by side,  | not built here: step 7b; potentiostat.area_um2 in signoff run, and the   |
+|    | not by device area               |          | resistors beside the NMOS core, the    | row stretch:area in signoff/pending until then                           |
+|    |                                  |          | channel over the cells                 |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 26 | tear setting misses the mismatch | serious  | the cascode scheme of step 7a holds    | not built here: tear_gain_mismatch is locked and pending                 |
+|    | row with today's mirror          |          | M3, M5 and M6 at equal source-drain    | (potentiostat:spec:tear_*) until step 8a builds the tear channel         |
+|    |                                  |          | voltages from 0.6 to 60 uA; the units  |                                                                          |
+|    |                                  |          | are sized by gate area from the 0.6 uA |                                                                          |
+|    |                                  |          | point                                  |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 27 | the stretch study's acceptance   | serious  | an attempt counts when every binding   | not built here: step 7a records each attempt with every row in           |
+|    | test fails on the signed-off     |          | row keeps the plan's stated margins    | doc/stretch.rst                                                          |
+|    | block                            |          |                                        |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 28 | the tear channel's G = 1 setting | serious  | a second row tear_gain_mismatch_unity  | the row is in the locked limits and pending (potentiostat:spec:tear_*)   |
+|    | has no mismatch check            |          | at 6, 30 and 60 uA                     | until step 8a builds its bench                                           |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
+| 29 | switching the gain blanks the    | moderate | Mc6 gets its own bias leg from the     | the row is in the locked limits and pending (potentiostat:spec:tear_*)   |
+|    | output                           |          | spare branch; break-before-make        | until step 8a builds its bench                                           |
+|    |                                  |          | switches; the row tear_switch          |                                                                          |
++----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 
 Finding 10 holds for the mirror as first drawn, and tests/test_mirror_mismatch.py keeps that case
 (tests/cases/netlists/output_mirror_8_4.spice, 40 samples at 2.7 V, typical models, cascode gate at
@@ -109,16 +172,11 @@ Finding 11 was worked by reasoning only. The start-up bench judges V(RE) against
 at the same corner, supply and cell, and prints no time for a run that ends outside the 10 mV band.
 
 Finding 4 holds only in part for the tree as drawn. With the start-up branch removed (the fault
-startup_removed), the core still leaves its zero-current state through leakage. At ngspice's default
-gmin the start-up bench on the faulted schematic, run by hand and not kept, settled in 2.2 ms at tt
-and 0.3 ms at ff_hot_high after a 1 us ramp, so the fault was caught at ss_cold_low alone (finding
-12). With gmin at 1e-15 in the bench, the faulted schematic gives no settled value at ss_cold_low
-and ff_hot_high, and the row fails there. At tt the tree without its branch still starts through
-the devices' own leakage, in 2.96 ms after the 1 us ramp, which meets the 5 ms row. The typical
-corner alone therefore cannot show that the branch works.
+startup_removed), the core still leaves its zero-current state. The third review found that at
+ngspice's default gmin the faulted schematic settled in 2.2 ms at tt and 0.3 ms at ff_hot_high after
+a 1 us ramp (finding 12). With gmin at 1e-15 in the bench, the faulted schematic gives no settled
+value at ss_cold_low and ff_hot_high, and the row fails there. At tt the tree without its branch
+still starts, in 2.96 ms after the 1 us ramp, which meets the 5 ms row. The typical corner alone
+therefore cannot show that the branch works.
 
-On the extracted layout the fault is caught at fewer corners. In the fault's run in ``signoff
-run`` the faulted tree settles at every corner, in 1.75 ms at tt, 0.77 ms at ff_hot_high and 7.18
-ms at ss_cold_low (each the slower of the two ramps), so the start-up row fails at ss_cold_low
-alone. The extracted netlist differs from the schematic in the wiring capacitance of the layout;
-which part of it lets the core start was not traced.
+The extracted tree without its branch is studied in the section below.

@@ -840,13 +840,13 @@ def characteristics(inputs, runs, derived):
         f"corner's operating point, and the start-up row's worst figure, {settle:.3g} ms at {where}, is in the "
         "specification."))
 
-    mismatch, schematic = inputs["mismatch"], inputs["mismatch_page"]
+    mismatch, page = inputs["mismatch"], inputs["mismatch_page"]
     out += figure_block("mismatch.png", (
         f"The signed gain deviation of the {len(mismatch['samples'])} mismatch samples at {mismatch['where']} on "
         "the extracted layout, from the mismatch bench in ``make extraction``, with the sign-off's mean minus and "
-        "plus 3 sigma (dashed) and the gain_mismatch row's bounds. On the schematic, the "
-        f"{schematic['samples']:.0f} samples of ``{schematic['command']}`` (doc/mismatch.rst) give a mean of "
-        f"{schematic['mean (%)']:g} % and a sigma of {schematic['sigma (%)']:g} % at the same current."))
+        "plus 3 sigma (dashed) and the gain_mismatch row's bounds. On the same netlist, the "
+        f"{page['samples']:.0f} samples of ``{page['command']}`` (doc/mismatch.rst) give a mean of "
+        f"{page['mean (%)']:g} % and a sigma of {page['sigma (%)']:g} % at the same current."))
 
     out += figure_block("tempco.png", (
         "V(RE) - V(WE) against temperature at the tt, ss and ff process corners, from ``make sweeps`` "
@@ -880,7 +880,8 @@ def caveats(inputs):
     out = heading("Caveats", "-")
     out += prose("The gain mismatch rests on the kit's statistical models as shipped. The sizing's mismatch of a "
                  "unit, the sign-off's samples and those of ``make mc`` all draw on the kit's mismatch sections, and "
-                 "neither doc/mismatch.rst nor doc/design_review.rst checks them against measured PMOS mismatch.")
+                 "nothing here checks them against measured mismatch. The kit marks the threshold mismatch coefficient "
+                 "of the PMOS, which sets the output mirror's gain, as estimated (doc/mismatch.rst).")
     out += prose("CACE's corners move the transistors only, while the sign-off's locked corners move the resistors "
                  "and capacitors too, so CACE's figures at its slow and fast corners are not those of this page.")
 

@@ -1,40 +1,40 @@
 Start-up of the extracted tree without its branch
 =================================================
 
-The layout of the fault startup_removed shorts the filter resistor RF. The p+ strip of the NMOS
-ring is drawn midway between the first two NMOS groups, which without MS14 are the core and the
-lowered reference resistor, so the strip (y -127.22 to -126.62 um) overlaps the six metal 1 joints
-at the top of RF (y -128.825 to -126.84 um). Each segment of RF then runs from vss to a node of its
-chain. The one at pd is a resistive start-up. The one at pbias holds M1's gate at 0 V, so M1
-carries 59.9 uA at tt and 69.5 uA at ff_hot_high whatever the tree does, and V(RE) rests at 945.0
-and 886.5 mV in place of 686.2 and 568.2 mV. The sign-off's times are the loop's approach to that
-point, and without wiring capacitance they move by 0.02 ms or less.
-
-With RF's joints on their own nodes again (rejoined), the tree still starts. As the supply rises pd
+On the extracted layout the bias tree starts without its start-up branch. As the supply rises pd
 follows vdd through MP1, and the wiring capacitance lifts na, the gate of MB, which only the off
-devices MA and MP2 hold down. At the end of the 1 us ramp na is at 0.937 V at tt (pd 3.071 V, nr
-0.155 V, 148 nA in MB) and 1.027 V at ff_hot_high (pd 3.274 V, nr 0.251 V, 455 nA in MB). Either
-the 27.3 fF from pd to na or the 11.3 fF from vdd to na alone starts the tree at all three corners.
-Without wiring capacitance the rejoined netlist behaves as the schematic, so device geometry,
-junctions and body ties add no path. The unfaulted extraction (``make extraction``) has 29.9 fF
-from pd to na, so on the extracted layout the start-up row cannot show that the branch is needed.
+devices MA and MP2 hold down. At the end of the 1 us ramp at tt, na is at 0.936 V (pd 3.067 V, nr
+0.154 V, 146 nA in MB), charged by 56.6 nA through the 27.3 fF from pd and 27.4 nA through the
+11.3 fF from vdd. Either capacitor alone starts the tree at every locked corner, the one from vdd at
+ss_cold_low only after 9.53 ms. Without wiring capacitance the tree behaves as the schematic. The
+start-up row (5 ms) therefore cannot show on the extracted layout that the branch is needed, and
+the fault startup_removed is not caught at any locked corner.
 
-The figures come from ``.venv/bin/python tests/cases/startup/study.py`` after ``patch -p1 <
-tests/faults/startup_removed.patch``, ``make netlist layout`` (whose bias_tree.tcl gives the
-coordinates) and ``signoff sim signoff/potentiostat.toml startup -j 2 --out build/fault_startup``,
-the schematic rows from the same with ``--schematic``. An extracted row gives the current at the
-operating point, a rejoined row at the end of the 1 us ramp and 2 ms into the 10 ms ramp.
+========================= ======= ======= =========== =========== =========== ===========
+netlist                   tt      tt      ss_cold_low ss_cold_low ff_hot_high ff_hot_high
+                          1 us    10 ms   1 us        10 ms       1 us        10 ms
+========================= ======= ======= =========== =========== =========== ===========
+schematic                 2.96 ms 1.57 ms dead        dead        settles     dead
+extracted                 0.20 ms 0.00 ms 1.64 ms     0.89 ms     0.11 ms     0.00 ms
+extracted, no wiring C    2.90 ms 1.51 ms dead        dead        0.32 ms     dead
+extracted, pd-na C alone  0.21 ms 0.00 ms 1.74 ms     0.99 ms     0.11 ms     0.00 ms
+extracted, vdd-na C alone 0.29 ms 0.00 ms 9.53 ms     8.57 ms     0.13 ms     0.00 ms
+========================= ======= ======= =========== =========== =========== ===========
 
-=========== ============== ========== ========== ========================================
-corner      netlist        1 us ramp  10 ms ramp current that starts the loop
-=========== ============== ========== ========== ========================================
-tt          schematic      2.96 ms    1.57 ms    not traced
-tt          extracted      1.75 ms    0.12 ms    7.58 uA in the RF segment from pd to vss
-tt          rejoined       0.21 ms    0.00 ms    56.6 nA and 5.95 pA from pd to na
-tt          rejoined, no C 2.90 ms    1.51 ms    not traced
-ss_cold_low rejoined       1.63 ms    0.89 ms    51.8 nA and 4.88 pA from pd to na
-ff_hot_high schematic      settles    stays dead not traced
-ff_hot_high extracted      0.77 ms    0.00 ms    10.2 uA in the RF segment from pd to vss
-ff_hot_high rejoined       0.11 ms    0.00 ms    49.6 nA and 6.07 pA from pd to na
-ff_hot_high rejoined, no C 0.32 ms    stays dead not traced
-=========== ============== ========== ========== ========================================
+The unfaulted extraction (``make extraction``) has 29.9 fF from pd to na, of which 14.5 fF lies
+between the pd and na spines (neighbouring metal 3 lines 0.6 um apart over the height of the cell),
+11.1 fF between MP2's drains and MP1's drains and pd gates in the PMOS core and 4.0 fF between
+MB's drain and MA's drain and MB's gate. Of its 11.3 fF from vdd to na, 10.8 fF is MP2's two drains
+to the vdd net. This split is from one Magic extraction of that layout with via 2 erased along the
+pd and na spines, so that each became a net of its own. Its script is not kept.
+
+Until the layout generator was fixed in adbd11d, the fault's p+ strip under the NMOS core lay across
+the top metal 1 joints of RF and shorted its segments to vss. The fault's earlier catch at
+ss_cold_low (7.18 ms) came from that short and not from the missing branch. The study script
+refuses a netlist whose RF segments end on vss.
+
+The faulted extraction is from ``patch -p1 < tests/faults/startup_removed.patch``, ``make netlist
+layout`` and ``signoff sim signoff/potentiostat.toml startup -j 4 --out build/fault_startup``, which
+gives 0.206, 1.632 and 0.111 ms at the three corners. The extracted rows are from ``.venv/bin/python
+tests/cases/startup/study.py -j 3``, whose 0 V probes shift them by up to 0.011 ms, the schematic
+rows from that ``signoff sim`` with ``--schematic`` (not rerun). Dead is over 10 mV off at the end.

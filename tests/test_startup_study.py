@@ -1,4 +1,4 @@
-"""The netlist and deck edits of the start-up study script, on a made-up netlist in the form of the
+"""The netlist and deck edits of the start-up study script, on made-up netlists in the form of the
 faulted extraction. The simulations themselves need the fault's extraction and are not run here."""
 import importlib.util
 from pathlib import Path
@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).resolve().parent / "cases" / "startup"
-NETLIST = (CASES / "faulted_chain.spice").read_text()
+NETLIST = (CASES / "chain.spice").read_text()
+SHORTED = (CASES / "shorted_chain.spice").read_text()
 
 loader = importlib.util.spec_from_file_location("startup_study", CASES / "study.py")
 study = importlib.util.module_from_spec(loader)
@@ -14,97 +15,126 @@ loader.loader.exec_module(study)
 
 DECK = "\n".join(["op", "let vre_op = v(re)", study.RUNS["fast"], study.RUNS["slow"], "* figures begin",
                   "* figures end"])
+NODES = {"pd": "x1_pd", "na": "x1_na", "nr": "x1_nr", "pbias": "pbias", "vdd": "vdd", "vss": "vss"}
+FILTER_LINES = [line for line in NETLIST.splitlines() if study.FILTER in line]
 
 
-def segment_ends(text):
-    """{segment: set of its two ends} of the filter segments."""
-    return {fields[0]: set(fields[1:3]) for fields in map(str.split, text.splitlines())
-            if study.FILTER in fields}
+def capacitors(text):
+    return {fields[0]: fields[1:] for fields in map(str.split, text.splitlines()) if fields and fields[0][0] == "C"}
 
 
-def joints(text):
-    """{joint: set of the chain nodes that it joins}."""
-    found = {}
-    for ends in segment_ends(text).values():
-        joint = next(net for net in ends if net.startswith("study_joint"))
-        found.setdefault(joint, set()).update(ends - {joint})
-    return found
+def nets_of(text, name):
+    return next(line.split()[1:] for line in text.splitlines() if line.split()[:1] == [name])
 
 
-CHAIN = {"study_joint1": {"pd", "net_25_0_n1_0"}, "study_joint2": {"net_25_0_n1_0", "net_20_5_n1_0"},
-         "study_joint3": {"net_20_5_n1_0", "pb"}}
+def test_nodes_found_from_the_devices():
+    _, named, currents = study.variant(NETLIST, "extracted")
+    assert named == NODES
+    assert currents == ["m1", "mb", "pdna", "vddna"]
 
 
-def test_rejoined_joints_follow_the_chain_from_pd():
-    text, named, currents = study.variant(NETLIST, "rejoined")
-    assert joints(text) == CHAIN
-    assert all("vss" not in ends for ends in segment_ends(text).values())
-    assert (named["pd"], named["na"], named["nr"], named["pbias"]) == ("pd", "na", "nr", "pb")
-    assert currents == ["m1", "mb", "cap"]
-
-
-def test_rejoined_chain_in_either_order_of_the_lines():
+@pytest.mark.parametrize("flip", [False, True])
+def test_nodes_found_with_the_filter_lines_reordered_and_their_ends_swapped(flip):
     lines = NETLIST.splitlines()
-    segments = [index for index, line in enumerate(lines) if study.FILTER in line]
-    reordered = list(lines)
-    for index, line in zip(segments, reversed([lines[index] for index in segments])):
-        reordered[index] = line
-    assert reordered != lines
-    assert joints(study.variant("\n".join(reordered), "rejoined")[0]) == CHAIN
+    positions = [index for index, line in enumerate(lines) if study.FILTER in line]
+    for index, line in zip(positions, reversed(FILTER_LINES)):
+        fields = line.split()
+        if flip:
+            fields[1], fields[2] = fields[2], fields[1]
+        lines[index] = " ".join(fields)
+    assert lines != NETLIST.splitlines()
+    assert study.variant("\n".join(lines), "extracted")[1] == NODES
 
 
-def test_extracted_keeps_the_joints_on_vss_and_probes_the_pd_segment():
-    text, _, currents = study.variant(NETLIST, "extracted:none")
-    ends = segment_ends(text)
-    assert ends["X3"] == {"study_leg", "pd"}
-    assert all("vss" in value for name, value in ends.items() if name != "X3")
-    assert currents == ["m1", "mb", "leg"]
-    assert not [line for line in text.splitlines() if line.startswith("Cw")]
+@pytest.mark.parametrize("spec, kept, currents", [
+    ("extracted", ["Cw95", "Cw108", "Cw114", "Cw121"], ["m1", "mb", "pdna", "vddna"]),
+    ("none", [], ["m1", "mb"]),
+    ("pd-na", ["Cw121"], ["m1", "mb", "pdna"]),
+    ("vdd-na", ["Cw108"], ["m1", "mb", "vddna"]),
+])
+def test_variant_keeps_its_capacitors(spec, kept, currents):
+    text, _, probes = study.variant(NETLIST, spec)
+    assert sorted(capacitors(text)) == sorted(kept)
+    assert probes == currents
 
 
-def test_kept_capacitor_pair_alone():
-    text, _, currents = study.variant(NETLIST, "rejoined:na-vdd")
-    assert [line.split()[0] for line in text.splitlines() if line.startswith("Cw")] == ["Cw1"]
-    assert "cap" not in currents
+def test_probes_sit_on_m1_mb_and_the_end_away_from_na():
+    text, _, _ = study.variant(NETLIST, "extracted")
+    assert nets_of(text, "X0")[:3] == ["g4", "pbias", "study_m1"]
+    assert nets_of(text, "X4")[:3] == ["study_mb", "x1_na", "x1_nr"]
+    assert capacitors(text)["Cw121"] == ["x1_na", "study_pdna", "2.73241e-14"]
+    assert capacitors(text)["Cw108"] == ["study_vddna", "x1_na", "1.13392e-14"]
+    assert capacitors(text)["Cw95"] == ["pbias", "x1_pd", "5.46007e-15"]
+    probes = text.splitlines()[-5:-1]
+    assert probes == ["vstudy_m1 vdd study_m1 0", "vstudy_mb x1_pd study_mb 0", "vstudy_pdna x1_pd study_pdna 0",
+                      "vstudy_vddna vdd study_vddna 0"]
+    assert text.splitlines()[-1] == ".ends potentiostat"
 
 
-def test_missing_capacitor_pair_fails():
-    with pytest.raises(study.StudyError, match="no wiring capacitor"):
-        study.variant(NETLIST, "rejoined:nr-vdd")
+@pytest.mark.parametrize("dropped, specs", [("Cw121", ["extracted", "pd-na"]), ("Cw108", ["extracted", "vdd-na"])])
+def test_missing_capacitor_pair_fails(dropped, specs):
+    text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith(dropped + " "))
+    for spec in specs:
+        with pytest.raises(study.StudyError, match="no wiring capacitor"):
+            study.variant(text, spec)
+    assert study.variant(text, "none")
 
 
-@pytest.mark.parametrize("spec", ["joined", "rejoined:pd-x"])
+@pytest.mark.parametrize("spec", ["rejoined", "extracted:none", "pd-vss"])
 def test_unknown_variant_fails(spec):
-    with pytest.raises(study.StudyError):
+    with pytest.raises(study.StudyError, match="no variant"):
         study.variant(NETLIST, spec)
 
 
+@pytest.mark.parametrize("spec", study.VARIANTS)
+def test_shorted_netlist_is_refused(spec):
+    with pytest.raises(study.StudyError, match="X3, X4, X5, X6, X7, X8 end on vss.*short"):
+        study.variant(SHORTED, spec)
+
+
+def test_one_segment_on_vss_is_refused():
+    text = NETLIST.replace("X113 net_27_86_n132_01 net_27_03_n160_81", "X113 net_27_86_n132_01 vss")
+    with pytest.raises(study.StudyError, match="segments X113 end on vss"):
+        study.variant(text, "none")
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("X3 vss pd vss", "X3 pd net_25_0_n1_0 vss", "does not run from vss"),
-    ("X8 vss pb vss", "X8 vss vss vss", "does not run from vss"),
-    ("X1 pd na nr vss sky130_fd_pr__nfet_g5v0d10v5", "X1 pd na nr vss nfet", "no single kit model"),
-    ("net_20_5_n1_0", "mid", "no position"),
+    ("X122 net_26_2_n132_01 pbias", "X122 net_26_2_n132_01 net_26_2_n132_01", "both ends"),
+    ("X122 net_26_2_n132_01 pbias", "X122 net_26_2_n132_01 pbias2", "0 RF segments end on pbias"),
+    (".ends", f"X200 net_27_86_n132_01 net_9_9_n1_1 vss {study.FILTER} l=26.8\n.ends", "branches at net_27_86"),
+    (".ends", f"X201 net_1_1_n1_1 net_2_2_n2_2 vss {study.FILTER} l=26.8\n.ends", "X201 lie off the chain"),
+    ("X4 x1_pd x1_na x1_nr vss sky130_fd_pr__nfet_g5v0d10v5", "X4 x1_pd x1_na x1_nr vss nfet", "no single kit model"),
+    ("X0 g4 pbias", "X0 g5 pbias", "0 p-channel devices drive g4"),
+    (".ends", "X300 x1_pd x1_nr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4\n.ends", "2 n-channel devices drain"),
+    ("X4 x1_pd", "X4 x1_pe", "0 n-channel devices drain"),
+    ("X6 x1_pd x1_pd", "X6 x1_pd x1_na", "diode-connected"),
+    ("Cw95 pbias x1_pd 5.46007e-15", "Cw95 pbias x1_pd", "capacitor line without"),
     (".ends potentiostat", "", ".ends"),
-    ("X0 g4 pb", "X0 g5 pb", "drive g4"),
 ])
 def test_garbled_netlist_fails(old, new, message):
     assert old in NETLIST
     with pytest.raises(study.StudyError, match=message):
-        study.variant(NETLIST.replace(old, new), "rejoined")
+        study.variant(NETLIST.replace(old, new), "extracted")
 
 
-def test_healthy_filter_fails():
-    healthy = "\n".join(line for line in NETLIST.splitlines() if study.FILTER not in line)
-    with pytest.raises(study.StudyError, match="not the faulted extraction"):
-        study.variant(healthy, "extracted")
+def test_netlist_without_the_filter_fails():
+    text = "\n".join(line for line in NETLIST.splitlines() if study.FILTER not in line)
+    with pytest.raises(study.StudyError, match="no sky130_fd_pr__res_xhigh_po_0p35 segment"):
+        study.variant(text, "extracted")
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(study.StudyError, match="no kit device"):
+        study.variant("", "extracted")
 
 
 def test_deck_prints_the_probes_after_each_run():
     _, named, currents = study.variant(NETLIST, "extracted")
     lines = study.deck(DECK, named, currents).splitlines()
     fast = lines.index(study.RUNS["fast"])
-    assert lines[fast + 1] == "meas tran study_fast_pd_v find v(xdut.pd) at=1e-06"
-    assert "meas tran study_slow_leg_i find i(v.xdut.vstudy_leg) at=0.002" in lines
+    assert lines[fast + 1] == "meas tran study_fast_pd_v find v(xdut.x1_pd) at=1e-06"
+    assert "meas tran study_slow_pdna_i find i(v.xdut.vstudy_pdna) at=0.002" in lines
+    assert "meas tran study_fast_vddna_i find i(v.xdut.vstudy_vddna) at=1e-06" in lines
     assert lines[-1].startswith("print study_fast_ms")
 
 
@@ -134,10 +164,33 @@ def test_a_ramp_past_the_band_is_reported_off(fast_off, slow_off, expected):
     assert f": {expected}," in study.report("tt", "extracted", values(fast_off, slow_off), ["m1"])
 
 
+def test_report_without_a_figure_fails():
+    numbers = values(0.1, 0.1)
+    del numbers["study_slow_m1_i"]
+    with pytest.raises(KeyError):
+        study.report("tt", "extracted", numbers, ["m1"])
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["no_such_netlist.spice", "--corner", "tt"], "no file"),
-    ([str(CASES / "faulted_chain.spice"), "--corner", "tt,typical"], "no corner typical"),
+    ([str(CASES / "chain.spice"), "--corner", "tt,typical"], "no corner typical"),
+    ([str(CASES / "shorted_chain.spice"), "--corner", "tt"], "short"),
+    ([str(CASES / "chain.spice"), "--corner", "tt", "--variant", "none", "rejoined"], "no variant rejoined"),
 ])
-def test_missing_input_fails_before_any_run(arguments, message):
+def test_bad_input_fails_before_any_run(arguments, message, monkeypatch, tmp_path):
+    deck = tmp_path / "startup.spice"
+    deck.write_text(DECK)
+    monkeypatch.setattr(study, "DECK", deck)
+
+    def no_run(*arguments):
+        raise AssertionError("a simulation was started")
+
+    monkeypatch.setattr(study, "run", no_run)
     with pytest.raises(study.StudyError, match=message):
         study.main(arguments)
+
+
+def test_missing_deck_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "DECK", tmp_path / "startup.spice")
+    with pytest.raises(study.StudyError, match="no file .*startup.spice"):
+        study.main([str(CASES / "chain.spice"), "--corner", "tt"])

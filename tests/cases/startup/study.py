@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,9 @@ DECK = ROOT / "build" / "benches" / "startup.spice"
 EXTRACTED = ROOT / "build" / "fault_startup" / "netlists" / "potentiostat.spice"
 WORK = ROOT / "build" / "startup_study"
 FILTER = "sky130_fd_pr__res_xhigh_po_0p35"
-VARIANTS = ["extracted", "extracted:none", "rejoined", "rejoined:pd-na", "rejoined:na-vdd", "rejoined:none"]
+PAIRS = {"pd-na": ("pd", "na"), "vdd-na": ("vdd", "na")}
+PROBES = {"pd-na": "pdna", "vdd-na": "vddna"}
+VARIANTS = ["extracted", "none", *PAIRS]
 BAND_MV = 10.0
 NODES = ("pd", "na", "nr", "pbias")
 RUNS = {"fast": "tran 10u $&fast_stop", "slow": "tran 10u $&slow_stop"}
@@ -41,44 +42,61 @@ def devices(lines):
     return found
 
 
-def x_of(net):
-    # magic names an unlabelled net after a corner of it, net_<x>_<y>
-    match = re.fullmatch(r"net_(\d+)_(\d+)_n?\d+_\d+", net)
-    if not match:
-        raise StudyError(f"net {net} carries no position in its name")
-    return float(f"{match[1]}.{match[2]}")
+def filter_end(found, pbias):
+    """The far end of the filter RF, walked segment by segment from pbias."""
+    segments = {name: nets[:2] for name, (_, nets, model) in found.items() if model == FILTER}
+    if not segments:
+        raise StudyError(f"the netlist holds no {FILTER} segment of RF")
+    shorted = sorted(name for name, ends in segments.items() if "vss" in ends)
+    if shorted:
+        raise StudyError(f"RF segments {', '.join(shorted)} end on vss; this netlist still carries the "
+                         "short of the fault's earlier layout")
+
+    touching = {}
+    for name, ends in segments.items():
+        if ends[0] == ends[1]:
+            raise StudyError(f"RF segment {name} has both ends on {ends[0]}")
+        for net in ends:
+            touching.setdefault(net, []).append(name)
+    if len(touching.get(pbias, [])) != 1:
+        raise StudyError(f"{len(touching.get(pbias, []))} RF segments end on pbias ({pbias}), not one")
+
+    net, walked = pbias, set()
+    while True:
+        onward = [name for name in touching[net] if name not in walked]
+        if not onward:
+            break
+        if len(onward) > 1:
+            raise StudyError(f"RF branches at {net} into {', '.join(sorted(onward))}")
+        walked.add(onward[0])
+        first, second = segments[onward[0]]
+        net = second if first == net else first
+    if walked != set(segments):
+        raise StudyError(f"RF segments {', '.join(sorted(set(segments) - walked))} lie off the chain from pbias")
+    return net
 
 
-def chain(found):
-    """The filter segments by their node other than vss, the chain's nodes from pd to pbias, and
-    the names of the tree's nodes and of M1 and MB."""
-    ends = {}
-    for name, (_, nets, model) in found.items():
-        if model != FILTER:
-            continue
-        if len(nets) != 3 or nets[:2].count("vss") != 1:
-            raise StudyError(f"{name} does not run from vss to another node: {' '.join(nets)}")
-        ends.setdefault(next(net for net in nets[:2] if net != "vss"), []).append(name)
-    if not ends:
-        raise StudyError(f"no {FILTER} segment ends on vss; this is not the faulted extraction")
+def tree(found):
+    """The tree's node names, found from M1, the filter RF and MB, with the names of M1 and MB."""
+    def matching(kind, test):
+        return [name for name, (_, nets, model) in found.items()
+                if model == f"sky130_fd_pr__{kind}_g5v0d10v5" and len(nets) == 4 and test(*nets)]
 
-    m1 = [name for name, (_, nets, model) in found.items()
-          if model.endswith("pfet_g5v0d10v5") and nets[0] == "g4" and nets[2] == "vdd"]
+    m1 = matching("pfet", lambda drain, gate, source, body: drain == "g4" and source == "vdd")
     if len(m1) != 1:
         raise StudyError(f"{len(m1)} p-channel devices drive g4 from vdd, not one")
     pbias = found[m1[0]][1][1]
-    outer = [net for net, names in ends.items() if len(names) == 1]
-    if len(outer) != 2 or pbias not in outer or any(len(names) > 2 for names in ends.values()):
-        raise StudyError("the filter segments do not form one chain from pbias")
-    pd = next(net for net in outer if net != pbias)
-    # pd lies at the right end of the filter, so the chain follows falling x
-    middle = sorted((net for net in ends if net not in outer), key=x_of, reverse=True)
+    pd = filter_end(found, pbias)
 
-    mb = [name for name, (_, nets, model) in found.items() if model.endswith("nfet_g5v0d10v5") and nets[0] == pd]
+    mb = matching("nfet", lambda drain, gate, source, body: drain == pd)
     if len(mb) != 1:
-        raise StudyError(f"{len(mb)} n-channel devices drain into pd, not one")
+        raise StudyError(f"{len(mb)} n-channel devices drain into the end of RF ({pd}), not one")
+    if not matching("pfet", lambda drain, gate, source, body: drain == gate == pd and source == "vdd"):
+        raise StudyError(f"no diode-connected p-channel device sits on the end of RF ({pd})")
     named = {"pd": pd, "na": found[mb[0]][1][1], "nr": found[mb[0]][1][2], "pbias": pbias, "vdd": "vdd", "vss": "vss"}
-    return ends, [pd, *middle, pbias], named, m1[0], mb[0]
+    if len(set(named.values())) != len(named):
+        raise StudyError(f"the tree's nodes are not distinct: {named}")
+    return named, m1[0], mb[0]
 
 
 def rewire(lines, index, position, node):
@@ -88,63 +106,48 @@ def rewire(lines, index, position, node):
 
 
 def variant(text, spec):
-    """A variant 'base' or 'base:caps' of the extracted netlist. The base is extracted, or rejoined
-    with each filter joint on its own node in place of vss. caps is none, or the wiring
-    capacitors kept, by node pair (pd-na+na-vdd); all are kept without it. 0 V probes are placed
-    on M1's source, MB's drain, the pd segment's vss end and the pd-na capacitor, where these
-    are left. Returns the netlist, the node names and the probe names."""
-    base, _, caps = spec.partition(":")
-    if base not in ("extracted", "rejoined"):
-        raise StudyError(f"no variant {spec}; the bases are extracted and rejoined")
+    """The extracted netlist with all its wiring capacitors (extracted), none of them (none), or
+    only those between one node pair (pd-na, vdd-na). 0 V probes are placed on M1's source, MB's
+    drain and the kept pd-na and vdd-na capacitors. Returns the netlist, the node names and the
+    probe names."""
+    if spec not in VARIANTS:
+        raise StudyError(f"no variant {spec}; the variants are {', '.join(VARIANTS)}")
     lines = text.splitlines()
     found = devices(lines)
-    ends, nodes, named, m1, mb = chain(found)
+    named, m1, mb = tree(found)
     probes = ["vstudy_m1 vdd study_m1 0", f"vstudy_mb {named['pd']} study_mb 0"]
     rewire(lines, found[m1][0], 3, "study_m1")
     rewire(lines, found[mb][0], 1, "study_mb")
 
-    for position, net in enumerate(nodes):
-        for order, segment in enumerate(ends[net]):
-            index, nets, _ = found[segment]
-            if base == "rejoined":
-                # the chain's segments k and k + 1 share joint k
-                rewire(lines, index, 1 + nets.index("vss"), f"study_joint{max(position + order, 1)}")
-            elif position == 0:
-                rewire(lines, index, 1 + nets.index("vss"), "study_leg")
-                probes.append("vstudy_leg study_leg vss 0")
-
-    pairs = []
-    for pair in caps.split("+") if caps not in ("", "none") else []:
-        first, _, second = pair.partition("-")
-        if first not in named or second not in named:
-            raise StudyError(f"no node pair {pair}; the nodes are {', '.join(NODES)}, vdd and vss")
-        pairs.append({named[first], named[second]})
-    kept, seen = [], []
+    nets = {pair: {named[first], named[second]} for pair, (first, second) in PAIRS.items()}
+    kept, seen = [], set()
     for line in lines:
         fields = line.split()
         if fields and fields[0][0] in "cC":
             if len(fields) < 4:
                 raise StudyError(f"a capacitor line without two nodes and a value: {line}")
-            if caps and set(fields[1:3]) not in pairs:
+            pair = next((pair for pair, ends in nets.items() if set(fields[1:3]) == ends), None)
+            if spec == "none" or (spec in PAIRS and pair != spec):
                 continue
-            seen.append(set(fields[1:3]))
-            if set(fields[1:3]) == {named["pd"], named["na"]}:
-                line = " ".join([fields[0], *("study_cap" if net == named["pd"] else net for net in fields[1:3]),
+            if pair:
+                # the probe goes on the end away from na
+                far = named[PAIRS[pair][0]]
+                line = " ".join([fields[0], *(f"study_{PROBES[pair]}" if net == far else net for net in fields[1:3]),
                                  *fields[3:]])
-                probes.append(f"vstudy_cap {named['pd']} study_cap 0")
+                seen.add(pair)
         kept.append(line)
-    missing = [pair for pair in pairs if pair not in seen]
-    if missing:
-        raise StudyError(f"no wiring capacitor between {' and '.join(sorted(missing[0]))}")
+    probes += [f"vstudy_{PROBES[pair]} {named[PAIRS[pair][0]]} study_{PROBES[pair]} 0"
+               for pair in PAIRS if pair in seen]
+    wanted = {"extracted": set(PAIRS), "none": set()}.get(spec, {spec})
+    for pair in sorted(wanted - seen):
+        first, second = PAIRS[pair]
+        raise StudyError(f"no wiring capacitor between {first} ({named[first]}) and {second} ({named[second]})")
 
     closing = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
     if len(closing) != 1:
         raise StudyError(f"the netlist has {len(closing)} .ends lines, not one")
     kept[closing[0]:closing[0]] = probes
-    names = [probe.split()[0][len("vstudy_"):] for probe in probes]
-    if len(set(names)) != len(names):
-        raise StudyError("a probe is placed twice; the netlist has two pd segments or pd-na capacitors")
-    return "\n".join(kept) + "\n", named, names
+    return "\n".join(kept) + "\n", named, [probe.split()[0][len("vstudy_"):] for probe in probes]
 
 
 def deck(text, named, currents):
@@ -188,7 +191,7 @@ def figure_names(currents):
 
 
 def run(netlist, corner, spec, work):
-    folder = Path(work) / corner.name / spec.replace(":", "_").replace("+", "_")
+    folder = Path(work) / corner.name / spec
     folder.mkdir(parents=True, exist_ok=True)
     text, named, currents = variant(Path(netlist).read_text(), spec)
     (folder / "cells.spice").write_text(text)
@@ -217,7 +220,7 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", default=EXTRACTED)
     parser.add_argument("--corner", default="tt,ss_cold_low,ff_hot_high")
     parser.add_argument("--variant", nargs="+", default=VARIANTS)
-    parser.add_argument("-j", type=int, default=2)
+    parser.add_argument("-j", type=int, default=3)
     parser.add_argument("--work", default=WORK)
     args = parser.parse_args(argv)
 
@@ -228,6 +231,11 @@ def main(argv=None):
     for path in (Path(args.netlist), DECK):
         if not path.is_file():
             raise StudyError(f"no file {path}")
+    # every variant is built before any run, so a bad netlist fails at once
+    text = Path(args.netlist).read_text()
+    for spec in args.variant:
+        variant(text, spec)
+
     jobs = [(corners[name], spec) for name in args.corner.split(",") for spec in args.variant]
     with ThreadPoolExecutor(max_workers=args.j) as pool:
         results = list(pool.map(lambda job: run(args.netlist, *job, args.work), jobs))

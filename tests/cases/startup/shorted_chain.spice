@@ -1,4 +1,4 @@
-* made-up netlist in the form of the faulted extraction: the filter's joints on vss
+* made-up netlist in the form of the fault's extraction before the p+ strip was moved: RF's joints on vss
 .subckt potentiostat vdd vss re ce iout vout
 X0 g4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=5.22 pd=36.58 as=5.22 ps=36.58 w=18 l=20
 X1 pd na nr vss sky130_fd_pr__nfet_g5v0d10v5 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=4

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches, spice
+from .rst import grid
 from .extraction import ExtractionError, margin
 
 ROOT = spice.ROOT
@@ -181,19 +182,6 @@ def worst(found, rows):
 def limit_text(row):
     bounds = [f"{word} {row[key]:g}" for word, key in (("at least", "min"), ("at most", "max")) if key in row]
     return ", ".join(bounds) + f" {row.get('unit', '')}".rstrip()
-
-
-def grid(head, body):
-    widths = [max(len(cells[index]) for cells in [head] + body) for index in range(len(head))]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-
-    def line(cells):
-        return "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
-
-    out = [rule, line(head), rule.replace("-", "=")]
-    for cells in body:
-        out += [line(cells), rule]
-    return out
 
 
 def result_cells(reading, row):

@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 from . import benches, spice
+from .rst import grid
 
 ROOT = spice.ROOT
 ROW = "gain_mismatch"
@@ -382,19 +383,6 @@ def agrees(estimate, simulated, factor=AGREEMENT):
 
 
 # the page
-
-def grid(head, rows):
-    widths = [max(len(line[index]) for line in [head] + rows) for index in range(len(head))]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-
-    def line(cells):
-        return "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
-
-    out = [rule, line(head), rule.replace("-", "=")]
-    for cells in rows:
-        out += [line(cells), rule]
-    return out
-
 
 def table(results, low_limit, high_limit):
     """The grid of the statistics at each current."""

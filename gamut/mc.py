@@ -14,6 +14,7 @@ import re
 import statistics
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 from . import benches, spice
@@ -409,14 +410,7 @@ def shown(path):
 
 
 def prose(text, width=105):
-    lines, line = [], ""
-    for word in text.split():
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + [line, ""]
+    return textwrap.fill(text, width, break_on_hyphens=False, break_long_words=False).splitlines() + [""]
 
 
 def heading(text):

@@ -1,9 +1,7 @@
 """Each binding row's worst figure on the schematic beside the extracted one, from the spec/values.csv
 that `signoff sim` leaves for the two netlists (make extraction)."""
 import argparse
-import csv
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -37,24 +35,13 @@ def margin(value, row):
 def worst(path, rows):
     """{row: (value, where)} of the value with the least margin of each binding row in a values.csv."""
     try:
-        with Path(path).open() as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise ExtractionError(f"cannot read {path}: {error}") from None
-    if not records or set(records[0]) < {"row", "where", "value"}:
-        raise ExtractionError(f"{path} has no row, where and value columns")
+        records = spice.readings(path)
+    except spice.SpiceError as error:
+        raise ExtractionError(str(error)) from None
     found = {}
     for record in records:
-        name = record["row"]
-        if name not in rows:
-            continue
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise ExtractionError(f"{path}: {name} at {record['where']} has the value {record['value']!r}") from None
-        if not math.isfinite(value):
-            raise ExtractionError(f"{path}: {name} at {record['where']} is not finite")
-        if name not in found or margin(value, rows[name]) < margin(found[name][0], rows[name]):
+        name, value = record["row"], record["value"]
+        if name in rows and (name not in found or margin(value, rows[name]) < margin(found[name][0], rows[name])):
             found[name] = (value, record["where"])
     if missing := sorted(set(rows) - set(found)):
         raise ExtractionError(f"{path} has no value of {', '.join(missing)}")

@@ -4,7 +4,6 @@ The upper sigma is the one-sided upper 95% confidence bound of sigma from the ch
 distribution, s sqrt((n - 1) / chi2(0.05, n - 1)).
 """
 import argparse
-import csv
 import dataclasses
 import hashlib
 import json
@@ -205,9 +204,9 @@ def netlist(run):
     run = Path(run)
     path = run / "spec" / "values.csv"
     try:
-        rows = [row for row in csv.DictReader(path.open()) if row.get("row") == ROW]
-    except (OSError, csv.Error) as error:
-        raise MonteCarloError(f"cannot read {path}: {error}") from None
+        rows = [row for row in spice.readings(path) if row["row"] == ROW]
+    except spice.SpiceError as error:
+        raise MonteCarloError(str(error)) from None
     kinds = {row.get("netlist") for row in rows}
     if not rows or len(kinds) != 1 or not kinds <= set(NETLISTS):
         raise MonteCarloError(f"{path} names {sorted(map(str, kinds)) or 'no'} netlist for {ROW}, not one of "

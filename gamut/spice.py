@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import re
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "potentiostat.limits.toml"
 CONFIG = ROOT / "signoff" / "potentiostat.toml"
 CELL_FIGURES = ("area_um2", "width_um", "height_um")
+VALUE_COLUMNS = ("row", "where", "value")
 KIT = "sky130"
 KIT_DEVICES = tuple(DEVICES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -70,6 +72,30 @@ def spec_rows(path=LIMITS, config=CONFIG):
         if cell in cells:
             built.append(row)
     return built
+
+
+def readings(path):
+    """The records of a values.csv that signoff sim writes, each value a finite float."""
+    try:
+        with Path(path).open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            header = reader.fieldnames or []
+            records = list(reader)
+    except (OSError, csv.Error) as error:
+        raise SpiceError(f"cannot read {path}: {error}") from None
+    if missing := [name for name in VALUE_COLUMNS if name not in header]:
+        raise SpiceError(f"{path} has no column {', '.join(missing)} (its header is {','.join(header) or 'empty'})")
+    if not records:
+        raise SpiceError(f"{path} holds no value")
+    for record in records:
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise SpiceError(f"{path}: {record['row']} at {record['where']} has the value {record['value']!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{path}: {record['row']} at {record['where']} is not finite")
+        record["value"] = value
+    return records
 
 
 def kit_library():

@@ -38,6 +38,14 @@ def test_missing_or_garbled_value_fails(tmp_path, records):
         extraction.worst(values(tmp_path, records), ROWS)
 
 
+@pytest.mark.parametrize("header", ["row,where,val,unit", "row,value", "name,where,value", ""])
+def test_header_without_row_where_and_value_fails(tmp_path, header):
+    path = tmp_path / "values.csv"
+    path.write_text(f"{header}\ndrift,tt,0.4,x\nmargin,tt,70,x\nmismatch,6u,1,x\n")
+    with pytest.raises(extraction.ExtractionError, match="column"):
+        extraction.worst(path, ROWS)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(extraction.ExtractionError):
         extraction.worst(tmp_path / "absent.csv", ROWS)

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from gamut import benches, datasheet, mc, spice
+from gamut import benches, mc, spice
+from gamut.datasheet import inputs
 from gamut.spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -462,7 +463,7 @@ def test_page_states_what_was_run_and_reads_back(tmp_path):
     assert facts == {"commit": "a" * 40, "changes": "M gamut/mc.py", "corner": "tt", "vdd": 2.7,
                      "hand": 0.5, "simulated": 0.4}
     # the datasheet reads the same page
-    assert datasheet.mismatch_page(tmp_path / "page.rst", "6u") == {
+    assert inputs.mismatch_page(tmp_path / "page.rst", "6u") == {
         "command": "make mc SAMPLES=3", "samples": 3.0, "mean (%)": 0.5, "sigma (%)": 0.4}
 
 

@@ -306,3 +306,10 @@ def test_noise_above_its_bound_at_another_capacitance_is_named():
     rows["input_noise"]["max"] = 0.999 * total
     words = " ".join(" ".join(page.noise_capacitance({**made_up_inputs(), "rows": rows}, done, "run here")).split())
     assert "At 2 uF the noise is above the input_noise row's bound" in words
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sensor_current_just_past_one_percent_of_its_target_fails(sign):
+    runs.on_target([6e-6 * (1 + sign * 0.0099), 60e-6], [6e-6, 60e-6], "made up")
+    with pytest.raises(datasheet.DatasheetError, match="sensor current"):
+        runs.on_target([6e-6, 60e-6 * (1 + sign * 0.0101)], [6e-6, 60e-6], "made up")

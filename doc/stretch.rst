@@ -33,7 +33,7 @@ alone take 42,910 um2 by the bounding boxes of the same run (17,488 and 25,422 u
 page gives in its section Top cell), so the row cannot be met by placing the present cells more
 closely.
 
-A review measured where the area goes (issue 24, "Step 7b: the area row met by floorplan"). These
+A review measured where the area goes (the issue "Step 7b: the area row met by floorplan"). These
 figures were not measured again here.
 
 +-------------------------------+------------+-------------------------------------------------------+
@@ -58,13 +58,13 @@ Supply rejection
 ----------------
 
 The psrr bench puts 1 V of ac on the supply at 100 Hz with 60 uA of sensor current and iout tied to
-vout, and reads 51.13 dB at tt and 36.97 dB at ss_cold_low. The study script of the bench splits
-the output's supply sensitivity into the sensor current, taken through the working electrode's
-source, and the part that the output mirror adds, which is the output less the sensor current with
-both taken as phasors. The figures below were printed by ``.venv/bin/python tests/cases/psrr/study.py`` at commit
-3fc47c4, after ``make``, on ``build/extraction/layout/netlists/potentiostat.spice`` with the deck
-``build/benches/psrr.spice``, one plain ngspice run at each corner. Every sensitivity is per volt of
-supply, and V(RE) is taken against V(WE).
+vout, and reads 51.13 dB at tt and 36.97 dB at ss_cold_low. The study script of the bench splits the
+output's supply sensitivity into the sensor current, taken through the working electrode's source,
+and the part that the output mirror adds, which is the output less the sensor current with both
+taken as phasors. The figures below were printed by ``.venv/bin/python tests/cases/psrr/study.py``
+at commit 3fc47c4, after ``make``, on ``build/extraction/layout/netlists/potentiostat.spice`` with
+the deck ``build/benches/psrr.spice``, one plain ngspice run at each corner. Every sensitivity is
+per volt of supply, and V(RE) is taken against V(WE).
 
 +-----------------------------------------------------+---------+-------------+
 | figure                                              | tt      | ss_cold_low |
@@ -98,8 +98,8 @@ than about 0.44 mV/V through the same admittance.
 
 At ss_cold_low the mirror sets the row. vcas is biased by two PMOS diodes in series below vdd, and
 at 2.7 V they leave it at 5.6 mV, so Mc5 no longer holds the drain of M5. The source-drain voltage
-of M5 then takes 0.765 of the supply swing, and the mirror adds 719.8 of the 878.1 nA/V at the output. The
-cell current is also larger there, because V(RE) moves 1.819 mV/V.
+of M5 then takes 0.765 of the supply swing, and the mirror adds 719.8 of the 878.1 nA/V at the
+output. The cell current is also larger there, because V(RE) moves 1.819 mV/V.
 
 Potential
 ---------
@@ -108,9 +108,9 @@ V(RE) - V(WE) at 30 uA is 820.3 mV at ss_cold_low and 566.7 mV at ff_hot_high. I
 gate-source voltage at its bias current, which spans 253 mV over the corners against the row's
 window of 300 mV, so the window can only be met by moving both ends at once.
 
-A review ran M2 wider on the extracted block at commit 76c15df (issue 23, "Step 7a: the stretch
-rows potential, compliance and supply rejection", section Measured causes). These runs were not
-repeated here.
+A review ran M2 wider on the extracted block at commit 76c15df (the issue "Step 7a: the stretch rows
+potential, compliance and supply rejection", section Measured causes). These runs were not repeated
+here.
 
 +-------------------+-------+-------+-------+-------+-------+
 | M2 width          | x1    | x1.5  | x2    | x2.5  | x3    |
@@ -121,8 +121,8 @@ repeated here.
 +-------------------+-------+-------+-------+-------+-------+
 
 The x1 column is the figure of ``make extraction``. The window holds from about x1.6 to x2.7, with
-14 mV of margin at best. At x2 the phase margin at
-ss_cold_low with R_RE of 5 kOhm, C_WE of 20 nF and 60 uA fell from 70.0 to 61.4 degrees.
+14 mV of margin at best. At x2 the phase margin at ss_cold_low with R_RE of 5 kOhm, C_WE of 20 nF
+and 60 uA fell from 70.0 to 61.4 degrees.
 
 Compliance
 ----------

@@ -16,7 +16,8 @@ matplotlib.use("Agg")
 from matplotlib import pyplot, ticker  # noqa: E402
 
 from . import benches, crossings, extraction, mc, spice, vamodel  # noqa: E402
-from .report import si, table  # noqa: E402
+from .report import si  # noqa: E402
+from .rst import grid  # noqa: E402
 
 ROOT = spice.ROOT
 SPEC = ROOT / "build" / "extraction" / "layout" / "spec"
@@ -688,7 +689,7 @@ def specification(values, rows):
                  "the extracted layout over the locked corners, where it was found, and its margin in the row's "
                  f"unit, negative past the limit. The figures are those of ``make extraction`` ({shown(values)}), which "
                  "runs the sign-off's benches on the extracted netlist at the locked corners.")
-    out += [table(["row", "limit", "worst", "where", "margin", "status"], judged(binding, worst)), ""]
+    out += [*grid(["row", "limit", "worst", "where", "margin", "status"], judged(binding, worst)), ""]
     return out + abouts(binding)
 
 
@@ -704,7 +705,7 @@ def stretch(values, rows, figures, report):
     out += prose("The stretch rows gate nothing. Their worst figures come from the same run, and the area from "
                  f"the bounding box of the layout that ``signoff run`` measures ({shown(report)}).")
     body = judged(shown_rows, worst)
-    out += [table(["row", "limit", "worst", "where", "margin", "status"], body), ""]
+    out += [*grid(["row", "limit", "worst", "where", "margin", "status"], body), ""]
     out += abouts(shown_rows)
     reasons = {
         "area": f"The output mirror and the bias tree alone take {subcells:,.0f} um2 by the bounding boxes that "
@@ -750,7 +751,7 @@ def overview(netlist, corners):
 def pins(rows):
     out = heading("Pins", "-")
     out += prose("The working electrode is the block's ground, so the cell's WE is tied to vss.")
-    return out + [table(["pin", "direction", "function"], rows), ""]
+    return out + [*grid(["pin", "direction", "function"], rows), ""]
 
 
 def passives(corner):
@@ -773,7 +774,7 @@ def operating_range(corners, found, rows, currents):
                  f"{rows['compliance']['about']}, both from ``make extraction``.")
     body = [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", passives(corner),
              f"{idle[corner.name]:.2f}", f"{compliance[corner.name]:.2f}"] for corner in corners]
-    out += [table(["corner", "process", "supply (V)", "temperature (C)", "passives", "idle current (uA)",
+    out += [*grid(["corner", "process", "supply (V)", "temperature (C)", "passives", "idle current (uA)",
                    "compliance (V)"], body), ""]
     out += prose(f"Below {min(currents) * 1e6:g} uA the output mirror's mismatch grows as the current falls, and the "
                  f"specification is not held there. Above {max(currents) * 1e6:g} uA, or with a large drop across the "
@@ -872,7 +873,7 @@ def dummy_cell(dummy):
                 f"and the rest, {dummy['offset_na']:.3g} nA, is the block's own offset (I(iout) - V(RE) / R_WE).")
     body = [[f"{point['r_we_kohm']:.4g}", f"{point['vre_mv']:.4g}", f"{point['expected_ua']:.4g}",
              f"{point['iout_ua']:.4g}", f"{point['ratio']:.4f}"] for point in dummy["points"]]
-    return out + [table(["R_WE (kOhm)", "V(RE) (mV)", "expected (uA)", "I(iout) (uA)", "ratio"], body), ""]
+    return out + [*grid(["R_WE (kOhm)", "V(RE) (mV)", "expected (uA)", "I(iout) (uA)", "ratio"], body), ""]
 
 
 def caveats(inputs):

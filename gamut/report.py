@@ -2,21 +2,9 @@ import argparse
 import json
 from pathlib import Path
 
+from .rst import grid
 from .sizing import (CASCODE_L, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, MIRROR_UNITS, NFET, NOISE_BUDGET,
                      NOISE_MODEL_ERROR, PFET, PULL_UP_UNITS)
-
-
-def table(head, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
-    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
-    lines = [rule, _row(head, widths), rule.replace("-", "=")]
-    for row in rows:
-        lines += [_row(row, widths), rule]
-    return "\n".join(lines)
-
-
-def _row(cells, widths):
-    return "|" + "|".join(f" {str(c):<{w}} " for c, w in zip(cells, widths)) + "|"
 
 
 def si(value, unit, digits=3):
@@ -51,11 +39,11 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             k = dict((d, v) for d, v in values["k_flicker"])
             rows.append([corner, name, f"{length:g}", f"{values['vt']:.3f}", f"{values['kp'] * 1e6:.1f}",
                          f"{values['n']:.2f}", f"{values['lambda']:.4f}", f"{k[0.1]:.3g}"])
-    out += [table(["corner", "device", "L (um)", "Vt (V)", "un*Cox (uA/V2)", "n", "lambda (1/V)",
+    out += [*grid(["corner", "device", "L (um)", "Vt (V)", "un*Cox (uA/V2)", "n", "lambda (1/V)",
                    "K at 0.1 V (V2 um2)"], rows), ""]
     resistors = [[c, f"{fit['corners'][c]['resistors']['res_xhigh_po']['sheet']:.0f}",
                   f"{fit['corners'][c]['resistors']['res_high_po']['sheet']:.1f}"] for c in corners]
-    out += [table(["corner", "res_xhigh_po (ohm/sq)", "res_high_po (ohm/sq)"], resistors), ""]
+    out += [*grid(["corner", "res_xhigh_po (ohm/sq)", "res_high_po (ohm/sq)"], resistors), ""]
     reported = fit.get("reported") or ["none"]
     out += ["Devices whose body current passes 1% of the drain current at the operating drain voltage",
             "(review finding 8) are reported and kept out of the design:", ""]
@@ -69,7 +57,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             ["R (equation 3.1)", si(core["r_ohm"], "ohm")],
             ["I by equation 3.5, Vt / R, tt", si(core["current_eq_3_5_tt"], "A")]]
     rows += [[f"I of the running core, {c}", si(v, "A")] for c, v in core["current"].items()]
-    out += [table(["quantity", "value"], rows), ""]
+    out += [*grid(["quantity", "value"], rows), ""]
 
     m2 = p["m2"]
     out += ["M2 and the electrode potential", "------------------------------", "",
@@ -80,7 +68,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
     rows = [["V_GS2 by equation 3.3 (refused)", f"{m2['vgs_eq_3_3']:.4f} V"],
             ["V_GS2 from the fitted curve", f"{m2['vgs_curve']:.4f} V"]]
     rows += [[f"V(RE) predicted, {c}", f"{v:.4f} V"] for c, v in p["vre"].items()]
-    out += [table(["quantity", "value"], rows), ""]
+    out += [*grid(["quantity", "value"], rows), ""]
 
     load = p["load"]
     out += ["Load resistor", "-------------", "",
@@ -89,7 +77,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
     rows = [["RL", si(load["rl_ohm"], "ohm")], ["vout at 60 uA, high-R corner", f"{load['vout_high_r_60u']:.3f} V"],
             ["vout at 60 uA by equation 3.8, tt", f"{p['vout_eq_3_8']:.3f} V"]]
     rows += [[f"output resistance (equation 3.6) at {k}", si(v, "ohm")] for k, v in p["output_resistance"].items()]
-    out += [table(["quantity", "value"], rows), ""]
+    out += [*grid(["quantity", "value"], rows), ""]
 
     out += ["Output mirror", "-------------", "",
             f"M3 and M5 are {MIRROR_UNITS} units each. Their length is the shortest whose predicted 3 sigma gain",
@@ -98,7 +86,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             "electrode's headroom.", ""]
     rows = [["one sigma of the gain at 6 uA", f"{p['mirror']['sigma_6u'] * 100:.2f} %"],
             ["Vsg3 at 60 uA, slow corner", f"{p['mirror']['vsg_60u_slow']:.3f} V"]]
-    out += [table(["quantity", "value"], rows), ""]
+    out += [*grid(["quantity", "value"], rows), ""]
 
     loop = p["loop"]
     out += ["Loop poles and compensation", "---------------------------", "",
@@ -115,7 +103,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             ["M4's gate, less the part that its source follows", si(loop["c_follower_f"], "F")],
             ["drains of M2 and M1 (junction and overlap)", si(loop["c_drains_f"], "F")],
             ["compensation capacitor", si(loop["cc_f"], "F")]]
-    out += [table(["quantity", "value"], rows), ""]
+    out += [*grid(["quantity", "value"], rows), ""]
 
     out += ["Noise", "-----", "",
             "Input-referred noise from 1 Hz to 1 kHz with the nominal cell, device by device. Noise on",
@@ -124,7 +112,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             "filter on M1's gate is counted for MP1 and MA only.", ""]
     names = [n for n in next(iter(p["noise"].values())) if n != "total"]
     rows = [[k] + [f"{v[n] * 1e9:.3f}" for n in names] + [f"{v['total'] * 1e9:.3f}"] for k, v in p["noise"].items()]
-    out += [table(["corner and current"] + [f"{n} (nA)" for n in names] + ["total (nA)"], rows), ""]
+    out += [*grid(["corner and current"] + [f"{n} (nA)" for n in names] + ["total (nA)"], rows), ""]
     out += ["The hand check of the plan, sqrt(K/2) x 2 pi x C_WE x 1 kHz for M2 alone with the C_WE path",
             f"only, gives {p['noise_hand_check'] * 1e9:.3f} nA at tt.", ""]
 
@@ -137,19 +125,19 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
     rows = [[f"pull-up current, {c}", si(v, "A")] for c, v in pull_up.items()]
     rows += [["filter pole", si(p["filter"]["pole_hz"], "Hz")]]
     rows += [[f"idle current (four branches and pull-up), {c}", si(v, "A")] for c, v in p["idle"].items()]
-    out += [table(["quantity", "value"], rows), ""]
+    out += [*grid(["quantity", "value"], rows), ""]
 
     out += ["Sizes", "-----", ""]
     rows = []
     for cell, instances in sorted(sizing["sizes"].items()):
         for name, values in sorted(instances.items(), key=lambda item: (len(item[0]), item[0])):
             rows.append([cell, name, f"{values['W']:g}", f"{values['L']:g}", str(values["mult"])])
-    out += [table(["cell", "instance", "W (um)", "L (um)", "mult"], rows), ""]
+    out += [*grid(["cell", "instance", "W (um)", "L (um)", "mult"], rows), ""]
 
     out += ["Checks of the sizing", "--------------------", ""]
     rows = [[c["name"], f"{c['value']:.4g} {c['unit']}".strip(), f"{'<=' if c['below'] else '>='} {c['limit']:.4g}",
              "met" if c["met"] else "missed"] for c in sizing["checks"]]
-    out += [table(["check", "value", "limit", "result"], rows), ""]
+    out += [*grid(["check", "value", "limit", "result"], rows), ""]
 
     out += ["Predictions against the schematic", "---------------------------------", "",
             f"An ngspice operating point of the sized schematic at {opcheck['corner']} with the nominal cell, R_WE",
@@ -157,7 +145,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             "output resistance is not compared yet.", ""]
     rows = [[r["name"], f"{r['predicted']:.4g}", f"{r['simulated']:.4g}", f"{r['ratio']:.3f}",
              "yes" if r["agrees"] else "no"] for r in opcheck["rows"]]
-    out += [table(["figure", "predicted", "simulated", "ratio", "within"], rows), ""]
+    out += [*grid(["figure", "predicted", "simulated", "ratio", "within"], rows), ""]
     out += bench_sections(p, benches, g4)
     out += extraction_section(extraction)
     out += stretch_section(p, benches)
@@ -177,7 +165,7 @@ def bench_sections(p, benches, g4):
             predicted = p["noise"][f"{corner}/{label}"]["total"] * 1e9
             measured = found["noise"][f"in_{label}_na"]
             rows.append([corner, label.replace("u", " uA"), f"{predicted:.3f}", f"{measured:.3f}", f"{measured / predicted:.3f}"])
-    out += [table(["corner", "sensor current", "predicted (nA)", "bench (nA)", "ratio"], rows), ""]
+    out += [*grid(["corner", "sensor current", "predicted (nA)", "bench (nA)", "ratio"], rows), ""]
 
     loop = p["loop"]
     out += ["Loop against the loop bench", "---------------------------", "",
@@ -192,7 +180,7 @@ def bench_sections(p, benches, g4):
                      si(loop["cgs2_f"], "F"), si(measured["cin_pf"] * 1e-12, "F"),
                      si(loop["crossover_hz"], "Hz"), si(measured["crossover_khz"] * 1e3, "Hz"),
                      f"{measured['pm_deg']:.1f}"])
-    out += [table(["corner", "pole at RE, predicted", "bench", "Cgs2, predicted", "input C, bench",
+    out += [*grid(["corner", "pole at RE, predicted", "bench", "Cgs2, predicted", "input C, bench",
                    "crossover at 60 uA, predicted", "bench", "margin (deg)"], rows), ""]
     out += ["The predictions in both tables are the sizing's at tt for the loop and at each corner for the",
             "noise.", ""]
@@ -215,7 +203,7 @@ def g4_section(loop, g4, bench_crossover):
         rows.append([name if name == "schematic" else "extracted", si(parts["MCC"], "F"), si(parts["M4"], "F"),
                      si(parts["M2"] + parts["M1"], "F"), si(found["wiring"], "F"), si(found["sum"], "F"),
                      si(found["c_ac"], "F"), si(found["crossover_hz"], "Hz")])
-    out += [table(["netlist", "MCC", "M4", "M2 and M1 drains", "wiring", "sum", "at g4", "crossover"], rows), ""]
+    out += [*grid(["netlist", "MCC", "M4", "M2 and M1 drains", "wiring", "sum", "at g4", "crossover"], rows), ""]
     schematic, layout = g4["schematic"], g4["layout"]
     out += ["Before this study the sizing counted M4's gate alone beside the capacitor, and the loop bench",
             "read the 60 uA crossover on the schematic 1.6 times under the prediction. The drains of M2 and M1",
@@ -240,7 +228,7 @@ def extraction_section(rows):
         unit = found["unit"]
         (value, where), (extracted, place) = found["schematic"], found["layout"]
         table_rows.append([name, f"{value:.4g} {unit}", where, f"{extracted:.4g} {unit}", place])
-    out += [table(["row", "schematic", "where", "extracted", "where"], table_rows), ""]
+    out += [*grid(["row", "schematic", "where", "extracted", "where"], table_rows), ""]
     return out
 
 
@@ -252,7 +240,7 @@ def stretch_section(p, benches):
             "100 Hz and 60 uA.", ""]
     rows = [[corner, f"{found['dc']['potential_mv']:.0f}", f"{found['compliance']['drop_v']:.2f}",
              f"{found['psrr']['psrr_db']:.1f}"] for corner, found in benches.items()]
-    out += [table(["corner", "potential (mV), 500 to 800", "compliance (V), at least 0.4",
+    out += [*grid(["corner", "potential (mV), 500 to 800", "compliance (V), at least 0.4",
                    "supply rejection (dB), at least 60"], rows), ""]
     out += ["At ss_cold_low M2 runs near weak inversion with a high threshold, so the potential lies above",
             "800 mV, as the plan expected. The compliance there is about 0.3 V, as review finding 5",

@@ -4,7 +4,6 @@ The figure lines are taken from the generated deck itself (between '* figures be
 '* figures end') and run by ngspice on vectors made up here, so what is tested is what the
 sign-off runs."""
 import json
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,11 +11,11 @@ import yaml
 
 from deck_lines import block, ngspice
 from gamut import benches
-from gamut.spice import corners
+from gamut.spice import corners, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches"
-LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
+LIMITS = {row["name"]: row for row in spec_rows()}
 
 
 def figure_lines(bench):

@@ -1,16 +1,15 @@
 """The compliance and psrr decks on stand-in potentiostats whose answers are known by hand."""
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from gamut import benches
-from gamut.spice import corners
+from gamut.spice import corners, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
-LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
+LIMITS = {row["name"]: row for row in spec_rows()}
 TYPICAL = next(corner for corner in corners() if corner.name == "tt")
 
 

@@ -5,7 +5,6 @@ run on its own frequency vector: freqN, vcellN and vblockN, the two sides of vin
 and icellN, i(vinj) in the current run."""
 import json
 import re
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +16,7 @@ from gamut import benches, spice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "benches" / "loop.spice"
 CASES = ROOT / "tests" / "cases" / "loop"
-LIMIT = next(row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]
-             if row["figure"] == "loop.pm_deg")["min"]
+LIMIT = next(row for row in spice.spec_rows() if row["figure"] == "loop.pm_deg")["min"]
 FIGURES = ["pm_deg", "phase_min_deg"]
 COMBINE = "  let t = (tv * ti - 1) / (tv + ti + 2)"
 NOTHING = "so no figure is written"

@@ -1,6 +1,5 @@
 import json
 import math
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,8 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "benches" / "noise.spice"
 SIZES = ROOT / "build" / "sizing" / "sizes.json"
 FIT = ROOT / "build" / "devicefit" / "fit.json"
-LIMITS = tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]
-LIMIT = next(row["max"] for row in LIMITS if row["figure"] == "noise.in_rms_na")
+LIMIT = next(row["max"] for row in spice.spec_rows() if row["figure"] == "noise.in_rms_na")
 FIGURES = ["in_rms_na", "in_6u_na", "in_60u_na"]
 M2 = "onoise_total.m.xdut.xm2.msky130_fd_pr__nfet_g5v0d10v5"
 # ef of every bin of the kit's nfet_g5v0d10v5 (nhv_model)

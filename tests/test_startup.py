@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,8 +16,7 @@ from test_faults import patched_copy, tracked_copy
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "benches" / "startup.spice"
 FAULTS = ROOT / "tests" / "faults"
-LIMIT = next(row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]
-             if row["figure"] == "startup.settle_ms")["max"]
+LIMIT = next(row for row in spice.spec_rows() if row["figure"] == "startup.settle_ms")["max"]
 FIGURES = ["settle_ms", "settle_1us_ms", "settle_10ms_ms", "vre_mv"]
 NOTHING = "so no figure is written"
 VRE = 0.7

@@ -207,6 +207,18 @@ def test_disagreement_between_two_runs_is_found():
     assert benches.disagreements(a, {"dc": {"drift_mv": 0.5}}) == ["dc.gain_error_pct is in one run only"]
 
 
+# either side of 1e-3 relative and of the 1e-9 floor
+
+@pytest.mark.parametrize("one, other, reported", [
+    (1000.0, 1000.9, False), (1000.0, 1001.1, True),
+    (0.0, 0.9e-9, False), (0.0, 1.1e-9, True)])
+@pytest.mark.parametrize("swap", [False, True])
+def test_disagreement_just_inside_and_just_past_the_tolerance(one, other, reported, swap):
+    first, second = (other, one) if swap else (one, other)
+    found = benches.disagreements({"dc": {"drift_mv": first}}, {"dc": {"drift_mv": second}})
+    assert found == ([f"dc.drift_mv: {first:.6g} against {second:.6g}"] if reported else [])
+
+
 # one point by hand: the dc deck at 30 uA at the typical corner
 
 def test_gain_error_and_vout_at_30_ua_by_hand(tmp_path):

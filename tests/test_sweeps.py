@@ -81,6 +81,22 @@ def test_margin_that_never_falls_under_45_gives_the_end_of_the_sweep(tmp_path):
     assert values["largest_r_re_kohm"] == 50
 
 
+STEADY = [80.0, 75.0, 70.0, 60.0, 52.0, 48.0]
+
+
+# last point at 45 and just under
+
+@pytest.mark.parametrize("last, largest", [(45.0, 50.0), (44.99, 30 + 20 * 3 / 3.01)])
+@pytest.mark.parametrize("swap", [False, True])
+def test_last_point_just_under_45_moves_the_largest_r_re(tmp_path, last, largest, swap):
+    low, high = STEADY + [last], STEADY + [45.5]
+    if swap:
+        low, high = high, low
+    values = benches.figures(margins(tmp_path, low, high), sweeps.MARGIN)
+    assert values["pm_50k_deg"] == pytest.approx(last, abs=1e-9)
+    assert values["largest_r_re_kohm"] == pytest.approx(largest, rel=1e-6)
+
+
 def test_first_fall_under_45_counts_when_the_margin_recovers(tmp_path):
     dip = [70.0, 40.0, 50.0, 60.0, 60.0, 60.0, 60.0]
     values = benches.figures(margins(tmp_path, dip, dip), sweeps.MARGIN)

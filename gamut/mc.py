@@ -1,8 +1,3 @@
-"""Statistics of the mismatch bench from a `signoff sim ... mismatch --samples N` run (make mc).
-
-The upper sigma is the one-sided upper 95% confidence bound of sigma from the chi-square
-distribution, s sqrt((n - 1) / chi2(0.05, n - 1)).
-"""
 import argparse
 import dataclasses
 import hashlib
@@ -35,7 +30,7 @@ SAMPLE = re.compile(r"(?P<corner>\w+?)_isense_(?P<current>[^_]+)_vdd_(?P<vdd>[^_
 SWITCHES = ("mc_mm_switch", "mismatch_factor")
 # a factor of sqrt(2), the pair's own, must show
 AGREEMENT = 1.3
-# what the netlist and the mismatch deck are made from; a change here makes the page stale
+# a change to any source of the netlist or the mismatch deck makes the page stale
 DESIGN = ("xschem", "gamut/cells", "gamut/layout", "gamut/sizing.py", "gamut/devicefit.py", "gamut/benches.py",
           "cace/templates/mismatch.sch", "models/three_electrode_cell.spice", "signoff/potentiostat.toml",
           "signoff/potentiostat.limits.toml")
@@ -114,6 +109,7 @@ def summarize(values, confidence=CONFIDENCE):
         raise MonteCarloError("a sample is not a finite number")
     mean = statistics.fmean(values)
     sigma = statistics.stdev(values)
+    # upper confidence bound of sigma by chi-square
     sigma_upper = sigma * math.sqrt((count - 1) / chi2_quantile(1.0 - confidence, count - 1))
     return {"samples": count, "mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
             "sigma_upper": sigma_upper, "low_upper": mean - 3 * sigma_upper, "high_upper": mean + 3 * sigma_upper}

@@ -1,6 +1,3 @@
-"""The reported benches on one netlist (make sweeps): the potential over temperature at tt, ss and
-ff, the loop margin against R_RE at the margin row's worst corner, and the dummy cell at tt. Nothing
-here is judged; a deck that prints no figure, or a garbled one, fails the run."""
 import argparse
 import json
 import os

@@ -4,7 +4,6 @@ The figure lines are taken from the generated deck itself (between '* figures be
 '* figures end') and run by ngspice on vectors made up here, so what is tested is what the
 sign-off runs."""
 import json
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,11 +11,11 @@ import yaml
 
 from deck_lines import block, ngspice
 from gamut import benches
-from gamut.spice import corners
+from gamut.spice import corners, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches"
-LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "potentiostat.limits.toml").read_text())["spec"]}
+LIMITS = {row["name"]: row for row in spec_rows()}
 
 
 def figure_lines(bench):
@@ -206,6 +205,18 @@ def test_disagreement_between_two_runs_is_found():
     assert benches.disagreements(a, b) == ["dc.gain_error_pct: 0.56 against 1.12"]
     assert benches.disagreements(b, a) == ["dc.gain_error_pct: 1.12 against 0.56"]
     assert benches.disagreements(a, {"dc": {"drift_mv": 0.5}}) == ["dc.gain_error_pct is in one run only"]
+
+
+# either side of 1e-3 relative and of the 1e-9 floor
+
+@pytest.mark.parametrize("one, other, reported", [
+    (1000.0, 1000.9, False), (1000.0, 1001.1, True),
+    (0.0, 0.9e-9, False), (0.0, 1.1e-9, True)])
+@pytest.mark.parametrize("swap", [False, True])
+def test_disagreement_just_inside_and_just_past_the_tolerance(one, other, reported, swap):
+    first, second = (other, one) if swap else (one, other)
+    found = benches.disagreements({"dc": {"drift_mv": first}}, {"dc": {"drift_mv": second}})
+    assert found == ([f"dc.drift_mv: {first:.6g} against {second:.6g}"] if reported else [])
 
 
 # one point by hand: the dc deck at 30 uA at the typical corner

@@ -61,12 +61,19 @@ def spec_rows(path=LIMITS, config=CONFIG):
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
         cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SpiceError(f"cannot read the rows of {path} and the cells of {config}: {error}") from None
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SpiceError(f"cannot read the rows of {path} and the cells of {config}: {error!r}") from None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise SpiceError(f"{config} lists no cells by name: {cells!r}")
+    if not isinstance(rows, list):
+        raise SpiceError(f"{path} holds no list of spec rows")
     built = []
     for row in rows:
         if not isinstance(row, dict) or not {"name", "figure"} <= set(row):
             raise SpiceError(f"a spec row of {path} has no name or figure: {row}")
+        if not isinstance(row["figure"], str) or not isinstance(row.get("cell", ""), str):
+            raise SpiceError(f"spec row {row['name']} of {path} names its figure or cell by {row['figure']!r}, "
+                             "not by a string")
         prefix, _, figure = row["figure"].partition(".")
         cell = row.get("cell") or (prefix if figure in CELL_FIGURES else cells[-1])
         if cell in cells:

@@ -57,7 +57,11 @@ def test_locked_rows_of_the_tear_channel_are_not_built_yet():
 
 
 @pytest.mark.parametrize("limits, config", [(LIMITS, "[library]\n"), (LIMITS + "[[spec\n", CONFIG),
-                                            (LIMITS + '[[spec]]\nname = "noise"\n', CONFIG)])
+                                            (LIMITS + '[[spec]]\nname = "noise"\n', CONFIG),
+                                            (LIMITS, "library = 1\n"), (LIMITS, "[library]\ncells = []\n"),
+                                            (LIMITS, "[library]\ncells = [1]\n"), ("spec = 3\n", CONFIG),
+                                            (LIMITS + '[[spec]]\nname = "noise"\nfigure = 3\n', CONFIG),
+                                            (LIMITS + '[[spec]]\nname = "noise"\nfigure = "n.x"\ncell = 2\n', CONFIG)])
 def test_garbled_limits_or_configuration_fail(tmp_path, limits, config):
     with pytest.raises(spice.SpiceError):
         spice.spec_rows(*files(tmp_path, limits, config))

@@ -1,7 +1,9 @@
 import pytest
 
-from gamut.layout import LayoutError, Unit, common_centroid, current_mirror, device, guard_ring
+from gamut.layout import (LayoutError, Unit, common_centroid, current_mirror, device, device_array, guard_ring,
+                          mos_capacitor, poly_resistor)
 from gamut.layout import pattern
+from gamut.layout.kit import LARGEST
 
 
 @pytest.mark.parametrize("units, rows", [({"A": 2, "B": 2}, 1), ({"A": 1, "B": 2}, 1),
@@ -151,3 +153,77 @@ def test_tracks_of_two_nets_just_inside_and_outside_the_via_clearance(gap, expec
     tracks = [Track("a", 10.0, 0, 5), Track("b", 10.0 + gap, 0, 5), Track("a", 9.7, 0, 5)]
     assert len(crowded(tracks)) == expected
     assert len(crowded(list(reversed(tracks)))) == expected
+
+
+# bad sizes and nets
+
+PFET = device("pfet_g5v0d10v5")
+
+
+def test_resistor_of_infinite_length_fails():
+    with pytest.raises(LayoutError, match="not finite"):
+        poly_resistor("r", "res_xhigh_po", 0.69, float("inf"), 4, ("a", "b"), "vss")
+
+
+def test_resistor_length_as_text_fails():
+    with pytest.raises(LayoutError, match="not a number"):
+        poly_resistor("r", "res_xhigh_po", 0.69, "10", 4, ("a", "b"), "vss")
+
+
+def test_unit_of_nan_width_fails():
+    with pytest.raises(LayoutError, match="not finite"):
+        Unit(PFET, float("nan"), 10)
+
+
+def test_resistor_with_both_ends_on_one_net_fails():
+    with pytest.raises(LayoutError, match="both ends"):
+        poly_resistor("r", "res_xhigh_po", 0.69, 20, 4, ("a", "a"), "vss")
+
+
+def test_capacitor_with_its_gate_on_its_plate_fails():
+    with pytest.raises(LayoutError, match="plate"):
+        mos_capacitor("c", Unit(PFET, 8, 9), 1, "vdd", "vdd", "vdd")
+
+
+def test_unit_a_billion_um_wide_fails():
+    with pytest.raises(LayoutError, match="largest"):
+        Unit(PFET, 1e9, 10)
+
+
+@pytest.mark.parametrize("w, l", [(LARGEST + 0.005, 10), (10, LARGEST + 0.005)])
+def test_unit_just_past_the_largest_fails(w, l):
+    with pytest.raises(LayoutError, match="largest"):
+        Unit(PFET, w, l)
+
+
+def test_unit_of_the_largest_size_is_drawn():
+    block = device_array("a", Unit(PFET, LARGEST, LARGEST), "A", nets={"A": ("d", "g", "s")}, names={"A": "M"},
+                         dummy="s", body="s")
+    assert f"W={LARGEST:g}" in block.spice() and f"L={LARGEST:g}" in block.spice()
+
+
+@pytest.mark.parametrize("segments", [1, 3])
+def test_resistor_segment_just_past_the_largest_fails(segments):
+    with pytest.raises(LayoutError, match="largest"):
+        poly_resistor("r", "res_xhigh_po", 0.69, segments * (LARGEST + 0.01), segments, ("a", "b"), "vss")
+
+
+@pytest.mark.parametrize("segments", [1, 3])
+def test_resistor_segment_of_the_largest_length_is_drawn(segments):
+    block = poly_resistor("r", "res_xhigh_po", 0.69, segments * LARGEST, segments, ("a", "b"), "vss")
+    assert block.spice().count(f"L={LARGEST:g}") == segments
+
+
+@pytest.mark.parametrize("w, word", [("10", "not a number"), (None, "not a number"), (True, "not a number"),
+                                     (float("inf"), "not finite"), (0, "not positive"), (-8, "not positive")])
+def test_garbled_unit_width_fails(w, word):
+    with pytest.raises(LayoutError, match=word):
+        Unit(PFET, w, 10)
+
+
+@pytest.mark.parametrize("width, length, word", [
+    ("0.69", 20, "not a number"), (float("nan"), 20, "not finite"), (0.69, float("nan"), "not finite"),
+    (0.69, None, "not a number"), (0.69, False, "not a number"), (0.69, -20, "not positive")])
+def test_garbled_resistor_size_fails(width, length, word):
+    with pytest.raises(LayoutError, match=word):
+        poly_resistor("r", "res_xhigh_po", width, length, 4, ("a", "b"), "vss")

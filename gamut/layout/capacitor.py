@@ -23,6 +23,8 @@ def mos_capacitor(name, unit, count, gate, plate, body, rows=1, dummies=True, or
         raise LayoutError(f"capacitor {name} is drawn from a kit unit, not {unit!r}")
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise LayoutError(f"capacitor {name} needs a whole number of units, not {count!r}")
+    if gate == plate:
+        raise LayoutError(f"the gate and the plate of capacitor {name} are both on {gate}, which shorts it")
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1 or count % rows:
         raise LayoutError(f"{count} units of capacitor {name} do not fill {rows!r} rows")
 

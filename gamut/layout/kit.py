@@ -1,12 +1,29 @@
+import math
 from dataclasses import dataclass
+from numbers import Real
 
 from .errors import LayoutError
 
 GRID = 0.005
+# largest drawn size of one device (a unit's W or L, a resistor segment), where the
+# kit's model bins of both g5v0d10v5 devices end
+LARGEST = 100.0
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def dimension(value, what, largest=LARGEST):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise LayoutError(f"{what} {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LayoutError(f"{what} {value!r} is not finite")
+    if value <= 0:
+        raise LayoutError(f"{what} {value:g} um is not positive")
+    if value > largest:
+        raise LayoutError(f"{what} {value:g} um is over the largest, {largest:g} um")
+    return value
 
 
 @dataclass(frozen=True)
@@ -57,6 +74,8 @@ class Unit:
     l: float
 
     def __post_init__(self):
+        dimension(self.w, f"{self.device.name} W")
+        dimension(self.l, f"{self.device.name} L")
         if self.w < self.device.min_w or self.l < self.device.min_l:
             raise LayoutError(
                 f"{self.device.name} W={self.w} L={self.l} is under the minimum "

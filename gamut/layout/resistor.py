@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .block import Block, Generated, rect
 from .errors import LayoutError
-from .kit import GRID, snap
+from .kit import GRID, LARGEST, dimension, snap
 
 # Segment lengths are held to twice the grid. The generator centres the body on the
 # cell origin, and Magic rounds both ends of an odd-grid length outwards, so 26.055
@@ -61,6 +61,7 @@ def resistor(name):
 
 
 def _width(device, width):
+    dimension(width, f"{device.name} width")
     for offered in device.widths:
         if abs(width - offered) < 1e-9:
             return offered
@@ -71,8 +72,7 @@ def _width(device, width):
 def _segment_length(device, length, segments):
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
         raise LayoutError(f"a resistor needs a whole, positive number of segments, not {segments!r}")
-    if not length > 0:
-        raise LayoutError(f"resistor length {length!r} is not positive")
+    dimension(length, f"L of a {segments}-segment resistor", largest=segments * LARGEST)
     segment = length / segments
     steps = round(segment / LENGTH_GRID)
     if abs(steps * LENGTH_GRID - segment) > 1e-9:
@@ -103,6 +103,8 @@ def poly_resistor(name, device_name, width, length, segments, ends, body, dummie
     pins lists (net, layer, box) of the metal 1 the parent connects to.
     """
     device = resistor(device_name)
+    if ends[0] == ends[1]:
+        raise LayoutError(f"both ends of resistor {name} are on {ends[0]}, which shorts it")
     w = _width(device, width)
     l = _segment_length(device, length, segments)
     generator = device.generator(w)

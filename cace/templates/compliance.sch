@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {compliance bench: 60 uA, the counter-branch resistance raised until V(RE) has moved by 20 mV from its value at 2 Ohm} -320 -260 0 0 0.3 0.3 {}
-T {the counter-branch drop is V(CE) minus the solution node, across R_CE and R_S1} -320 -225 0 0 0.3 0.3 {}
+T {compliance bench: R_CE raised at 60 uA until V(RE) moves by 20 mV} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {dc bench: sensor current from 6 to 60 uA in 7 points, R_WE set at each point from the working node's potential} -320 -260 0 0 0.3 0.3 {}
-T {iout is joined to vout through viout, so the gain is the ratio of two currents} -320 -225 0 0 0.3 0.3 {}
+T {dc bench: 6 to 60 uA, iout joined to vout through viout} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}
@@ -40,7 +39,7 @@ C {code_shown.sym} 0 140 0 0 {name=control only_toplevel=false value="
 .temp CACE\{temperature\}
 .control
 set num_threads=1
-* targets from 6 to 60 uA; the fourth is 30 uA, where the potential is read
+* sensor currents; the fourth (30 uA) gives the potential
 compose targets values 6u 10u 20u 30u 40u 50u 60u
 let npts = length(targets)
 let vre_pts = vector(npts)
@@ -76,7 +75,7 @@ let drift_mv = 1e3 * (vecmax(vre_pts) - vecmin(vre_pts))
 let gain_error_pct = 100 * vecmax(abs(iout_pts / isense_pts - 1))
 let potential_mv = 1e3 * vre_pts[3]
 * figures end
-* the two currents and vout at 30 uA, for a check by hand
+* the 30 uA point, for a check by hand
 let isense_30u_ua = 1e6 * isense_pts[3]
 let iout_30u_ua = 1e6 * iout_pts[3]
 let vout_30u_mv = 1e3 * vout_pts[3]

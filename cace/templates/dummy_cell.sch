@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {dummy cell: CE to RE through 10 kOhm and RE to WE through R_WE, resistors alone, as a lab checks its instrument} -320 -260 0 0 0.3 0.3 {}
-T {R_WE of 10 kOhm, 100 kOhm and 1 GOhm in turn; iout is joined to vout through viout} -320 -225 0 0 0.3 0.3 {}
+T {dummy cell: resistors alone, R_WE of 10 kOhm, 100 kOhm and 1 GOhm} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

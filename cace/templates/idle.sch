@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {idle bench: no sensor current, R_WE of 1 GOhm} -320 -260 0 0 0.3 0.3 {}
-T {iout is joined to vout through viout, as in use} -320 -225 0 0 0.3 0.3 {}
+T {idle bench: no sensor current (R_WE of 1 GOhm)} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

@@ -5,9 +5,8 @@ K {}
 V {}
 S {}
 E {}
-T {loop bench: the loop is broken at the RE pin, outside the block, by vinj, and iinj injects into the same point} -320 -300 0 0 0.3 0.3 {}
-T {one AC run with each source at 6 and at 60 uA, combined by Middlebrook's double injection} -320 -265 0 0 0.3 0.3 {}
-T {the pin capacitor of re stays on the cell side of the break} -320 -230 0 0 0.3 0.3 {}
+T {loop bench: double injection at the RE pin, 6 and 60 uA} -320 -300 0 0 0.3 0.3 {}
+T {the pin capacitor of re stays on the cell side of the break} -320 -265 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

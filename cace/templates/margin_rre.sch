@@ -5,9 +5,8 @@ K {}
 V {}
 S {}
 E {}
-T {margin against R_RE: the loop bench's double injection at the RE pin, with R_RE of the cell swept inside the deck} -320 -300 0 0 0.3 0.3 {}
-T {at each R_RE one AC run with each source at 6 and at 60 uA, as in the loop bench; the margin is the smaller of the two} -320 -265 0 0 0.3 0.3 {}
-T {the pin capacitor of re stays on the cell side of the break} -320 -230 0 0 0.3 0.3 {}
+T {margin against R_RE: the loop bench, R_RE swept inside the deck} -320 -300 0 0 0.3 0.3 {}
+T {the pin capacitor of re stays on the cell side of the break} -320 -265 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

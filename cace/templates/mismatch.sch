@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {mismatch bench: one sensor current, R_WE set from the working node's potential, one mismatch sample a run} -320 -260 0 0 0.3 0.3 {}
-T {iout is joined to vout through viout; the signed gain deviation is 100 (I(iout) / I(sensor) - 1)} -320 -225 0 0 0.3 0.3 {}
+T {mismatch bench: one sample a run at one sensor current} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

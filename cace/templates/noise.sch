@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {noise bench: output current noise from 1 Hz to 1 kHz at 6 and 60 uA, R_WE set from the working node's potential} -320 -260 0 0 0.3 0.3 {}
-T {hsense copies I(viout) onto iout_probe at 1 V per A, and the resistors of the cell are noiseless} -320 -225 0 0 0.3 0.3 {}
+T {noise bench: 1 Hz to 1 kHz at 6 and 60 uA, the cell's resistors noiseless} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {psrr bench: 60 uA, a unit AC signal on the supply, iout tied to vout} -320 -260 0 0 0.3 0.3 {}
-T {psrr_db is -20 log10 of the vout signal at 100 Hz} -320 -225 0 0 0.3 0.3 {}
+T {psrr bench: unit AC on the supply at 60 uA, iout tied to vout} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

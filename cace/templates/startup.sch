@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {startup bench: supply ramps from 0 V in 1 us and in 10 ms, no sensor current, R_WE of 1 GOhm} -320 -260 0 0 0.3 0.3 {}
-T {V(RE) is judged against an operating point at the supply's dc value, not against the last point} -320 -225 0 0 0.3 0.3 {}
+T {startup bench: supply ramps of 1 us and 10 ms, no sensor current} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

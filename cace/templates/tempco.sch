@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {temperature bench: V(RE) - V(WE) at 30 uA from -40 to 85 C in six points, R_WE set at each from the working node's potential} -320 -260 0 0 0.3 0.3 {}
-T {the deck sets the temperature itself, so the corner's own temperature is overridden} -320 -225 0 0 0.3 0.3 {}
+T {temperature bench: 30 uA, the deck sets its own temperatures} -320 -260 0 0 0.3 0.3 {}
 C {potentiostat.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=0}

@@ -1,16 +1,11 @@
-# CACE datasheet of the potentiostat: its pins, the conditions of the locked corners, and one
-# parameter for each bench. `gamut.benches` writes a plain ngspice deck from each template for
-# the sign-off; `make cace` runs this datasheet over every combination of its conditions, and
-# `make cace-typical` runs it at the typical condition alone, as CI does.
-# The limits are the specification's (signoff/potentiostat.limits.toml); a test holds them equal.
-# The tempco, margin_rre and dummy_cell parameters are reported and judge nothing: each spec entry
-# has only a typical target of `any`, which CACE shows as passed once the figure has a value.
-# CACE judges the stretch rows as it judges the others, so a missed one shows as Fail here;
-# `gamut.benches cace` gates only the binding rows and names each stretch row that misses.
-# The figures are printed in the unit that their names end with (mV, %, uA), as the sign-off
-# reads them, so no spec entry carries a unit: CACE would scale its limit to volts or amperes.
-# CACE's corner is the transistor corner of the kit's combined library with nominal passives;
-# the sign-off's corners also move the resistors and capacitors.
+# The limits are those of signoff/potentiostat.limits.toml, and tests/test_benches.py holds them equal.
+# The tempco, margin_rre and dummy_cell entries have only a typical target of `any`, so they report
+# and judge nothing. CACE judges the stretch rows too; `gamut.benches cace` gates only the binding ones.
+# A bench prints each figure in the unit that its name ends with, so its spec entry carries no unit,
+# because CACE would scale the limit to volts or amperes. magic_area gives the area in square metres,
+# so the area's entry carries µm², written with the micro sign (U+00B5). CACE reads a Greek mu
+# (U+03BC) as no prefix and would then pass any area.
+# CACE's corner moves the transistors only; the sign-off's corners move the passives too.
 
 name: potentiostat
 description: Op-amp-free potentiostat and output mirror for enzyme-electrode glucose tests, after chapter 3 of the thesis "A Low-Noise, Low-Power CMOS Amperometric Circuit for Glucose Sensing"
@@ -25,6 +20,7 @@ authorship:
 paths:
   root: ..
   schematic: xschem
+  layout: build/layout/potentiostat
   netlist: build/cace/netlist
   runs: build/cace/runs
   documentation: build/cace/doc
@@ -265,6 +261,17 @@ parameters:
         format: ascii
         suffix: .data
         variables: [gain_pct, potential_mv]
+  area:
+    display: layout area
+    description: bounding box of the potentiostat cell in the GDS that make builds, measured by Magic on the layout alone
+    spec:
+      area:
+        display: layout area (µm²)
+        description: area of the bounding box of the potentiostat cell; a stretch row, judged here but gating nothing
+        unit: µm²
+        maximum:
+          value: 42500
+    tool: magic_area
   tempco:
     display: temperature bench
     description: V(RE) - V(WE) at 30 uA, R_WE set from the working node's potential at each temperature, swept inside the deck at -40, -15, 10, 27, 60 and 85 C, iout joined to vout through a 0 V source; reported, not judged

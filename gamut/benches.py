@@ -1,21 +1,3 @@
-"""Plain ngspice decks from the CACE testbench templates, and a plain ngspice run of them.
-
-Each bench is one xschem testbench in cace/templates with CACE{name} placeholders, and one
-parameter of the CACE datasheet cace/potentiostat.yaml. `write` netlists each testbench with
-xschem, as CACE does (the potentiostat's symbol made primitive, so its netlist comes from
-elsewhere), and turns the netlist into a plain deck in build/benches/:
-
-- CACE{name} of a condition becomes the ngspice parameter {name}, with the datasheet's typical
-  value as a default that the sign-off's corner overrides (the last .param wins);
-- the lines that load the potentiostat's netlist, the kit's models and the temperature go, since
-  the sign-off (or `sim` here) supplies them for each corner;
-- CACE{root} becomes $ROOT, the project's root;
-- the line that writes the figures into CACE's data file becomes one `print NAME` for each,
-  which ngspice prints as `NAME = value`.
-
-`sim` runs the decks at one corner with plain ngspice, where CACE is not installed; `cace`
-runs CACE on the datasheet, whole or at its typical condition alone.
-"""
 import argparse
 import json
 import os
@@ -38,26 +20,34 @@ OUT = ROOT / "build" / "benches"
 
 PLACEHOLDER = re.compile(r"CACE\{([^{}]*)\}")
 DATA_LINE = re.compile(r"(?i)^(\s*)echo\s+((?:\$&\w+\s+)+)>\s*CACE\{simpath\}/CACE\{filename\}_CACE\{N\}\.data\s*$")
-# lines that load what the sign-off supplies for each corner and sample: the cell's netlist, the
-# models, the temperature and the mismatch seed
+# loaded by the sign-off at each corner and sample
 SUPPLIED = {"DUT_path": ".include", "include_DUT": ".include", "PDK_ROOT": ".lib", "PDK": ".lib",
             "corner": ".lib", "temperature": ".temp", "iterations": ".option"}
-# CACE's names for its own run; a plain deck has no use for them
+# CACE's own run names
 RUN_NAMES = {"simpath", "filename", "N", "random", "jobs", "templates", "DUT_name", "netlist_source"}
+# CACE's tools that measure the layout
+LAYOUT_TOOLS = ("magic_area",)
+# CACE's name of a layout figure, and the figure of its row in the locked limits
+LAYOUT_FIGURES = {"area.area": "potentiostat.area_um2"}
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def datasheet(path=DATASHEET):
-    """The datasheet's ngspice benches: {name: {"template", "variables", "defaults"}}."""
+def _sheet(path):
     try:
         sheet = yaml.safe_load(Path(path).read_text())
     except (OSError, yaml.YAMLError) as error:
         raise BenchError(f"cannot read the datasheet {path}: {error}") from None
     if not isinstance(sheet, dict) or not isinstance(sheet.get("parameters"), dict):
         raise BenchError(f"{path} has no parameters")
+    return sheet
+
+
+def datasheet(path=DATASHEET):
+    """{name: {"template", "variables", "defaults", "collate"}} of each ngspice bench."""
+    sheet = _sheet(path)
     common = _typicals(sheet.get("default_conditions") or {}, path)
     found = {}
     for name, parameter in sheet["parameters"].items():
@@ -90,8 +80,31 @@ def _typicals(conditions, path):
     return values
 
 
+def layout_parameters(path=DATASHEET):
+    """The parameters that CACE measures on the layout, which it runs only with --source layout."""
+    found = []
+    for name, parameter in _sheet(path)["parameters"].items():
+        tool = (parameter or {}).get("tool")
+        tool = next(iter(tool), None) if isinstance(tool, dict) else tool
+        if tool == "ngspice":
+            continue
+        if tool not in LAYOUT_TOOLS:
+            raise BenchError(f"{path}: parameter {name} uses the tool {tool!r}, which gamut.benches does not run")
+        found.append(name)
+    return found
+
+
+def layout_file(path=DATASHEET):
+    """The GDS that CACE's layout parameters read, as CACE finds it from the datasheet's paths."""
+    sheet = _sheet(path)
+    paths = sheet.get("paths") or {}
+    if "layout" not in paths or not sheet.get("name"):
+        raise BenchError(f"{path} gives no layout path or no name")
+    return (Path(path).parent / paths.get("root", ".") / paths["layout"] / f"{sheet['name']}.gds").resolve()
+
+
 def netlist(template, folder, templates=TEMPLATES, symbols=SYMBOLS):
-    """The xschem netlist of one testbench, with the potentiostat as a primitive, as CACE makes it."""
+    """The xschem netlist of a testbench with the potentiostat made primitive, as CACE netlists it."""
     folder = Path(folder)
     source = Path(templates) / template
     if not source.is_file():
@@ -127,7 +140,9 @@ def netlist(template, folder, templates=TEMPLATES, symbols=SYMBOLS):
 
 
 def convert(text, name, variables, defaults, template="?"):
-    """The plain deck of bench `name` from the xschem netlist of its template."""
+    """The plain deck of a bench from the xschem netlist of its template. A condition becomes an
+    ngspice parameter with the datasheet's typical value, the lines that the sign-off supplies go,
+    and CACE's data line becomes one print for each figure."""
     used, lines, data_lines = {}, [], 0
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{template}, netlist line {number}"
@@ -168,6 +183,7 @@ def convert(text, name, variables, defaults, template="?"):
     if data_lines != 1:
         raise BenchError(f"{template}: {data_lines} lines write the figures into CACE's data file, not one")
     body = [line for line in lines if not line.startswith("** sch_path") and line.strip() != ".end"]
+    # the sign-off's own .param lines come after these, and the last one wins
     head = [f"* {name} bench: written by gamut.benches from cace/templates/{template}; do not edit",
             "* defaults of the conditions; the sign-off sets its own after these"]
     head += [f".param {key}={value}" for key, value in used.items()]
@@ -175,7 +191,6 @@ def convert(text, name, variables, defaults, template="?"):
 
 
 def write(out=OUT, sheet=DATASHEET, templates=TEMPLATES, symbols=SYMBOLS, only=None):
-    """Write build/benches/NAME.spice for every bench (or those in `only`); returns their paths."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -191,8 +206,8 @@ def write(out=OUT, sheet=DATASHEET, templates=TEMPLATES, symbols=SYMBOLS, only=N
 
 
 def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT, params=None, init=()):
-    """The deck run with plain ngspice at one corner; the deck's own defaults of vdd and of
-    `params` give way, as they do to the sign-off's."""
+    """The deck at one corner with plain ngspice. Its own .param lines for vdd and for `params`
+    are dropped, as the sign-off's override them."""
     deck, cell_netlist = Path(deck), Path(cell_netlist)
     for path in (deck, cell_netlist):
         if not path.is_file():
@@ -212,7 +227,7 @@ def plain_run(deck, corner, folder, cell_netlist=NETLIST, root=ROOT, params=None
 
 
 def figures(log, variables):
-    """{name: value} of the figures that a run printed; a missing or garbled one fails."""
+    """{name: value} of the printed figures; a missing or garbled one fails."""
     try:
         return spice.printed(log, [v.lower() for v in variables])
     except spice.SpiceError as error:
@@ -220,7 +235,7 @@ def figures(log, variables):
 
 
 def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST, params=None):
-    """Every bench's figures at one corner of the locked limits: {bench: {figure: value}}."""
+    """{bench: {figure: value}} at one corner of the locked limits."""
     named = {corner.name: corner for corner in spice.corners()}
     if corner_name not in named:
         raise BenchError(f"no corner {corner_name}; the corners are {', '.join(named)}")
@@ -234,14 +249,13 @@ def sim(corner_name, out=OUT, sheet=DATASHEET, only=None, cell_netlist=NETLIST, 
     return results
 
 
-# figures that a deck prints beside its data line, for the sizing report
+# printed beside the data line, for the sizing report
 EXTRA = {"loop": ["re_pole_khz", "cin_pf", "crossover_khz"]}
 AGAINST = {"noise": {}, "loop": {"cdl_we": "200n"}, "dc": {}, "compliance": {}, "psrr": {}}
 
 
 def against(out=OUT, sheet=DATASHEET, cell_netlist=NETLIST):
-    """The noise and loop figures at every locked corner for the report beside the sizing's predictions,
-    and those of the stretch rows."""
+    """The figures at every locked corner for the sizing report."""
     sheet_benches = datasheet(sheet)
     found = {}
     for corner in spice.corners():
@@ -252,13 +266,13 @@ def against(out=OUT, sheet=DATASHEET, cell_netlist=NETLIST):
     return found
 
 
-# CI's short CACE pass runs this many mismatch samples
+# mismatch samples of the short CACE pass
 TYPICAL_ITERATIONS = 4
 
 
 def typical_sheet(sheet=DATASHEET, out=ROOT / "build" / "cace"):
-    """A copy of the datasheet with every condition at its typical value, for CI's short CACE pass;
-    a collated Monte Carlo bench keeps its first few iterations."""
+    """The datasheet at its typical condition alone. A collated Monte Carlo bench keeps its first
+    few iterations."""
     data = yaml.safe_load(Path(sheet).read_text())
     for conditions in [data.get("default_conditions") or {}] + [
             (p or {}).get("conditions") or {} for p in (data.get("parameters") or {}).values()]:
@@ -289,8 +303,8 @@ def _data_values(path, variables):
 
 
 def cace_figures(run_folder, sheet=DATASHEET):
-    """{bench: {figure: value}} from the data files of a CACE run at one condition; the
-    collated Monte Carlo benches are left to cace_samples."""
+    """{bench: {figure: value}} from the data files of a CACE run at one condition, the
+    collated benches left out."""
     found = {}
     for name, bench in datasheet(sheet).items():
         if bench["collate"]:
@@ -303,8 +317,7 @@ def cace_figures(run_folder, sheet=DATASHEET):
 
 
 def cace_samples(run_folder, name, count, sheet=DATASHEET):
-    """[{figure: value}] of each iteration of a collated bench in a CACE run at one condition;
-    exactly `count` data files must be there."""
+    """[{figure: value}] of each iteration of a collated bench; there must be `count` of them."""
     bench = datasheet(sheet)[name]
     files = sorted(Path(run_folder).glob(f"*/parameters/{name}/run_*/run_*/{Path(bench['template']).stem}_*.data"))
     if len(files) != count:
@@ -313,7 +326,6 @@ def cace_samples(run_folder, name, count, sheet=DATASHEET):
 
 
 def disagreements(first, second, relative=1e-3, absolute=1e-9):
-    """The figures that two runs of the same benches give differently."""
     out = []
     for bench in sorted(set(first) | set(second)):
         a, b = first.get(bench, {}), second.get(bench, {})
@@ -326,7 +338,7 @@ def disagreements(first, second, relative=1e-3, absolute=1e-9):
 
 
 def stretch_figures(limits=spice.LIMITS):
-    """{"bench.figure": row name} of the stretch rows of the locked limits."""
+    """{figure: row name} of the stretch rows of the locked limits."""
     try:
         rows = spice.spec_rows(limits)
     except spice.SpiceError as error:
@@ -335,24 +347,15 @@ def stretch_figures(limits=spice.LIMITS):
 
 
 SUMMARY_ROW = re.compile(r"^\|(.*)\|\s*$")
+AREA_CELL = re.compile(rf"({spice.NUMBER}) µm²")
 
 
-def cace_statuses(summary, sheet=DATASHEET):
-    """{"bench.figure": (status, line)} of every spec entry of the datasheet, read from CACE's
-    summary.md; a missing, repeated or unreadable row fails. A row without a minimum or a maximum
-    is only reported, and its status is Reported where CACE shows it passed."""
-    data = yaml.safe_load(Path(sheet).read_text())
-    shown, reported = {}, set()
-    for bench, parameter in data["parameters"].items():
-        for figure, spec in (parameter.get("spec") or {}).items():
-            shown[((spec or {}).get("display") or parameter.get("display") or bench, figure)] = f"{bench}.{figure}"
-            if not {"minimum", "maximum"} & set(spec or {}):
-                reported.add(f"{bench}.{figure}")
+def _summary_rows(summary):
+    """(cells, line) of each table row of CACE's summary.md, the heading and rule left out."""
     try:
         lines = Path(summary).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"cannot read CACE's summary: {error}") from None
-    found = {}
     for line in lines:
         row = SUMMARY_ROW.match(line.strip())
         if not row:
@@ -363,23 +366,97 @@ def cace_statuses(summary, sheet=DATASHEET):
             raise BenchError(f"{summary}: a table row of {len(cells)} columns, not 10: {line.strip()}")
         if cells[0] == "Parameter" or set(cells[0]) <= set(":- "):
             continue
-        key = shown.get((cells[0], cells[2]))
-        if key is None:
+        yield cells, line
+
+
+def _shown(sheet):
+    """{(display, result): (parameter, "bench.figure")} of every spec entry, and the entries
+    without a minimum or a maximum."""
+    shown, reported = {}, set()
+    for bench, parameter in _sheet(sheet)["parameters"].items():
+        for figure, spec in ((parameter or {}).get("spec") or {}).items():
+            key = f"{bench}.{figure}"
+            shown[((spec or {}).get("display") or parameter.get("display") or bench, figure)] = (bench, key)
+            if not {"minimum", "maximum"} & set(spec or {}):
+                reported.add(key)
+    return shown, reported
+
+
+def cace_statuses(summary, sheet=DATASHEET, ran=None):
+    """{figure: (status, row)} of every spec entry of the parameters in `ran` (all by default),
+    read from CACE's summary.md; a missing, repeated or unreadable row fails. The other
+    parameters must show Skip. A row without a minimum or a maximum is only reported, and its
+    status is Reported where CACE shows it passed. A layout figure is keyed by its row's figure."""
+    shown, reported = _shown(sheet)
+    ran = set(ran) if ran is not None else {bench for bench, _ in shown.values()}
+    found = {}
+    for cells, line in _summary_rows(summary):
+        if (cells[0], cells[2]) not in shown:
             raise BenchError(f"{summary}: a row that no spec entry of the datasheet names: {line.strip()}")
+        bench, key = shown[(cells[0], cells[2])]
+        status = cells[9].split()[0] if cells[9] else ""
+        if bench not in ran:
+            if status != "Skip":
+                raise BenchError(f"{summary}: {key} was not run here, but CACE shows it {cells[9]!r}")
+            continue
         if key in found:
             raise BenchError(f"{summary}: two rows for {key}")
-        status = cells[9].split()[0] if cells[9] else ""
         if status not in ("Pass", "Fail"):
             raise BenchError(f"{summary}: {key} has status {cells[9]!r}, neither Pass nor Fail")
-        # CACE shows a row whose only target is `any` as passed once it has a value
+        # a row whose only target is `any` passes once it has a value
         if key in reported:
             if status != "Pass":
                 raise BenchError(f"{summary}: {key} has no limit, but CACE shows it {cells[9]!r}")
             status = "Reported"
         found[key] = (status, " | ".join(cells))
-    if missing := sorted(set(shown.values()) - set(found)):
+    if missing := sorted({key for bench, key in shown.values() if bench in ran} - set(found)):
         raise BenchError(f"{summary} has no row for {', '.join(missing)}")
-    return found
+    return {LAYOUT_FIGURES.get(key, key): value for key, value in found.items()}
+
+
+def area_figure(row):
+    """(value, limit) in um2 of the area row of CACE's summary, as gamut.benches joins its cells."""
+    cells = row.split(" | ")
+    if len(cells) != 10:
+        raise BenchError(f"the area row has {len(cells)} columns, not 10: {row}")
+    value, limit = AREA_CELL.fullmatch(cells[8]), AREA_CELL.fullmatch(cells[7])
+    if not value or not limit:
+        raise BenchError(f"the area row gives no value and maximum in µm²: {row}")
+    return float(value[1]), float(limit[1])
+
+
+def area_note(statuses, key, rows):
+    """CACE's area, held to the limit of its row in the locked limits and to CACE's own verdict,
+    because CACE scales the limit by the entry's unit before it judges."""
+    if key not in statuses:
+        raise BenchError(f"CACE gave no status for {key}")
+    status, line = statuses[key]
+    value, limit = area_figure(line)
+    row = rows.get(key)
+    if row is None or row.get("max") != limit:
+        raise BenchError(f"CACE's area limit is {limit:g} µm², not that of the row of {key}")
+    # CACE judges the unrounded area, so a value within the last printed digit may go either way
+    if abs(value - limit) > 5e-4 and (value > limit) != (status == "Fail"):
+        raise BenchError(f"CACE shows the area {status} at {value:g} µm² against {limit:g} µm²")
+    return f"CACE area: {value:.3f} µm², row {row['name']} at most {limit:g} µm², {status}"
+
+
+def merged_summary(schematic, layout, sheet=DATASHEET):
+    """The schematic pass's summary with the rows of the layout parameters taken from the layout pass."""
+    shown, _ = _shown(sheet)
+    on_layout = layout_parameters(sheet)
+    rows = {(cells[0], cells[2]): line for cells, line in _summary_rows(layout)
+            if shown.get((cells[0], cells[2]), ("",))[0] in on_layout}
+    out = []
+    for line in Path(schematic).read_text().splitlines():
+        row = SUMMARY_ROW.match(line.strip())
+        cells = [cell.replace("\u200b", "").strip() for cell in row[1].split("|")] if row else []
+        if len(cells) == 10 and (cells[0], cells[2]) in rows:
+            line = rows[(cells[0], cells[2])]
+        elif line.startswith("**netlist source**"):
+            line += f", and layout for {', '.join(on_layout)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def judge(statuses, stretch):
@@ -388,9 +465,27 @@ def judge(statuses, stretch):
     return [key for key in failed if key not in stretch], [key for key in failed if key in stretch]
 
 
+def _cace_pass(program, sheet, source, selection, folder, jobs, logs):
+    # each job is one ngspice run of one thread, as in the sign-off
+    command = [program, str(sheet), "--source", source, *selection, "-j", str(jobs), "--no-progress-bar",
+               "--no-plot", "--run-path", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs.append(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}")
+    (ROOT / "build" / "cace" / "cace.log").write_text("\n".join(logs))
+    # CACE exits 2 where a row misses its limits, and otherwise 0 only when all went well
+    if done.returncode not in (0, 2):
+        raise BenchError(f"cace --source {source} exited {done.returncode}; its log is build/cace/cace.log:\n"
+                         f"{logs[-1][-3000:]}")
+    summaries = sorted(Path(folder).glob("*/summary.md"))
+    if len(summaries) != 1:
+        raise BenchError(f"{len(summaries)} CACE summaries under {folder}, not one")
+    return done.returncode, summaries[0]
+
+
 def cace(typical=False, jobs=None):
-    """Run CACE on the schematic. CACE judges every row, stretch rows too; a binding row that
-    fails, or a CACE error, fails here, and each stretch row that misses is named.
+    """Run CACE on the schematic, and its layout parameters on the layout that make built. CACE
+    judges every row, stretch rows too; a binding row that fails, or a CACE error, fails here,
+    and each stretch row that misses is named.
 
     At the typical condition, CACE's figures must also equal those of the plain decks at the
     locked typical corner, so that the datasheet cannot drift from the decks that the sign-off runs."""
@@ -403,42 +498,57 @@ def cace(typical=False, jobs=None):
     runs = ROOT / "build" / "cace" / ("typical" if typical else "runs")
     shutil.rmtree(runs, ignore_errors=True)
     sheet = typical_sheet() if typical else DATASHEET
-    # each job is one ngspice run of one thread, as in the sign-off
     jobs = jobs or os.cpu_count() or 1
-    command = [program, str(sheet), "--source", "schematic", "-j", str(jobs), "--no-progress-bar",
-               "--no-plot", "--run-path", str(runs)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (ROOT / "build" / "cace" / "cace.log").write_text(log)
-    # CACE exits 2 where a row misses its limits, and otherwise 0 only when all went well
-    if done.returncode not in (0, 2):
-        raise BenchError(f"cace exited {done.returncode}; its log is build/cace/cace.log:\n{log[-3000:]}")
-    summaries = sorted(runs.glob("*/summary.md"))
-    if len(summaries) != 1:
-        raise BenchError(f"{len(summaries)} CACE summaries under {runs}, not one")
-    statuses = cace_statuses(summaries[0])
-    binding, stretch = judge(statuses, stretch_figures())
-    if done.returncode == 2 and not binding and not stretch:
-        raise BenchError("cace exited 2, but its summary shows no row that fails")
-    if done.returncode == 0 and (binding or stretch):
-        raise BenchError(f"cace exited 0, but its summary fails {', '.join(binding + stretch)}")
+    on_layout = layout_parameters(sheet)
+    if on_layout and not layout_file(sheet).is_file():
+        raise BenchError(f"no layout {layout_file(sheet)} for CACE's {', '.join(on_layout)}; make builds it")
+
+    # magic_area skips itself on the schematic, so the layout parameters get a pass of their own
+    logs, statuses, summaries = [], {}, {}
+    passes = [("schematic", ["--skip-parameter", *on_layout] if on_layout else [])]
+    passes += [("layout", ["--parameter", *on_layout])] if on_layout else []
+    everything = list(_sheet(sheet)["parameters"])
+    for source, selection in passes:
+        ran = on_layout if source == "layout" else [name for name in everything if name not in on_layout]
+        code, summary = _cace_pass(program, sheet, source, selection, runs / source, jobs, logs)
+        found = cace_statuses(summary, sheet, ran)
+        failing = [key for key, (status, _) in found.items() if status == "Fail"]
+        if code == 2 and not failing:
+            raise BenchError(f"cace --source {source} exited 2, but its summary shows no row that fails")
+        if code == 0 and failing:
+            raise BenchError(f"cace --source {source} exited 0, but its summary fails {', '.join(failing)}")
+        statuses |= found
+        summaries[source] = summary
+    if on_layout:
+        text = merged_summary(summaries["schematic"], summaries["layout"], sheet)
+    else:
+        text = summaries["schematic"].read_text()
+    (runs / "summary.md").write_text(text)
+
+    stretch = stretch_figures()
+    binding, missed = judge(statuses, stretch)
     if binding:
         raise BenchError("CACE fails binding rows:\n" + "\n".join(statuses[key][1] for key in binding))
-    notes = [f"stretch row {stretch_figures()[key]} missed in CACE: {statuses[key][1]}" for key in stretch]
+    notes = [f"stretch row {stretch[key]} missed in CACE: {statuses[key][1]}" for key in missed]
+
+    rows = {row["figure"]: row for row in spice.spec_rows()}
+    notes += [area_note(statuses, key, rows) for shown, key in LAYOUT_FIGURES.items()
+              if shown.partition(".")[0] in on_layout]
     if not typical:
-        return log, {}, notes
-    measured = cace_figures(runs)
+        return text, {}, notes
+
+    measured = cace_figures(runs / "schematic", sheet)
     plain = [name for name, bench in datasheet().items() if not bench["collate"]]
     if differ := disagreements(measured, sim("tt", only=plain)):
         raise BenchError("CACE and the plain decks disagree at the typical condition: " + "; ".join(differ))
     # a Monte Carlo bench draws its samples by CACE's seeds, which the plain decks do not share
     for name, bench in datasheet().items():
         if bench["collate"]:
-            samples = cace_samples(runs, name, TYPICAL_ITERATIONS)
+            samples = cace_samples(runs / "schematic", name, TYPICAL_ITERATIONS, sheet)
             for figure in samples[0]:
                 values = [sample[figure] for sample in samples]
                 notes.append(f"CACE typical {name}.{figure}: {len(values)} samples from {min(values):.6g} to {max(values):.6g}")
-    return log, measured, notes
+    return text, measured, notes
 
 
 def main():
@@ -454,6 +564,8 @@ def main():
     compare.add_argument("--out", default=str(OUT / "against.json"))
     characterise = commands.add_parser("cace", help="run CACE on the datasheet")
     characterise.add_argument("--typical", action="store_true")
+    characterise.add_argument("--jobs", type=int, default=os.environ.get("CACE_JOBS"),
+                              help="CACE's jobs (CACE_JOBS, or one for each core)")
     args = parser.parse_args()
     try:
         if args.command == "write":
@@ -466,8 +578,8 @@ def main():
                 for figure, value in values.items():
                     print(f"{args.corner} {bench}.{figure} = {value:.6g}")
         else:
-            log, measured, notes = cace(args.typical)
-            print(log[-4000:])
+            summary, measured, notes = cace(args.typical, args.jobs)
+            print(summary)
             for line in notes:
                 print(line)
             for bench, values in measured.items():

@@ -181,7 +181,8 @@ def test_datasheet_limits_are_the_specification():
     checked, reported = 0, set()
     for name, parameter in sheet["parameters"].items():
         for figure, spec in parameter["spec"].items():
-            row = rows.get(f"{name}.{figure}")
+            limit_figure = benches.LAYOUT_FIGURES.get(f"{name}.{figure}", f"{name}.{figure}")
+            row = rows.get(limit_figure)
             if row is None:
                 assert spec["typical"] == {"value": "any"} and not {"minimum", "maximum"} & set(spec), f"{name}.{figure}"
                 reported.add(name)
@@ -194,7 +195,9 @@ def test_datasheet_limits_are_the_specification():
                     checked += 1
                 else:
                     assert key not in spec, f"{name}.{figure} {key}"
-            assert "unit" not in spec, f"{name}.{figure}: CACE would scale its limit"
+            # the area's unit is held in tests/test_cace_area.py
+            if limit_figure not in benches.LAYOUT_FIGURES.values():
+                assert "unit" not in spec, f"{name}.{figure}: CACE would scale its limit"
     assert checked >= 5
     assert reported == {"tempco", "margin_rre", "dummy_cell"}
 

@@ -118,7 +118,23 @@ prints each missed stretch row by name. CACE's corner moves the transistors only
 corners move the passives too. `make cace` runs 556 simulations: one for each bench and combination
 of corner, supply and temperature (and C_WE for the loop bench), and 120 mismatch samples, one
 ngspice job per core. It took 7 minutes 12 seconds on an 8-core machine with the extraction rebuilt
-first, and every binding row passed.
+first, and every binding row passed. That run came before the area was added to the datasheet.
+`CACE_JOBS=N` limits CACE to N jobs.
+
+The datasheet's `area` parameter is CACE's own layout measurement, its `magic_area` tool: Magic
+reads the GDS and reports the area of the potentiostat cell's bounding box. CACE looks for
+`potentiostat.gds`, after the datasheet's name, in the datasheet's `layout` path, which is
+build/layout/potentiostat, where `make` writes the layout. `magic_area` skips itself when CACE runs
+on the schematic, so `gamut.benches cace` runs CACE twice: every other parameter with `--source
+schematic`, and the area alone with `--source layout`, which also makes CACE extract a layout
+netlist into build/cace/netlist/layout before it measures. The printed summary, also written as
+summary.md in the run folder, is the schematic run's with the area row of the layout run in
+place of the skipped one. The entry carries the unit µm² with the micro sign, because
+`magic_area` gives square metres and CACE scales the limit by that unit. The area is the stretch
+row `area` (at most 42,500 µm²), so CACE shows it as Fail and `gamut.benches cace` names it as a
+missed stretch row. The command also fails when CACE's area limit is not the row's, or when
+CACE's verdict disagrees with its own figure and limit. `make cace-typical` gave 61,438.859 µm².
+Magic's `box` on the same GDS gives 288.310 by 213.100 µm.
 
 ## Verilog-A model
 

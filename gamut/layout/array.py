@@ -1,7 +1,9 @@
+from collections.abc import Mapping
+
 from . import pattern as patterns
 from .block import Block, Placed, Track, rect, via1
 from .errors import LayoutError
-from .kit import snap
+from .kit import coordinate, drawn_unit, net_tuple, point, snap
 
 TRACK_WIDTH = 0.32
 TRACK_PITCH_MIN = 0.72
@@ -17,11 +19,14 @@ def device_array(name, unit, pattern, nets, names, dummy, body, origin=(0.0, 0.0
     dummy net. row_gaps maps a row index r to extra space between rows r and r + 1,
     for a tap strip; the middle of each gap is listed in the block's gaps.
     """
+    drawn_unit(unit, f"array {name}")
     rows = patterns.parse(pattern) if isinstance(pattern, str) else patterns.parse("/".join(pattern))
     letters = set(patterns.counts(rows))
     missing = sorted(letters - set(nets)) + sorted(letters - set(names))
     if missing:
         raise LayoutError(f"pattern letters {', '.join(sorted(set(missing)))} have no nets or names")
+    nets = {letter: net_tuple(nets[letter], 3, f"the drain, gate and source of {letter} in array {name}")
+            for letter in letters}
     order = list(net_order or [])
     every = [dummy, body] + [net for letter in sorted(letters) for net in nets[letter]]
     for net in every:
@@ -29,11 +34,15 @@ def device_array(name, unit, pattern, nets, names, dummy, body, origin=(0.0, 0.0
             order.append(net)
 
     block = Block(name, order)
-    x0, y0 = origin
+    x0, y0 = point(origin, f"origin of array {name}")
+    if row_gaps is not None and not isinstance(row_gaps, Mapping):
+        raise LayoutError(f"row gaps of array {name} map a row to its gap, not {row_gaps!r}")
     row_gaps = dict(row_gaps or {})
-    for r in row_gaps:
-        if not 0 <= r < len(rows) - 1:
-            raise LayoutError(f"row gap after row {r} is not between two rows of {len(rows)}")
+    for r, gap in row_gaps.items():
+        if isinstance(r, bool) or not isinstance(r, int) or not 0 <= r < len(rows) - 1:
+            raise LayoutError(f"row gap after row {r!r} is not between two rows of {len(rows)}")
+        if coordinate(gap, f"row gap after row {r}") < 0:
+            raise LayoutError(f"row gap after row {r} = {gap:g} um is negative, and a gap can only add space")
     row_y = [0.0] * len(rows)
     for r in range(len(rows) - 2, -1, -1):
         row_y[r] = snap(row_y[r + 1] + unit.pitch_y + row_gaps.get(r, 0.0))

@@ -1,6 +1,6 @@
 from .array import device_array
 from .errors import LayoutError
-from .kit import Unit
+from .kit import drawn_unit, whole
 
 PLATE = "C"
 DUMMY = "D"
@@ -19,10 +19,8 @@ def mos_capacitor(name, unit, count, gate, plate, body, rows=1, dummies=True, or
     LU.3 in Magic's full deck), and tap strips just above and below a row reach a unit
     of W up to about 26 um, so a wider capacitor is split into more, narrower units.
     """
-    if not isinstance(unit, Unit):
-        raise LayoutError(f"capacitor {name} is drawn from a kit unit, not {unit!r}")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise LayoutError(f"capacitor {name} needs a whole number of units, not {count!r}")
+    drawn_unit(unit, f"capacitor {name}")
+    whole(count, f"the unit count of capacitor {name}")
     if gate == plate:
         raise LayoutError(f"the gate and the plate of capacitor {name} are both on {gate}, which shorts it")
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1 or count % rows:

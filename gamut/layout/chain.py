@@ -1,7 +1,7 @@
 from .array import TRACK_WIDTH
 from .block import Block, Placed, Track, rect, via1
 from .errors import LayoutError
-from .kit import snap
+from .kit import drawn_unit, net_tuple, point, snap, whole
 
 JOG_WIDTH = 0.3
 JOG_CLEARANCE = 0.3
@@ -17,10 +17,12 @@ def device_chain(name, unit, count, ends, gate, body, names, links, origin=(0.0,
     channel. Every gate is tied by a metal 1 line down the middle of the column and leaves on a
     metal 2 track above the top unit; the two ends leave on metal 2 tracks at their units.
     names gives the instance name of each unit, bottom first, and links the count - 1 nets
-    between them.
+    between them. The gate may be on either end, which makes the chain a diode-connected device
+    of about count times the unit's L.
     """
-    if not isinstance(count, int) or count < 1:
-        raise LayoutError(f"a chain needs a whole number of units, not {count!r}")
+    drawn_unit(unit, f"chain {name}")
+    whole(count, f"the unit count of chain {name}")
+    ends = net_tuple(ends, 2, f"the ends of chain {name}")
     if len(names) != count or len(links) != count - 1:
         raise LayoutError(f"a chain of {count} units needs {count} names and {count - 1} links, "
                           f"not {len(names)} and {len(links)}")
@@ -28,8 +30,9 @@ def device_chain(name, unit, count, ends, gate, body, names, links, origin=(0.0,
         raise LayoutError(f"the links {links} and ends {ends} of chain {name} repeat a net")
 
     nets = [ends[0], *links, ends[1]]
-    block = Block(name, [ends[0], ends[1], gate, body] + list(links))
-    x0, y0 = origin
+    # the gate or body may share a net with an end, and a port listed twice is miswired by ngspice
+    block = Block(name, list(dict.fromkeys([ends[0], ends[1], gate, body, *links])))
+    x0, y0 = point(origin, f"origin of chain {name}")
     # the source of each unit is on the side where the link from the unit below arrives
     sides = [-1 if index % 2 == 0 else 1 for index in range(count)]
     for index in range(count):

@@ -1,4 +1,5 @@
 import math
+from collections.abc import Sequence
 from dataclasses import dataclass
 from numbers import Real
 
@@ -8,6 +9,12 @@ GRID = 0.005
 # largest drawn size of one device (a unit's W or L, a resistor segment), where the
 # kit's model bins of both g5v0d10v5 devices end
 LARGEST = 100.0
+# most units in a chain or capacitor, of one device in a mirror, or segments in a resistor. The
+# largest such count in this block is 12, so a count far past it is taken for a mistake.
+LARGEST_COUNT = 100
+# farthest that a primitive is placed from its cell's origin, 10 mm; a coordinate past it is
+# taken for a mistake, and it keeps snap() clear of float overflow
+FARTHEST = 10000.0
 
 
 def snap(value):
@@ -24,6 +31,41 @@ def dimension(value, what, largest=LARGEST):
     if value > largest:
         raise LayoutError(f"{what} {value:g} um is over the largest, {largest:g} um")
     return value
+
+
+def coordinate(value, what):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise LayoutError(f"{what} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LayoutError(f"{what} = {value!r} is not finite")
+    if abs(value) > FARTHEST:
+        raise LayoutError(f"{what} = {value:g} um is past the farthest, {FARTHEST:g} um from the origin")
+    return value
+
+
+def point(value, what):
+    try:
+        x, y = value
+    except (TypeError, ValueError):
+        raise LayoutError(f"{what} {value!r} is not an (x, y) pair") from None
+    return coordinate(x, f"x of the {what}"), coordinate(y, f"y of the {what}")
+
+
+def whole(value, what, least=1, largest=LARGEST_COUNT):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise LayoutError(f"{what} = {value!r} is not a whole number")
+    if value < least:
+        raise LayoutError(f"{what} = {value} is under the least, {least}")
+    if value > largest:
+        raise LayoutError(f"{what} = {value} is over the largest, {largest}")
+    return value
+
+
+def net_tuple(value, count, what):
+    if (isinstance(value, str) or not isinstance(value, Sequence) or len(value) != count
+            or not all(isinstance(net, str) and net for net in value)):
+        raise LayoutError(f"{what} are {value!r}, not {count} nets")
+    return tuple(value)
 
 
 @dataclass(frozen=True)
@@ -65,6 +107,13 @@ def device(name):
         raise LayoutError(f"unknown device {name!r}; the kit's devices here are {known}") from None
 
 
+def _kit_device(value):
+    if not isinstance(value, Device) or value not in DEVICES.values():
+        known = ", ".join(sorted(DEVICES))
+        raise LayoutError(f"a unit is drawn from one of the kit's devices ({known}), not {value!r}")
+    return value
+
+
 @dataclass(frozen=True)
 class Unit:
     """One transistor of an array, drawn by the kit's generator with nf = 1."""
@@ -74,6 +123,7 @@ class Unit:
     l: float
 
     def __post_init__(self):
+        _kit_device(self.device)
         dimension(self.w, f"{self.device.name} W")
         dimension(self.l, f"{self.device.name} L")
         if self.w < self.device.min_w or self.l < self.device.min_l:
@@ -108,3 +158,10 @@ class Unit:
     def spice(self, name, drain, gate, source, body):
         return (f"X{name} {drain} {gate} {source} {body} {self.device.model} "
                 f"L={self.l:g} W={self.w:g} nf=1")
+
+
+def drawn_unit(value, what):
+    if not isinstance(value, Unit):
+        raise LayoutError(f"{what} is drawn from a kit unit, not {value!r}")
+    _kit_device(value.device)
+    return value

@@ -1,8 +1,11 @@
+import math
 from fractions import Fraction
+from numbers import Real
 
 from . import pattern as patterns
 from .array import device_array
 from .errors import LayoutError
+from .kit import whole
 
 
 def current_mirror(name, unit, input_units, ratio, nets, names=("MIN", "MOUT"), rows=1,
@@ -12,11 +15,14 @@ def current_mirror(name, unit, input_units, ratio, nets, names=("MIN", "MOUT"), 
     nets holds 'input', 'output', 'source', 'body' and optionally 'dummy' (default: source).
     A pattern string may stand in for the generated placement; it must hold the same counts.
     """
+    whole(input_units, f"the input units of mirror {name}")
+    if isinstance(ratio, bool) or not isinstance(ratio, Real) or not math.isfinite(ratio):
+        raise LayoutError(f"ratio {ratio!r} of mirror {name} is not a finite number")
     output_units = Fraction(str(ratio)) * input_units
     if output_units.denominator != 1 or output_units < 1:
         raise LayoutError(f"ratio {ratio} of {input_units} input units is {float(output_units):g} "
                           f"output units, which cannot be placed")
-    counts = {"A": input_units, "B": int(output_units)}
+    counts = {"A": input_units, "B": whole(int(output_units), f"the output units of mirror {name}")}
     if pattern is None:
         rows_text = patterns.common_centroid(counts, rows)
     else:

@@ -2,6 +2,7 @@ import re
 from collections import Counter
 
 from .errors import LayoutError
+from .kit import whole
 
 DUMMY = "D"
 
@@ -61,10 +62,10 @@ def common_centroid(units, rows=1, dummies=True):
     for letter, count in units.items():
         if not re.fullmatch(r"[A-Z]", letter) or letter == DUMMY:
             raise LayoutError(f"device letter {letter!r} must be one of A to Z other than {DUMMY}")
-        if not isinstance(count, int) or count < 1:
-            raise LayoutError(f"device {letter} needs a whole number of units, not {count!r}")
+        whole(count, f"the unit count of device {letter}")
     total = sum(units.values())
-    if rows < 1 or total % rows:
+    whole(rows, "the row count of a common-centroid placement")
+    if total % rows:
         raise LayoutError(f"{total} units do not fill {rows} rows")
     columns = total // rows
     odd = sorted(letter for letter, count in units.items() if count % 2)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .block import Block, Generated, rect
 from .errors import LayoutError
-from .kit import GRID, LARGEST, dimension, snap
+from .kit import GRID, LARGEST, dimension, net_tuple, point, snap, whole
 
 # Segment lengths are held to twice the grid. The generator centres the body on the
 # cell origin, and Magic rounds both ends of an odd-grid length outwards, so 26.055
@@ -70,8 +70,7 @@ def _width(device, width):
 
 
 def _segment_length(device, length, segments):
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
-        raise LayoutError(f"a resistor needs a whole, positive number of segments, not {segments!r}")
+    whole(segments, "the segment count of a resistor")
     dimension(length, f"L of a {segments}-segment resistor", largest=segments * LARGEST)
     segment = length / segments
     steps = round(segment / LENGTH_GRID)
@@ -103,17 +102,19 @@ def poly_resistor(name, device_name, width, length, segments, ends, body, dummie
     pins lists (net, layer, box) of the metal 1 the parent connects to.
     """
     device = resistor(device_name)
+    ends = net_tuple(ends, 2, f"the ends of resistor {name}")
     if ends[0] == ends[1]:
         raise LayoutError(f"both ends of resistor {name} are on {ends[0]}, which shorts it")
     w = _width(device, width)
     l = _segment_length(device, length, segments)
     generator = device.generator(w)
-    x0, y0 = snap(origin[0]), snap(origin[1])
+    x0, y0 = point(origin, f"origin of resistor {name}")
+    x0, y0 = snap(x0), snap(y0)
     pitch = snap(w + SPACING)
     nodes = [ends[0]] + [f"{name}_{k}" for k in range(1, segments)] + [ends[1]]
 
     # segments, with a dummy at each end
-    block = Block(name, [ends[0], ends[1], body])
+    block = Block(name, list(dict.fromkeys([ends[0], ends[1], body])))
     columns = segments + (2 if dummies else 0)
     first = 1 if dummies else 0
     for column in range(columns):

@@ -1,6 +1,6 @@
 from .block import Block, rect
 from .errors import LayoutError
-from .kit import snap
+from .kit import coordinate, point, snap
 
 TAP_WIDTH = 0.6
 CONTACT_WIDTH = 0.3
@@ -14,14 +14,24 @@ LAYERS = {
 }
 
 
+def _rectangle(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
+
+
 def outline(box=None, vertices=None):
     """A closed rectilinear outline, from a box or from its corner points."""
     if box is not None:
-        x0, y0, x1, y1 = box
+        try:
+            x0, y0, x1, y1 = box
+        except (TypeError, ValueError):
+            raise LayoutError(f"guard ring box {box!r} is not (x0, y0, x1, y1)") from None
+        for value, corner in zip((x0, y0, x1, y1), ("x0", "y0", "x1", "y1")):
+            coordinate(value, f"guard ring box {corner}")
         if x1 <= x0 or y1 <= y0:
             raise LayoutError(f"guard ring box {box} has no inside")
-        return [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
-    points = [(snap(x), snap(y)) for x, y in (vertices or [])]
+        return _rectangle(x0, y0, x1, y1)
+    corners = [point(vertex, "guard ring corner") for vertex in vertices or []]
+    points = [(snap(x), snap(y)) for x, y in corners]
     if len(points) < 5:
         raise LayoutError("a guard ring outline needs at least four corners and its closing point")
     if points[0] != points[-1]:
@@ -70,6 +80,8 @@ def tap_strip(kind, x0, x1, y):
     against a ring's side, it is tied by the ring."""
     if kind not in LAYERS:
         raise LayoutError(f"a tap strip is 'n' or 'p', not {kind!r}")
+    for value, what in ((x0, "x0"), (x1, "x1"), (y, "y")):
+        coordinate(value, f"tap strip {what}")
     if x1 - x0 < 2 * TAP_WIDTH:
         raise LayoutError(f"a tap strip from {x0:g} to {x1:g} is too short")
     return _tap([(snap(x0), snap(y)), (snap(x1), snap(y))], kind)
@@ -121,7 +133,7 @@ def guard_ring(name, well_net, substrate_net, box=None, vertices=None, well=True
         left, _, right, _ = _bounds(points, 0.0)
         for y in bars:
             block.tcl += _tap([(left, y), (right, y)], "n")
-        outer = outline(box=_bounds(points, reach + RING_GAP + TAP_WIDTH / 2))
+        outer = _rectangle(*_bounds(points, reach + RING_GAP + TAP_WIDTH / 2))
     else:
         outer = points
         left, _, right, _ = _bounds(points, 0.0)

@@ -19,7 +19,7 @@ tree state was recorded by ``make mc`` before the run started.
 +------------------------+---------------------------------------------------------------------+
 | netlist SHA-256        | 12881e8e25fcc152c9e8954b560ab6600243b9663af60c5d4411ffae885b7a66    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | 155b3a5440d233c5e26bac55c188abad3690dac3                            |
+| commit                 | 9940c02531bfc0d203d61455bd04e11910025797                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+

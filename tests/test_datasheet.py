@@ -262,7 +262,7 @@ def test_temperature_coefficients_are_a_table_at_each_process():
     text = "\n".join(page.temperature(inputs.sweeps(SWEEPS)["tempco"], 30e-6, SWEEPS))
     assert table_line(text, "tt")[1:] == ["808.1", "582.3", "-1.802"]
     assert table_line(text, "ff")[1:] == ["695.3", "467.0", "-1.826"]
-    assert "at 30 uA" in text
+    assert "at 30 uA" in text and "falls as the temperature rises" in " ".join(text.split())
 
 
 @pytest.mark.parametrize("factor", [2, 0.5, 1.006])

@@ -168,8 +168,10 @@ def potential_and_current(corners, found, rows):
 
 def temperature(tempco, current, path):
     """The potential's temperature coefficient at each process corner."""
-    out = prose("V(RE) - V(WE) falls as the temperature rises, because M2's threshold does. ``make sweeps`` runs "
-                f"the temperature bench at {current * 1e6:g} uA at the tt, ss and ff process corners "
+    slopes = [sweep["tc_uv_per_c"] for sweep in tempco.values()]
+    sense = "falls" if max(slopes) < 0 else "rises" if min(slopes) > 0 else "moves"
+    out = prose(f"V(RE) - V(WE), which is M2's gate-source voltage, {sense} as the temperature rises. ``make sweeps`` "
+                f"runs the temperature bench at {current * 1e6:g} uA at the tt, ss and ff process corners "
                 f"({shown(path)}), and the table gives the potential at the ends of the range and the slope of a "
                 "least-squares line through every point, which the page checks against the points themselves.")
     ends = sorted({celsius for sweep in tempco.values() for celsius in (min(sweep["temperature_c"]),

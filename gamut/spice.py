@@ -17,6 +17,7 @@ VALUE_COLUMNS = ("row", "where", "value")
 KIT = "sky130"
 KIT_DEVICES = tuple(DEVICES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|could not find a valid modelname|undefined parameter", re.I | re.M)
 
@@ -33,6 +34,14 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+
+
+def number(word):
+    """A SPICE number such as 6u, 1k or 200n."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?", str(word).strip().lower())
+    if not match:
+        raise SpiceError(f"{word!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
 def corners(path=LIMITS):

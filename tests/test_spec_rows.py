@@ -70,3 +70,15 @@ def test_garbled_limits_or_configuration_fail(tmp_path, limits, config):
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.spec_rows(tmp_path / "absent.toml", files(tmp_path)[1])
+
+
+@pytest.mark.parametrize("word, value", [("6u", 6e-6), ("200n", 2e-7), ("1k", 1e3), ("2.2meg", 2.2e6),
+                                         ("1e-3", 1e-3), ("-5m", -5e-3), (" 10p ", 1e-11)])
+def test_spice_numbers_by_hand(word, value):
+    assert spice.number(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("word", ["", "u", "6x", "6 u", "1e", "fast"])
+def test_garbled_spice_numbers_fail(word):
+    with pytest.raises(spice.SpiceError):
+        spice.number(word)

@@ -1,5 +1,4 @@
 """The potentiostat's datasheet, doc/potentiostat.rst, and its plots (make datasheet)."""
-import re
 from pathlib import Path
 
 from .. import benches, spice
@@ -16,7 +15,6 @@ CROSSINGS_PAGE = ROOT / "doc" / "crossings.rst"
 DECKS = benches.OUT
 RUNS = ROOT / "build" / "datasheet"
 PAGE = ROOT / "doc" / "potentiostat.rst"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class DatasheetError(RuntimeError):
@@ -24,11 +22,10 @@ class DatasheetError(RuntimeError):
 
 
 def number(word):
-    """A SPICE number such as 6u, 1k or 200n."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
-    if not match:
-        raise DatasheetError(f"{word!r} is not a number")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    try:
+        return spice.number(word)
+    except spice.SpiceError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_text(path, hint):

@@ -15,7 +15,6 @@ EXTRACTED = ROOT / "build" / "extraction" / "layout" / "netlists" / "potentiosta
 WORK = ROOT / "build" / "psrr_study"
 CORNERS = "tt,ss_cold_low"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 # the sensor current must sit within this fraction of the bench's target, as in every bench
 ON_TARGET = 0.01
 OPERATING = ("isense", "rwe", "vcas")
@@ -27,11 +26,10 @@ class StudyError(RuntimeError):
 
 
 def number(word):
-    """A SPICE number such as 60u, 200n or 100."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
-    if not match:
-        raise StudyError(f"{word!r} is not a number")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    try:
+        return spice.number(word)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def pfets(text):

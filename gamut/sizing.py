@@ -13,6 +13,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # specification and budgets of the plan
+POTENTIAL_WINDOW = (0.5, 0.8)
 SENSOR_MIN = 6e-6
 SENSOR_MAX = 60e-6
 REFERENCE_CURRENT = 1e-6
@@ -26,9 +27,9 @@ VOUT_TARGET = 0.95
 VOUT_LIMIT = 1.0
 IDLE_BUDGET = 8e-6
 PULL_UP_LIMIT = 0.2e-6
-MIRROR_VSG_LIMIT = 1.55
+MIRROR_VSG_LIMIT = 1.52
 M1_OVERDRIVE_LIMIT = 0.25
-M4_OVERDRIVE_LIMIT = 0.15
+M4_OVERDRIVE_LIMIT = 0.08
 OUTPUT_PATH_MIN_L = 3.0
 M2_MIN_L = 2.0
 UNIT_STEP = 5
@@ -38,15 +39,15 @@ CELL = {"r_ce": 2e3, "r_s1": 200.0, "r_s2": 200.0, "r_re": 5e3, "cdl_we": 200e-9
 
 # choices that the sizing does not search
 MIRROR_UNITS = 10
-M2_UNITS = 10
-M2_L = 6.0
-M2_UNIT_WIDTHS = (10.0, 15.0, 20.0, 25.0, 30.0, 35.0, 40.0, 50.0, 60.0)
+M2_UNITS = 15
+M2_L = 5.0
+M2_UNIT_WIDTHS = tuple(float(width) for width in range(10, 61))
 MIRROR_LENGTHS = (4.0, 6.0, 10.0)
 CASCODE_L = 3.0
 CORE_L = 4.0
 INPUT_BRANCH_L = 20.0
 M4_L = 1.0
-M4_UNITS = 4
+M4_UNITS = 8
 PULL_UP_UNITS = 12
 PULL_UP_W = 0.42
 PULL_UP_L = 20.0
@@ -413,15 +414,27 @@ class Sizing:
         unit = self.unit(corner, NFET, M2_L)
         return vgs(unit, self.core_currents[corner], m2_w * M2_UNITS, M2_L)
 
+    def window_margin(self, m2_w):
+        """The least distance of V(RE) at any corner from the ends of the potential's window."""
+        low, high = POTENTIAL_WINDOW
+        return min(min(self.vre(c, m2_w) - low, high - self.vre(c, m2_w)) for c in self.corners)
+
     def size_m2(self):
+        """The M2 width that centres V(RE) in the potential's window over the corners, among the
+        widths whose noise meets the budget."""
         if M2_L < M2_MIN_L:
             raise SizingError(f"M2 at L={M2_L:g} is under its {M2_MIN_L:g} um")
-        for width in M2_UNIT_WIDTHS:
-            worst = max(self.noise(c, s, width) for c in self.corners for s in (SENSOR_MIN, SENSOR_MAX))
-            if worst * (1 + NOISE_MODEL_ERROR) <= NOISE_BUDGET:
-                break
+        quiet = [width for width in M2_UNIT_WIDTHS
+                 if max(self.noise(c, s, width) for c in self.corners for s in (SENSOR_MIN, SENSOR_MAX))
+                 * (1 + NOISE_MODEL_ERROR) <= NOISE_BUDGET]
+        if not quiet:
+            raise SizingError(f"no M2 width of {M2_UNIT_WIDTHS} meets the noise budget")
+        width = max(quiet, key=self.window_margin)
+        worst = max(self.noise(c, s, width) for c in self.corners for s in (SENSOR_MIN, SENSOR_MAX))
         self.check("input noise with the model error, worst corner and current", worst * (1 + NOISE_MODEL_ERROR),
                    NOISE_BUDGET, unit="A")
+        self.check("V(RE) inside the potential's window, least margin over the corners",
+                   self.window_margin(width), 0.0, below=False, unit="V")
         self.m2_w = width
         self.place("potentiostat", "M2", width, M2_L, M2_UNITS, name=NFET)
         unit = self.unit("tt", NFET, M2_L)

@@ -364,7 +364,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -300 0 0 {name=MPB1
 L=10
-W=11
+W=13
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -378,7 +378,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -160 0 0 {name=MPB2
 L=3
-W=11
+W=13
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

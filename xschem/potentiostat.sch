@@ -51,10 +51,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -160 0 0 {name=M2
-L=6
-W=25
+L=5
+W=31
 nf=1
-mult=10
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -66,9 +66,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 -300 0 0 {name=M4
 L=1
-W=10
+W=18
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -79,8 +79,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 -20 0 0 {name=MCC
-L=9
-W=8
+L=7
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -56,11 +56,12 @@ def front_end(table, left, top):
     m4 = placed(lambda origin: device_array(
         "m4", Unit(nfet, w, l), "D" + "A" * mult + "D", nets={"A": ("in", "g4", "ce")}, names={"A": "M4"},
         dummy="vss", body="vss", origin=origin, net_order=SPINES), left, snap(m2.bbox[1] - GROUP_GAP))
+    # MCC beside M4, which is the wider and taller of the two
     w, l, mult = bias_tree.entry(table, "MCC")
     mcc = placed(lambda origin: mos_capacitor(
         "mcc", Unit(nfet, w, l), mult, "g4", "vss", "vss", instance="MCC", origin=origin, net_order=SPINES),
-        left, snap(m4.bbox[1] - GROUP_GAP))
-    stack = [m2, m4, mcc]
+        snap(m4.bbox[2] + GROUP_GAP), m4.bbox[3])
+    stack = [m2, m4]
 
     # RL beside the stack, its end contacts below the lowest track that crosses it
     w, l, _ = bias_tree.entry(table, "RL")
@@ -70,12 +71,12 @@ def front_end(table, left, top):
         return poly_resistor("rl", "res_high_po", w, l, segments, ("vss", "vout"), "vss", origin=origin,
                              instance="RL")
 
-    lowest = min(track.y for block in stack for track in block.tracks)
+    lowest = min(track.y for block in stack + [mcc] for track in block.tracks)
     trial = load((0.0, 0.0))
-    right = max(block.bbox[2] for block in stack)
+    right = max(block.bbox[2] for block in stack + [mcc])
     rl = load((snap(right + 2.0 - trial.bbox[0]), snap(lowest - 2 * TRACK_STEP - trial.pins[0][2][3])))
 
-    groups = stack + [rl]
+    groups = stack + [mcc, rl]
     box = bias_tree.bounds(groups)
     ring_box = (snap(box[0] - RING_MARGIN), snap(box[1] - RING_MARGIN), snap(box[2] + RING_MARGIN),
                 snap(box[3] + RING_MARGIN))

@@ -39,9 +39,11 @@ CELL = {"r_ce": 2e3, "r_s1": 200.0, "r_s2": 200.0, "r_re": 5e3, "cdl_we": 200e-9
 
 # choices that the sizing does not search
 MIRROR_UNITS = 10
-M2_UNITS = 15
+M2_UNITS = 18
 M2_L = 5.0
-M2_UNIT_WIDTHS = tuple(float(width) for width in range(10, 61))
+# a unit wider than 28 um leaves the middle of its diffusion more than 15 um from the tap strips beside
+# the row, past the kit's latch-up rule
+M2_UNIT_WIDTHS = tuple(float(width) for width in range(10, 29))
 MIRROR_LENGTHS = (4.0, 6.0, 10.0)
 CASCODE_L = 3.0
 CORE_L = 4.0

@@ -17,9 +17,9 @@ tree state was recorded by ``make mc`` before the run started.
 +========================+=====================================================================+
 | netlist                | the extracted layout, netlists/potentiostat.spice of the run folder |
 +------------------------+---------------------------------------------------------------------+
-| netlist SHA-256        | 12881e8e25fcc152c9e8954b560ab6600243b9663af60c5d4411ffae885b7a66    |
+| netlist SHA-256        | c87c6eff08e35a490796145d7884329d12eccd0f1e070ad28e260f07facf60c3    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | 9940c02531bfc0d203d61455bd04e11910025797                            |
+| commit                 | 5ad32a91f5576193a6025ba9d6b011d209bbcf0b                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+
@@ -42,11 +42,11 @@ sigma lie within the row, and names the case where only those of the sample sigm
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 | current | samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | upper sigma (%) | mean - 3 upper sigma | mean + 3 upper sigma | within the row |
 +=========+=========+==========+===========+================+================+=================+======================+======================+================+
-| 6 uA    | 300     | 0.398    | 0.486     | -1.059         | 1.856          | 0.521           | -1.165               | 1.961                | yes            |
+| 6 uA    | 300     | 0.466    | 0.493     | -1.015         | 1.946          | 0.529           | -1.122               | 2.053                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 30 uA   | 300     | -0.268   | 0.253     | -1.027         | 0.491          | 0.271           | -1.082               | 0.546                | yes            |
+| 30 uA   | 300     | -0.236   | 0.265     | -1.031         | 0.559          | 0.284           | -1.089               | 0.616                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 60 uA   | 300     | -0.444   | 0.175     | -0.970         | 0.081          | 0.188           | -1.008               | 0.119                | yes            |
+| 60 uA   | 300     | -0.419   | 0.184     | -0.973         | 0.134          | 0.198           | -1.013               | 0.174                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 
 Threshold mismatch in the kit
@@ -72,7 +72,7 @@ page does not check against measured PMOS mismatch.
 Hand estimate
 -------------
 
-At 6 uA the threshold mismatch of M3 and M5, each 10 units of 20/10, gives one sigma of the gain of
+At 6 uA the threshold mismatch of M3 and M5, each 10 units of 23/10, gives one sigma of the gain of
 sqrt(2) (gm/I) A_VT / sqrt(W L N), with gm/I of M5 because M5 turns the difference of thresholds into
 current. The operating point was run by gamut.mc with plain ngspice on the mismatch bench
 (build/benches/mismatch.spice) and the schematic netlist (build/netlist/potentiostat.spice) at tt, 2.7 V
@@ -82,17 +82,17 @@ simulated sigma is that of the statistics table.
 +---------------------+--------------------+-----------------------------------------------------------+
 | quantity            | value              | from                                                      |
 +=====================+====================+===========================================================+
-| gm/I of M5          | 12.943 1/V         | the operating point                                       |
+| gm/I of M5          | 13.462 1/V         | the operating point                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| gm/I of M3          | 12.963 1/V         | the operating point                                       |
+| gm/I of M3          | 13.484 1/V         | the operating point                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
 | A_VT                | 12 mV um           | sky130A/libs.tech/combined/continuous/models_global.spice |
 +---------------------+--------------------+-----------------------------------------------------------+
-| W L N               | 20 um x 10 um x 10 | build/sizing/sizes.json                                   |
+| W L N               | 23 um x 10 um x 10 | build/sizing/sizes.json                                   |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand sigma (%)      | 0.491              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
+| hand sigma (%)      | 0.476              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
 +---------------------+--------------------+-----------------------------------------------------------+
-| simulated sigma (%) | 0.486              | 300 samples at 6 uA                                       |
+| simulated sigma (%) | 0.493              | 300 samples at 6 uA                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand over simulated | 1.01               |                                                           |
+| hand over simulated | 0.97               |                                                           |
 +---------------------+--------------------+-----------------------------------------------------------+

@@ -3,8 +3,8 @@ import json
 from pathlib import Path
 
 from .rst import grid
-from .sizing import (CASCODE_L, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, MIRROR_UNITS, NFET, NOISE_BUDGET,
-                     NOISE_MODEL_ERROR, PFET, PULL_UP_UNITS)
+from .sizing import (CASCODE_L, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, MIRROR_UNITS, MIRROR_VSG_LIMIT, NFET,
+                     NOISE_BUDGET, NOISE_MODEL_ERROR, PFET, PULL_UP_UNITS)
 
 
 def si(value, unit, digits=3):
@@ -61,10 +61,11 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
 
     m2 = p["m2"]
     out += ["M2 and the electrode potential", "------------------------------", "",
-            f"M2 is {M2_UNITS} units at L = {M2_L:g} um, and its width is the smallest that keeps the predicted",
-            f"input noise, raised by {NOISE_MODEL_ERROR:.0%} for the error of the prediction, under the plan's budget",
-            f"of {NOISE_BUDGET * 1e9:g} nA. At 1 uA it runs at an inversion coefficient of {m2['inversion']:.2f},",
-            "so equation 3.3 is refused and V(RE) is read from the fitted curve.", ""]
+            f"M2 is {M2_UNITS} units at L = {M2_L:g} um. Of the widths that keep the predicted input noise, raised",
+            f"by {NOISE_MODEL_ERROR:.0%} for the error of the prediction, under the plan's budget of {NOISE_BUDGET * 1e9:g} nA,",
+            "the sizing takes the one whose predicted V(RE) lies farthest inside the potential's window at",
+            f"every corner. At 1 uA M2 runs at an inversion coefficient of {m2['inversion']:.2f}, so equation 3.3",
+            "is refused and V(RE) is read from the fitted curve.", ""]
     rows = [["V_GS2 by equation 3.3 (refused)", f"{m2['vgs_eq_3_3']:.4f} V"],
             ["V_GS2 from the fitted curve", f"{m2['vgs_curve']:.4f} V"]]
     rows += [[f"V(RE) predicted, {c}", f"{v:.4f} V"] for c, v in p["vre"].items()]
@@ -238,18 +239,16 @@ def stretch_section(p, benches):
             "is V(RE) - V(WE) at 30 uA, the compliance is the counter-branch drop at which V(RE) has moved by",
             "20 mV at 60 uA from its value with R_CE at 2 Ohm, and the supply rejection is read at vout at",
             "100 Hz and 60 uA.", ""]
-    rows = [[corner, f"{found['dc']['potential_mv']:.0f}", f"{found['compliance']['drop_v']:.2f}",
-             f"{found['psrr']['psrr_db']:.1f}"] for corner, found in benches.items()]
-    out += [*grid(["corner", "potential (mV), 500 to 800", "compliance (V), at least 0.4",
+    rows = [[corner, f"{p['vre'][corner] * 1e3:.0f}", f"{found['dc']['potential_mv']:.0f}",
+             f"{found['compliance']['drop_v']:.2f}", f"{found['psrr']['psrr_db']:.1f}"] for corner, found in benches.items()]
+    out += [*grid(["corner", "V(RE) predicted (mV)", "potential (mV), 500 to 800", "compliance (V), at least 0.4",
                    "supply rejection (dB), at least 60"], rows), ""]
-    out += ["At ss_cold_low M2 runs near weak inversion with a high threshold, so the potential lies above",
-            "800 mV, as the plan expected. The compliance there is about 0.3 V, as review finding 5",
-            f"predicted, because Vsg3 takes {p['mirror']['vsg_60u_slow']:.2f} V of the 2.7 V supply (the sizing's figure).",
-            "The supply rejection is set by the output mirror. Its cascode gate is biased two PMOS diodes",
-            "below vdd, so M5's drain follows",
-            "the supply and the cascode's own output resistance limits the rejection at tt and ff_hot_high.",
-            "At ss_cold_low the two diodes take nearly the whole 2.7 V, so the cascode gate sits near ground,",
-            "M5's drain no longer follows the supply, and M5's channel-length modulation reaches the output.", ""]
+    out += ["The sizing chooses M2's width so that the predicted V(RE) lies as far inside the potential's",
+            "window as the corners allow, among the widths whose noise meets the budget. M3 and M5 are",
+            f"sized so that Vsg3 at 60 uA at the slow corner is at most {MIRROR_VSG_LIMIT:g} V "
+            f"({p['mirror']['vsg_60u_slow']:.3f} V by the sizing),",
+            "because M4's drain sits at VDD - Vsg3 and that sets the compliance. The causes of the rows that",
+            "are still missed, and the attempts to meet them, are on the page \"Stretch rows\".", ""]
     return out
 
 

@@ -69,7 +69,7 @@ FILTER_SEGMENTS = 12
 LOAD_SEGMENTS = 2
 SEGMENT_GRID = 0.01
 # the margin of the loop: the RE pole is placed this many times above the crossover
-RE_POLE_RATIO = 3.0
+RE_POLE_RATIO = 3.5
 
 
 class SizingError(ValueError):

@@ -79,8 +79,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 -20 0 0 {name=MCC
-L=7
-W=7
+L=9
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -2,27 +2,27 @@ Stretch rows
 ============
 
 The stretch rows of the specification gate nothing, but each one that the extracted layout misses
-is kept as a pending row of the sign-off (``stretch:area``, ``stretch:psrr``, ``stretch:potential``
-and ``stretch:compliance``) with its worst figure and corner. Four rows are missed. The
-electrical figures below are those of ``make extraction`` at commit 8e8b936, which runs every bench
-through ``signoff sim`` on the extracted layout at the three locked corners, and the area is that of
-the last ``signoff run``.
+is kept as a pending row of the sign-off (``stretch:NAME``) with its worst figure and corner. At
+commit 8e8b936 four rows were missed: the area, the supply rejection, the potential and the
+compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, so two rows are
+missed now. The figures of this table are those of ``make extraction`` and ``signoff run`` at commit
+9d0c5d2, which run every bench through ``signoff sim`` on the extracted layout at the three locked
+corners.
 
-+------------+------------------+-------------+-------------+------------------+
-| row        | limit            | worst       | where       | run              |
-+============+==================+=============+=============+==================+
-| area       | 42,500 um2 or    | 61,451 um2  | bounding    | ``signoff run``  |
-|            | less             |             | box         |                  |
-+------------+------------------+-------------+-------------+------------------+
-| psrr       | 60 dB or more    | 36.97 dB    | ss_cold_low | ``make           |
-|            |                  |             |             | extraction``     |
-+------------+------------------+-------------+-------------+------------------+
-| potential  | 500 to 800 mV    | 820.3 mV    | ss_cold_low | ``make           |
-|            |                  |             |             | extraction``     |
-+------------+------------------+-------------+-------------+------------------+
-| compliance | 0.4 V or more    | 0.320 V     | ss_cold_low | ``make           |
-|            |                  |             |             | extraction``     |
-+------------+------------------+-------------+-------------+------------------+
++------------+------------------+---------------+-------------+----------------------+
+| row        | limit            | before        | now         | where                |
++============+==================+===============+=============+======================+
+| area       | 42,500 um2 or    | 61,451 um2    | 65,250 um2  | bounding box         |
+|            | less             |               |             |                      |
++------------+------------------+---------------+-------------+----------------------+
+| psrr       | 60 dB or more    | 36.97 dB      | 37.05 dB    | ss_cold_low          |
++------------+------------------+---------------+-------------+----------------------+
+| potential  | 500 to 800 mV    | 820.3 mV      | 786.4 mV    | ss_cold_low, met     |
++------------+------------------+---------------+-------------+----------------------+
+| compliance | 0.4 V or more    | 0.320 V       | 0.404 V     | ss_cold_low, met     |
++------------+------------------+---------------+-------------+----------------------+
+
+The sections on each row below describe the block as it was at 8e8b936, before attempt 1.
 
 Area
 ----
@@ -137,6 +137,73 @@ its gm/I and the mismatch.
 Attempts
 --------
 
-Each attempt of step 7 at these rows is recorded here as a section of its own, with the change, the
-extracted figures of every binding and stretch row at the three corners, and why a missed row
-missed.
+Each attempt of step 7a at these rows is recorded here with the change, the extracted figures of
+every binding and stretch row at the three corners, and why a missed row missed. An attempt counts
+when every binding row keeps the margins of the plan's section "Stretch rows": drift 5 mV or less,
+gain error 1.0% or less, idle current 6 uA or less, noise 1.6 nA or less, phase margin 55 degrees or
+more at 5 kOhm with the largest R_RE that keeps 45 degrees at no less than 27.6 kOhm (80% of 34.5
+kOhm), mean plus 3 sigma at 6 uA 2.5% or less and start-up 2 ms or less.
+
+Attempt 1: M2, M3 and M4 sized for the potential and the compliance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every change goes through ``gamut.sizing`` from the fit.
+
+- M2 is 18 units of 26/5 (W/L of 94) in place of 10 units of 25/6 (W/L of 42). The sizing now takes,
+  among the widths whose predicted noise meets the budget, the one whose predicted V(RE) lies
+  farthest inside the window of 500 to 800 mV at every corner. At L = 6 um that width makes Cgs2
+  2.2 times larger and lowers M2's pole under the crossover (43 degrees at ss_cold_low on the
+  schematic), so L is 5 um, where the widest quiet width gives 11.5 mV of predicted margin at 1.5
+  times the gate area. Units wider than 28 um fail the kit's latch-up rule LU.2 in the middle of
+  the row, so the width is split into 18 units.
+- M3 and M5 are sized so that Vsg3 at 60 uA at the slow corner is at most 1.52 V instead of 1.55 V
+  (units of 23/10 in place of 20/10), and the cascode-bias diodes MPB1 and MPB2 follow them.
+- M4's overdrive at 60 uA at the slow corner is held to 0.08 V instead of 0.15 V, with 8 units of
+  18/1 in place of 4 units of 10/1. On the schematic, M4 alone at 0.06 V raised the compliance from
+  0.320 to 0.385 V, and no further, so the rest comes from Vsg3 and from the lower potential.
+- The crossover is placed 3.5 times under the RE pole instead of 3 times, which enlarges MCC from
+  8/9 to 9/9. With 3 times, the largest R_RE that keeps 45 degrees fell to 26.99 kOhm at
+  ss_cold_low (``make sweeps`` at commit 5ad32a9), under the 27.6 kOhm that an attempt must keep.
+- MCC is placed beside M4 rather than under it, which keeps the growth of the block to 6.2%.
+
+The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at commit 9d0c5d2,
+and the mismatch that of ``make mc SAMPLES=300``.
+
++-------------------------------------------+---------+-------------+-------------+--------+
+| row                                       | tt      | ss_cold_low | ff_hot_high | before |
++===========================================+=========+=============+=============+========+
+| potential_drift (mV)                      | 0.49    | 0.43        | 0.57        | 0.57   |
++-------------------------------------------+---------+-------------+-------------+--------+
+| gain_error (%)                            | 0.55    | 0.75        | 0.60        | 0.76   |
++-------------------------------------------+---------+-------------+-------------+--------+
+| idle_current (uA)                         | 4.13    | 3.13        | 4.37        | 4.37   |
++-------------------------------------------+---------+-------------+-------------+--------+
+| input_noise (nA rms)                      | 1.110   | 0.900       | 1.294       | 1.365  |
++-------------------------------------------+---------+-------------+-------------+--------+
+| phase_margin, least of C_WE (deg)         | 61.6    | 67.8        | 56.8        | 67.7   |
++-------------------------------------------+---------+-------------+-------------+--------+
+| largest R_RE for 45 degrees (kOhm)        | 37.74   | 29.46       | 43.98       | 34.52  |
++-------------------------------------------+---------+-------------+-------------+--------+
+| startup (ms)                              | 0.15    | 0.47        | 0.08        | 0.61   |
++-------------------------------------------+---------+-------------+-------------+--------+
+| potential (mV)                            | 641.1   | 786.4       | 514.1       | 820.3  |
++-------------------------------------------+---------+-------------+-------------+--------+
+| compliance (V)                            | 1.191   | 0.404       | 1.612       | 0.320  |
++-------------------------------------------+---------+-------------+-------------+--------+
+| psrr (dB)                                 | 50.84   | 37.05       | 50.74       | 36.97  |
++-------------------------------------------+---------+-------------+-------------+--------+
+| gain_mismatch, mean + 3 sigma at 6 uA (%) | MC_GAIN |             |             | 1.86   |
++-------------------------------------------+---------+-------------+-------------+--------+
+| area of the block (um2)                   | 65,250  |             |             | 61,451 |
++-------------------------------------------+---------+-------------+-------------+--------+
+
+The before column gives each row's worst figure at commit 8e8b936. The mismatch row is at tt and
+2.7 V over 300 samples of ``make mc`` (the page "Gain mismatch"), and the area is the whole block's.
+
+The potential is met with 13.6 mV of margin at ss_cold_low and 14.1 mV at ff_hot_high, and the
+compliance with 4 mV. The phase margin's worst case stays at ff_hot_high with 20 nF and falls from
+67.7 to 56.8 degrees, which is the cost of the larger M2 and MCC. The area grew by 3,799 um2 (6.2%).
+The mirror's rows are 15 um taller, and MCC beside M4 gives back part of that. The supply rejection did not move, because no
+change of this attempt touches its causes (section Supply rejection). Over the crossings of
+``make crossings`` no binding row is missed, and the potential is missed at sf_hot and fs_cold,
+which lie outside the locked corners.

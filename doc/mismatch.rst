@@ -17,9 +17,9 @@ tree state was recorded by ``make mc`` before the run started.
 +========================+=====================================================================+
 | netlist                | the extracted layout, netlists/potentiostat.spice of the run folder |
 +------------------------+---------------------------------------------------------------------+
-| netlist SHA-256        | c87c6eff08e35a490796145d7884329d12eccd0f1e070ad28e260f07facf60c3    |
+| netlist SHA-256        | 116ac860bc586514fe06e82296d22fe52376ce2bfd80eaf558739d8990b40227    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | 5ad32a91f5576193a6025ba9d6b011d209bbcf0b                            |
+| commit                 | 028a52dd6d1c23bf1253c14da9bb88dbd2357741                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+
@@ -42,11 +42,11 @@ sigma lie within the row, and names the case where only those of the sample sigm
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 | current | samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | upper sigma (%) | mean - 3 upper sigma | mean + 3 upper sigma | within the row |
 +=========+=========+==========+===========+================+================+=================+======================+======================+================+
-| 6 uA    | 300     | 0.466    | 0.493     | -1.015         | 1.946          | 0.529           | -1.122               | 2.053                | yes            |
+| 6 uA    | 300     | 0.423    | 0.496     | -1.064         | 1.910          | 0.532           | -1.172               | 2.018                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 30 uA   | 300     | -0.236   | 0.265     | -1.031         | 0.559          | 0.284           | -1.089               | 0.616                | yes            |
+| 30 uA   | 300     | -0.259   | 0.266     | -1.057         | 0.540          | 0.285           | -1.115               | 0.597                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 60 uA   | 300     | -0.419   | 0.184     | -0.973         | 0.134          | 0.198           | -1.013               | 0.174                | yes            |
+| 60 uA   | 300     | -0.435   | 0.185     | -0.991         | 0.121          | 0.199           | -1.031               | 0.161                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 
 Threshold mismatch in the kit
@@ -92,7 +92,7 @@ simulated sigma is that of the statistics table.
 +---------------------+--------------------+-----------------------------------------------------------+
 | hand sigma (%)      | 0.476              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
 +---------------------+--------------------+-----------------------------------------------------------+
-| simulated sigma (%) | 0.493              | 300 samples at 6 uA                                       |
+| simulated sigma (%) | 0.496              | 300 samples at 6 uA                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand over simulated | 0.97               |                                                           |
+| hand over simulated | 0.96               |                                                           |
 +---------------------+--------------------+-----------------------------------------------------------+

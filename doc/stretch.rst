@@ -192,7 +192,7 @@ and the mismatch that of ``make mc SAMPLES=300``.
 +-------------------------------------------+---------+-------------+-------------+--------+
 | psrr (dB)                                 | 50.84   | 37.05       | 50.74       | 36.97  |
 +-------------------------------------------+---------+-------------+-------------+--------+
-| gain_mismatch, mean + 3 sigma at 6 uA (%) | MC_GAIN |             |             | 1.86   |
+| gain_mismatch, mean + 3 sigma at 6 uA (%) | 1.91    |             |             | 1.86   |
 +-------------------------------------------+---------+-------------+-------------+--------+
 | area of the block (um2)                   | 65,250  |             |             | 61,451 |
 +-------------------------------------------+---------+-------------+-------------+--------+

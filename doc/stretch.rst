@@ -6,7 +6,7 @@ is kept as a pending row of the sign-off (``stretch:NAME``) with its worst figur
 commit 8e8b936 four rows were missed: the area, the supply rejection, the potential and the
 compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, so two rows are
 missed now. The figures of this table are those of ``make extraction`` and ``signoff run`` at commit
-9d0c5d2, which run every bench through ``signoff sim`` on the extracted layout at the three locked
+6640c0f, which run every bench through ``signoff sim`` on the extracted layout at the three locked
 corners.
 
 +------------+------------------+---------------+-------------+----------------------+
@@ -166,7 +166,7 @@ Every change goes through ``gamut.sizing`` from the fit.
   ss_cold_low (``make sweeps`` at commit 5ad32a9), under the 27.6 kOhm that an attempt must keep.
 - MCC is placed beside M4 rather than under it, which keeps the growth of the block to 6.2%.
 
-The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at commit 9d0c5d2,
+The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at commit 6640c0f,
 and the mismatch that of ``make mc SAMPLES=300``.
 
 +-------------------------------------------+---------+-------------+-------------+--------+

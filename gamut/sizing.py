@@ -430,7 +430,7 @@ class Sizing:
                  if max(self.noise(c, s, width) for c in self.corners for s in (SENSOR_MIN, SENSOR_MAX))
                  * (1 + NOISE_MODEL_ERROR) <= NOISE_BUDGET]
         if not quiet:
-            raise SizingError(f"no M2 width of {M2_UNIT_WIDTHS} meets the noise budget")
+            raise SizingError(f"no M2 width of {M2_UNIT_WIDTHS} keeps the input noise under its budget")
         width = max(quiet, key=self.window_margin)
         worst = max(self.noise(c, s, width) for c in self.corners for s in (SENSOR_MIN, SENSOR_MAX))
         self.check("input noise with the model error, worst corner and current", worst * (1 + NOISE_MODEL_ERROR),

@@ -388,7 +388,8 @@ def test_agreement_of_garbled_sigmas_fails(estimate, simulated):
 
 
 def test_mirror_size_is_read():
-    assert mc.mirror_size() == {"width": 20.0, "length": 10.0, "units": 10.0}
+    m3 = json.loads((ROOT / "build" / "sizing" / "sizes.json").read_text())["sizes"]["output_mirror"]["M3"]
+    assert mc.mirror_size() == {"width": m3["W"], "length": m3["L"], "units": m3["mult"]}
 
 
 @pytest.mark.parametrize("change", ["unequal", "missing", "zero", "garbled"])

@@ -117,6 +117,27 @@ def test_noise_budget_just_under_the_chosen_width_fails(monkeypatch):
         sizing.size(built_fit())
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_m2_width_centres_the_potential_in_either_order(monkeypatch, order):
+    monkeypatch.setattr(sizing, "M2_UNIT_WIDTHS", sizing.M2_UNIT_WIDTHS[::order])
+    chosen = sizing.Sizing(built_fit())
+    chosen.run()
+    margins = {width: chosen.window_margin(width) for width in sizing.M2_UNIT_WIDTHS
+               if max(chosen.noise(c, s, width) for c in chosen.corners for s in (sizing.SENSOR_MIN, sizing.SENSOR_MAX))
+               * (1 + sizing.NOISE_MODEL_ERROR) <= sizing.NOISE_BUDGET}
+    assert chosen.m2_w == max(margins, key=margins.get)
+    assert chosen.m2_w == sizing.Sizing(built_fit()).run()["sizes"]["potentiostat"]["M2"]["W"]
+
+
+def test_potential_window_just_past_the_chosen_width_fails(monkeypatch):
+    result = sizing.size(built_fit())
+    margin = next(c["value"] for c in result["checks"] if c["name"].startswith("V(RE) inside"))
+    low, high = sizing.POTENTIAL_WINDOW
+    monkeypatch.setattr(sizing, "POTENTIAL_WINDOW", (low + margin + 1e-4, high - margin - 1e-4))
+    with pytest.raises(SizingError, match="potential's window"):
+        sizing.size(built_fit())
+
+
 def test_overdrive_limits_widen_their_devices(monkeypatch):
     before = sizing.size(built_fit())["sizes"]["potentiostat"]
     monkeypatch.setattr(sizing, "M4_OVERDRIVE_LIMIT", sizing.M4_OVERDRIVE_LIMIT * 0.8)

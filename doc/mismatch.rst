@@ -19,7 +19,7 @@ tree state was recorded by ``make mc`` before the run started.
 +------------------------+---------------------------------------------------------------------+
 | netlist SHA-256        | 116ac860bc586514fe06e82296d22fe52376ce2bfd80eaf558739d8990b40227    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | 028a52dd6d1c23bf1253c14da9bb88dbd2357741                            |
+| commit                 | b8a81d402e8b5e51cfa47a7780e34c7ec9c943cc                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+

@@ -36,10 +36,11 @@ not built yet names the step that builds it and keeps its open item in signoff/p
 |    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices and                 |
 |    |                                  |          |                                        | test_deck_at_tt_against_a_second_simulation in tests/test_startup.py     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.55 V at the slow      | compliance bench at three corners in signoff run (stretch row, 0.32 V at |
-|    |                                  |          | corner                                 | ss_cold_low, missed); tests/test_compliance_psrr.py; the dc bench at     |
+| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.52 V at the slow      | compliance bench at three corners in signoff run (stretch row, 0.404 V   |
+|    |                                  |          | corner, M4 at 0.08 V of overdrive and  | at ss_cold_low, met since attempt 1 of step 7a, which the page "Stretch  |
+|    |                                  |          | V(RE) centred in its window            | rows" records); tests/test_compliance_psrr.py; the dc bench at           |
 |    |                                  |          |                                        | ss_cold_low with the counter drop raised to 0.3 V in doc/crossings.rst   |
-|    |                                  |          |                                        | (drift 8.48 mV against 20 mV, met)                                       |
+|    |                                  |          |                                        | (drift 0.91 mV against 20 mV, met)                                       |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 6  | +20% fault cannot be placed      | moderate | M3 and M5 of 10 units each, a multiple | test_mirror_units_off_the_fault_step_fail in tests/test_sizing.py; the   |
 |    |                                  |          | of 5 that the sizing enforces; the     | 10:12 centroid case in tests/test_layout.py;                             |

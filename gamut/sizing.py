@@ -46,6 +46,9 @@ M2_L = 5.0
 M2_UNIT_WIDTHS = tuple(float(width) for width in range(10, 29))
 MIRROR_LENGTHS = (4.0, 6.0, 10.0)
 CASCODE_L = 3.0
+# W and L of the vcas replica and of the vcp diode, chosen by the schematic study of the psrr levers
+VCAS_DIODE = (1.0, 16.0)
+VCP_DIODE = (1.5, 20.0)
 CORE_L = 4.0
 INPUT_BRANCH_L = 20.0
 M4_L = 1.0
@@ -481,12 +484,10 @@ class Sizing:
         self.predictions["mirror"] = {"sigma_6u": sigma, "vsg_60u_slow": vsg3}
 
     def size_cascode_bias(self):
-        """Diodes that copy M3 and Mc5 at the geometric mean of the sensor range."""
-        density = math.sqrt(SENSOR_MIN * SENSOR_MAX) / REFERENCE_CURRENT
-        # same lengths as M3 and Mc5, so the width scales down by the current density alone
-        width = round_up(self.mirror_w * MIRROR_UNITS / density, 1.0)
-        self.place("bias_tree", "MPB1", width, self.mirror_l, name=PFET)
-        self.place("bias_tree", "MPB2", width, CASCODE_L, name=PFET)
+        """One replica diode sets vcas, and a diode on half the core current sets M1's cascode gate vcp."""
+        self.place("bias_tree", "MPB1", *VCAS_DIODE, name=PFET)
+        self.place("bias_tree", "MPC", *VCP_DIODE, name=PFET)
+        self.place("bias_tree", "MCN", self.core_w / 2, CORE_L, name=NFET)
 
     def size_follower(self):
         slow = self.unit(self.slow, NFET, M4_L)

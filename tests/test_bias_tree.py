@@ -104,7 +104,7 @@ def test_no_two_tracks_of_different_nets_crowd_their_via_pads():
 
 def test_ports_are_on_metal_in_the_top_cell():
     _, ports = bias_tree.layout(table())
-    assert [port[0] for port in ports] == bias_tree.PORTS == ["vdd", "vss", "pbias", "vcas", "spare"]
+    assert [port[0] for port in ports] == bias_tree.PORTS == ["vdd", "vss", "pbias", "vcas", "spare", "vcp"]
     assert {port[1] for port in ports} == {"metal3"}
 
 
@@ -129,3 +129,47 @@ def test_substrate_strip_needs_room_below_the_core(monkeypatch, gap, room):
     else:
         with pytest.raises(LayoutError, match="no room for the p\\+ strip"):
             bias_tree.layout(table())
+
+
+# the cascode biases
+
+def test_cascode_bias_diodes_and_sink_are_wired_as_drawn():
+    top, _ = bias_tree.layout(table())
+    wiring = {line.split()[0]: line.split()[1:5] for line in top.spice().splitlines() if line.startswith("X")}
+    assert wiring["XMPB1"] == ["vcas", "vcas", "vdd", "vdd"]
+    assert wiring["XMPC"] == ["vcp", "vcp", "vdd", "vdd"]
+    assert wiring["XMCN_1"] == ["vcp", "nr", "vss", "vss"]
+    assert not any(name.startswith("XMPB2") for name in wiring)
+
+
+def test_mcn_is_one_unit_of_the_core_row_beside_mcb():
+    top, _ = bias_tree.layout(table())
+    row = {placed.name: placed for placed in top.devices if placed.name.startswith(("MCN", "MCB"))}
+    assert sorted(row) == ["MCB_1", "MCB_2", "MCN_1"]
+    assert len({(placed.y, placed.unit.w, placed.unit.l) for placed in row.values()}) == 1
+    pitch = row["MCN_1"].unit.pitch_x
+    assert row["MCB_1"].x - row["MCN_1"].x == pytest.approx(pitch)
+
+
+@pytest.mark.parametrize("name, change", [("MCN", {"W": 7.505}), ("MCN", {"W": 7.495}), ("MCN", {"L": 4.005}),
+                                          ("MCB", {"W": 15.01})])
+def test_mcn_off_half_a_core_unit_fails(name, change):
+    sizes = table()
+    sizes[name] = dict(sizes[name], **change)
+    with pytest.raises(LayoutError, match="MCN|share one unit"):
+        bias_tree.layout(sizes)
+
+
+@pytest.mark.parametrize("name", ["MCN", "MPC", "MPB1"])
+def test_missing_cascode_bias_size_fails(name):
+    sizes = table()
+    del sizes[name]
+    with pytest.raises(LayoutError, match=name):
+        bias_tree.layout(sizes)
+
+
+def test_garbled_mcn_size_fails():
+    sizes = table()
+    sizes["MCN"] = dict(sizes["MCN"], W="wide")
+    with pytest.raises(LayoutError, match="MCN"):
+        bias_tree.layout(sizes)

@@ -170,6 +170,21 @@ def test_mirror_units_off_the_fault_step_fail(monkeypatch):
         sizing.size(built_fit())
 
 
+def test_cascode_biases_are_the_study_s_diodes_and_half_a_core_unit():
+    sizes = sizing.size(built_fit())["sizes"]["bias_tree"]
+    assert "MPB2" not in sizes
+    assert sizes["MPB1"] == {"W": 1.0, "L": 16.0, "mult": 1}
+    assert sizes["MPC"] == {"W": 1.5, "L": 20.0, "mult": 1}
+    assert sizes["MCN"] == {"W": sizes["MCB"]["W"] / 2, "L": sizes["MCB"]["L"], "mult": 1}
+
+
+def test_reported_replica_length_is_refused():
+    fit = built_fit()
+    fit["reported"] = fit["reported"] + ["pfet_g5v0d10v5 L=16 at tt: body current 2.0% of the drain current"]
+    with pytest.raises(SizingError, match="MPB1"):
+        sizing.size(fit)
+
+
 def test_reported_device_is_refused():
     fit = built_fit()
     fit["reported"] = fit["reported"] + ["pfet_g5v0d10v5 L=20 at tt: body current 2.0% of the drain current"]

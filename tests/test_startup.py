@@ -171,7 +171,10 @@ def start_up_cells(layout):
 
 def test_clean_copy_lays_out_its_start_up_devices(tmp_path):
     devices, cells = start_up_cells(build_bias_tree(tracked_copy(tmp_path)))
-    assert len(devices) == len(cells) == 14
+    # MS13 is drawn as two units of the NMOS core row
+    assert len(devices) == len(cells) == 15
+    assert sorted(set(devices)) == sorted(f"XMS{index}" for index in range(1, 15))
+    assert sorted(set(cells)) == sorted(f"MS{index}" for index in range(1, 15))
 
 
 def test_startup_removed_lays_out_no_start_up_device(faulted_copy):

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias tree: threshold-referenced core, start-up, gate filter, cascode bias, spare} 40 -520 0 0 0.4 0.4 {}
+T {bias tree: threshold-referenced core, start-up, gate filter, cascode biases, spare} 40 -520 0 0 0.4 0.4 {}
 N 160 -330 160 -360 {lab=vdd}
 N 160 -270 160 -230 {lab=pd}
 N 160 -230 160 -190 {lab=pd}
@@ -82,14 +82,10 @@ N 1360 -270 1360 -240 {lab=nr}
 N 1320 -300 1280 -300 {lab=x}
 N 1360 -300 1400 -300 {lab=vss}
 N 1660 -330 1660 -360 {lab=vdd}
-N 1660 -270 1660 -230 {lab=nb1}
-N 1660 -230 1660 -190 {lab=nb1}
-N 1620 -300 1580 -300 {lab=nb1}
+N 1660 -270 1660 -230 {lab=vcas}
+N 1660 -230 1660 -50 {lab=vcas}
+N 1620 -300 1580 -300 {lab=vcas}
 N 1660 -300 1700 -300 {lab=vdd}
-N 1660 -130 1660 -90 {lab=vcas}
-N 1660 -90 1660 -50 {lab=vcas}
-N 1620 -160 1580 -160 {lab=vcas}
-N 1660 -160 1700 -160 {lab=vdd}
 N 1660 10 1660 40 {lab=vss}
 N 1620 -20 1580 -20 {lab=nr}
 N 1660 -20 1700 -20 {lab=vss}
@@ -104,6 +100,14 @@ N 1960 -20 2000 -20 {lab=vdd}
 N 2260 -330 2260 -360 {lab=pd}
 N 2260 -270 2260 -240 {lab=pbias}
 N 2240 -300 2200 -300 {lab=vss}
+N 2560 -330 2560 -360 {lab=vdd}
+N 2560 -270 2560 -230 {lab=vcp}
+N 2560 -230 2560 -190 {lab=vcp}
+N 2520 -300 2480 -300 {lab=vcp}
+N 2560 -300 2600 -300 {lab=vdd}
+N 2560 -130 2560 -100 {lab=vss}
+N 2520 -160 2480 -160 {lab=nr}
+N 2560 -160 2600 -160 {lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 -300 0 0 {name=MP1
 L=20
 W=18
@@ -363,22 +367,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -300 0 0 {name=MPB1
-L=10
-W=13
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -160 0 0 {name=MPB2
-L=3
-W=13
+L=16
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -437,6 +427,34 @@ L=321.6
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -300 0 0 {name=MPC
+L=20
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2540 -160 0 0 {name=MCN
+L=4
+W=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
 }
 C {lab_pin.sym} 160 -360 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 160 -230 2 0 {name=l2 sig_type=std_logic lab=pd}
@@ -500,12 +518,9 @@ C {lab_pin.sym} 1360 -240 0 0 {name=l59 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1280 -300 0 0 {name=l60 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1400 -300 2 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 -360 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 -230 2 0 {name=l63 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 1580 -300 0 0 {name=l64 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1660 -230 2 0 {name=l63 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1580 -300 0 0 {name=l64 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1700 -300 2 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 -90 2 0 {name=l66 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1580 -160 0 0 {name=l67 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1700 -160 2 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 40 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -20 0 0 {name=l70 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1700 -20 2 0 {name=l71 sig_type=std_logic lab=vss}
@@ -520,8 +535,16 @@ C {lab_pin.sym} 2000 -20 2 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2260 -360 0 0 {name=l80 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2260 -240 0 0 {name=l81 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2200 -300 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2560 -360 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2560 -230 2 0 {name=l84 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2480 -300 0 0 {name=l85 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2600 -300 2 0 {name=l86 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2560 -100 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 -160 0 0 {name=l88 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2600 -160 2 0 {name=l89 sig_type=std_logic lab=vss}
 C {iopin.sym} 60 -460 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 60 -430 0 0 {name=p2 lab=vss}
 C {opin.sym} 600 -460 0 0 {name=p3 lab=pbias}
 C {opin.sym} 600 -430 0 0 {name=p4 lab=vcas}
 C {opin.sym} 600 -400 0 0 {name=p5 lab=spare}
+C {opin.sym} 600 -370 0 0 {name=p6 lab=vcp}

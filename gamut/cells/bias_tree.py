@@ -13,8 +13,8 @@ from gamut.layout.script import build_cell
 
 SIZES = Path("build/sizing/sizes.json")
 
-PORTS = ["vdd", "vss", "pbias", "vcas", "spare"]
-SPINES = ["vdd", "vss", "pd", "na", "nr", "x", "nb1", "vcas", "pbias", "spare"]
+PORTS = ["vdd", "vss", "pbias", "vcas", "spare", "vcp"]
+SPINES = ["vdd", "vss", "pd", "na", "nr", "x", "vcp", "vcas", "pbias", "spare"]
 START_UP = [f"MS{index}" for index in range(1, 13)]
 
 # units wider than this lie out of the latch-up reach of the tap strips above and below them
@@ -74,13 +74,12 @@ def pmos_groups(table, left, top):
     groups.append(core)
 
     # cascode bias diodes
-    for name, nets in (("MPB1", ("nb1", "nb1", "vdd")), ("MPB2", ("vcas", "vcas", "nb1"))):
+    for name, net in (("MPB1", "vcas"), ("MPC", "vcp")):
         w, l, _ = entry(table, name)
         unit = Unit(pfet, w, l)
         top = snap(groups[-1].bbox[1] - GROUP_GAP)
-        groups.append(placed(lambda origin, unit=unit, name=name, nets=nets: device_array(
-            name.lower(), unit, "A", nets={"A": nets}, names={"A": name}, dummy="vdd", body="vdd",
-            origin=origin, net_order=SPINES), left, top))
+        groups.append(placed(lambda origin, unit=unit, name=name, net=net: device_chain(
+            name.lower(), unit, 1, ("vdd", net), net, "vdd", [name], [], origin=origin), left, top))
 
     # start-up pull-up stack
     w, l, _ = entry(table, "MS1")
@@ -107,15 +106,20 @@ def nmos_groups(table, left, top):
     nfet = device("nfet_g5v0d10v5")
     groups = []
 
-    # core: MA with MCB and MS13, which share its gate, and MB beside MA
+    # core: MA with MCB, MS13 and MCN, which share its gate, and MB beside MA. The row is drawn in
+    # units of MCN, half of the others, so that MCN is one unit beside the two of MCB.
     w, l, _ = entry(table, "MA")
     if any(entry(table, name)[:2] != (w, l) for name in ("MB", "MCB", "MS13")):
         raise LayoutError("MA, MB, MCB and MS13 must share one unit")
-    core_unit = Unit(nfet, w, l)
+    half_w, half_l, _ = entry(table, "MCN")
+    if half_l != l or abs(2 * half_w - w) > 1e-6:
+        raise LayoutError(f"MCN must be half a core unit, W={w / 2:g} L={l:g}, not W={half_w:g} L={half_l:g}")
+    core_unit = Unit(nfet, half_w, l)
     groups.append(placed(lambda origin: device_array(
-        "core_n", core_unit, "DCABSD",
-        nets={"A": ("na", "nr", "vss"), "B": ("pd", "na", "nr"), "C": ("vcas", "nr", "vss"), "S": ("x", "nr", "vss")},
-        names={"A": "MA", "B": "MB", "C": "MCB", "S": "MS13"}, dummy="vss", body="vss", origin=origin,
+        "core_n", core_unit, "DNCCAABBSSD",
+        nets={"A": ("na", "nr", "vss"), "B": ("pd", "na", "nr"), "C": ("vcas", "nr", "vss"), "S": ("x", "nr", "vss"),
+              "N": ("vcp", "nr", "vss")},
+        names={"A": "MA", "B": "MB", "C": "MCB", "S": "MS13", "N": "MCN"}, dummy="vss", body="vss", origin=origin,
         net_order=SPINES), left, top))
 
     # start-up kick

@@ -4,7 +4,7 @@ capacitance from an AC run with RE held at AC ground, on the schematic or an ext
 The potentiostat's subcircuit is flattened one level into the deck, so that g4 is a node of the
 deck and the devices on it can be read by their operating-point parameters. A device is placed by
 its terminals: M2 (drain g4, gate re), M4 (gate g4, source ce), MCC (gate g4, drain and source on
-vss) and M1 (drain g4, gate pbias). The sizing's model of the crossover at 60 uA,
+vss) and Mc1, M1's cascode (drain g4, gate vcp). The sizing's model of the crossover at 60 uA,
 gm2 x follower x divider / (2 pi C_g4), is evaluated with the simulated gm2, follower gain and
 C_g4 beside it.
 """
@@ -22,7 +22,7 @@ CELL_MODEL = ROOT / "models" / "three_electrode_cell.spice"
 SENSOR = 60e-6
 FREQUENCY = 500e3
 ROLES = {"M2": lambda d, g, s: g == "re" and "g4" in (d, s), "M4": lambda d, g, s: g == "g4" and {d, s} == {"in", "ce"},
-         "MCC": lambda d, g, s: g == "g4" and d == s == "vss", "M1": lambda d, g, s: {d, s} == {"g4", "vdd"}}
+         "MCC": lambda d, g, s: g == "g4" and d == s == "vss", "Mc1": lambda d, g, s: g == "vcp" and "g4" in (d, s)}
 PORTS = ["vdd", "vss", "re", "ce", "iout", "vout"]
 SOURCE_SIDE = {"cdd": "css", "capbd": "capbs", "cgdo": "cgso"}
 
@@ -76,7 +76,7 @@ def deck(text, devices, sensor=SENSOR, frequency=FREQUENCY):
              "let vg4 = v(g4)", "print vg4"]
     for role, found in devices.items():
         terms = {"M2": ("cdd", "capbd", "cgdo", "gm"), "M4": ("cgg", "cgs", "gm"), "MCC": ("cgg",),
-                 "M1": ("cdd", "capbd", "cgdo")}[role]
+                 "Mc1": ("cdd", "capbd", "cgdo")}[role]
         for term in terms:
             parts = [f"@m.{name}.m{model}[{SOURCE_SIDE.get(term, term) if side == 's' else term}]"
                      for name, model, side in found]
@@ -89,8 +89,8 @@ def deck(text, devices, sensor=SENSOR, frequency=FREQUENCY):
     return "\n".join(lines)
 
 
-NAMES = ["sensor_ua", "m2_cdd", "m2_capbd", "m2_cgdo", "m2_gm", "m4_cgg", "m4_cgs", "m4_gm", "mcc_cgg", "m1_cdd",
-         "m1_capbd", "m1_cgdo", "c_ac", "g_ac", "follower", "vgs4", "vg4"]
+NAMES = ["sensor_ua", "m2_cdd", "m2_capbd", "m2_cgdo", "m2_gm", "m4_cgg", "m4_cgs", "m4_gm", "mcc_cgg", "mc1_cdd",
+         "mc1_capbd", "mc1_cgdo", "c_ac", "g_ac", "follower", "vgs4", "vg4"]
 
 
 def study(netlist, folder, corner_name="tt"):
@@ -109,7 +109,7 @@ def study(netlist, folder, corner_name="tt"):
              "M4": values["m4_cgg"] + values["m4_cgs"] * follower,
              # the drain's intrinsic part, its junction and its gate-drain overlap
              "M2": values["m2_cdd"] + values["m2_capbd"] + values["m2_cgdo"],
-             "M1": values["m1_cdd"] + values["m1_capbd"] + values["m1_cgdo"]}
+             "Mc1": values["mc1_cdd"] + values["mc1_capbd"] + values["mc1_cgdo"]}
     wiring = wiring_capacitance(Path(netlist).read_text())
     divider = 0.5
     crossover = values["m2_gm"] * follower * divider / (2 * math.pi * values["c_ac"])

@@ -95,14 +95,14 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
             "The capacitor at g4 puts the 60 uA crossover a third of the way to that pole, with the loop gain",
             "at high frequency taken as gm2 times the follower's gain into R_S1 + R_S2 times the divider",
             "R_S2 / (R_S1 + R_S2). The thesis's second pole, gm2 / Cgs2 (equation 3.29), is listed beside it.",
-            "The capacitor is what remains of the capacitance at g4 once M4's gate and the drains of M2 and M1",
+            "The capacitor is what remains of the capacitance at g4 once M4's gate and the drains of M2 and Mc1",
             "are counted, each from the device fit.", ""]
     rows = [["gm2", si(loop["gm2"], "S")], ["Cgs2", si(loop["cgs2_f"], "F")],
             ["pole at RE", si(loop["re_pole_hz"], "Hz")], ["gm2 / Cgs2", si(loop["m2_pole_hz"], "Hz")],
             ["gm4 at 60 uA", si(loop["gm4_60u"], "S")], ["follower gain at 60 uA", f"{loop['follower_60u']:.3f}"],
             ["crossover at 60 uA", si(loop["crossover_hz"], "Hz")], ["capacitance at g4", si(loop["c_g4_f"], "F")],
             ["M4's gate, less the part that its source follows", si(loop["c_follower_f"], "F")],
-            ["drains of M2 and M1 (junction and overlap)", si(loop["c_drains_f"], "F")],
+            ["drains of M2 and Mc1 (junction and overlap)", si(loop["c_drains_f"], "F")],
             ["compensation capacitor", si(loop["cc_f"], "F")]]
     out += [*grid(["quantity", "value"], rows), ""]
 
@@ -193,7 +193,7 @@ def g4_section(loop, g4, bench_crossover):
     out = ["Capacitance at g4", "-----------------", "",
            "``gamut.loopstudy`` holds RE at AC ground at tt and 60 uA, injects a current into g4 and reads",
            "the node's capacitance at 500 kHz, and lists what each device adds from its operating point: MCC's",
-           "gate, M4's gate less the part that its source follows, and the drains of M2 and M1 with their",
+           "gate, M4's gate less the part that its source follows, and the drains of M2 and Mc1 with their",
            "junctions and gate-drain overlaps. The extracted netlist adds the wiring on g4. The crossover is",
            "then gm2 x follower x divider / (2 pi C) with the simulated gm2, follower gain and capacitance.", ""]
     rows = [["sizing", si(loop["cc_f"], "F"), si(loop["c_follower_f"], "F"), si(loop["c_drains_f"], "F"), "",
@@ -202,18 +202,18 @@ def g4_section(loop, g4, bench_crossover):
         found = g4[name]
         parts = found["devices"]
         rows.append([name if name == "schematic" else "extracted", si(parts["MCC"], "F"), si(parts["M4"], "F"),
-                     si(parts["M2"] + parts["M1"], "F"), si(found["wiring"], "F"), si(found["sum"], "F"),
+                     si(parts["M2"] + parts["Mc1"], "F"), si(found["wiring"], "F"), si(found["sum"], "F"),
                      si(found["c_ac"], "F"), si(found["crossover_hz"], "Hz")])
-    out += [*grid(["netlist", "MCC", "M4", "M2 and M1 drains", "wiring", "sum", "at g4", "crossover"], rows), ""]
+    out += [*grid(["netlist", "MCC", "M4", "M2 and Mc1 drains", "wiring", "sum", "at g4", "crossover"], rows), ""]
     schematic, layout = g4["schematic"], g4["layout"]
     out += ["Before this study the sizing counted M4's gate alone beside the capacitor, and the loop bench",
-            "read the 60 uA crossover on the schematic 1.6 times under the prediction. The drains of M2 and M1",
+            "read the 60 uA crossover on the schematic 1.6 times under the prediction. The drains of M2 and Mc1",
             "were missing from that count: ten units of 25/6 put their junctions and gate-drain overlaps on g4.",
             "The sizing now counts them from the fit and draws a smaller MCC. The bench's crossover at tt is",
             f"still {loop['crossover_hz'] / bench_crossover:.2f} times under the prediction, because the parts listed account for",
             f"{schematic['sum'] / schematic['c_ac']:.0%} of the schematic node's capacitance and the rest is not traced device by",
             f"device. After extraction the wiring of g4 adds {si(layout['wiring'], 'F')}, because the metal 2 tracks of M2,",
-            "M4, MCC and M1 run to the spines at the right of the cell, so the extracted crossover lies under",
+            "M4, MCC and Mc1 run to the spines at the right of the cell, so the extracted crossover lies under",
             "the schematic's and the margin above it.", ""]
     return out
 

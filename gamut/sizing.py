@@ -48,6 +48,8 @@ MIRROR_LENGTHS = (4.0, 6.0, 10.0)
 CASCODE_L = 3.0
 CORE_L = 4.0
 INPUT_BRANCH_L = 20.0
+# W and L of M1's cascode, as the schematic study of the supply rejection chose them
+INPUT_CASCODE = (20.0, 5.0)
 M4_L = 1.0
 M4_UNITS = 8
 PULL_UP_UNITS = 12
@@ -361,6 +363,8 @@ class Sizing:
         self.input_w = w
         for cell, name in (("potentiostat", "M1"), ("bias_tree", "MP1"), ("bias_tree", "MP2"), ("bias_tree", "MSP")):
             self.place(cell, name, w, INPUT_BRANCH_L, name=PFET)
+        # M1's cascode holds M1's Vsd as the supply moves g4 away from vdd
+        self.place("potentiostat", "Mc1", *INPUT_CASCODE, name=PFET)
 
     # M2: flicker through the cell admittance (review finding 1)
 
@@ -553,9 +557,9 @@ class Sizing:
         crossover = re_pole / RE_POLE_RATIO
         node = gm2 * follower * divider / (2 * math.pi * crossover)
         follower_gate = (2.0 / 3.0) * m4.cox * self.m4_w * M4_L * (1 - follower)
-        # the drains of M2 and M1 load g4 with their junctions and gate-drain overlaps
-        m1 = self.unit(corner, PFET, INPUT_BRANCH_L)
-        drains = m2.cdrain * self.m2_w * M2_UNITS + m1.cdrain * self.input_w
+        # the drains of M2 and Mc1 load g4 with their junctions and gate-drain overlaps
+        cascode = self.unit(corner, PFET, INPUT_CASCODE[1])
+        drains = m2.cdrain * self.m2_w * M2_UNITS + cascode.cdrain * INPUT_CASCODE[0]
         parasitic = follower_gate + drains
         capacitance = node - parasitic
         if capacitance <= 0:

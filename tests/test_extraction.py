@@ -57,7 +57,7 @@ NETLIST = """.subckt potentiostat vdd vss re ce iout vout
 XM2 g4 re vss vss sky130_fd_pr__nfet_g5v0d10v5 L=6 W=25 nf=1
 X9 in g4 ce vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 XMCC vss g4 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=12 nf=1
-X3 vdd pbias g4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=18 l=20
+X3 d1 vcp g4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5
 C1 g4 in 2.5e-15
 C2 re g4 1.5f
 C3 vss ce 9e-15
@@ -68,9 +68,9 @@ C3 vss ce 9e-15
 def test_devices_on_g4_are_placed_by_their_terminals():
     _, devices = loopstudy.flatten(NETLIST)
     assert {role: [name for name, _, _ in found] for role, found in devices.items()} == {
-        "M2": ["xm2"], "M4": ["x9"], "MCC": ["xmcc"], "M1": ["x3"]}
+        "M2": ["xm2"], "M4": ["x9"], "MCC": ["xmcc"], "Mc1": ["x3"]}
     # a drain on g4 is read on its drain side, and one that extraction drew the other way on its source side
-    assert devices["M2"][0][2] == "d" and devices["M1"][0][2] == "s"
+    assert devices["M2"][0][2] == "d" and devices["Mc1"][0][2] == "s"
 
 
 def test_wiring_on_g4_by_hand():

@@ -5,15 +5,19 @@ K {}
 V {}
 S {}
 E {}
-T {potentiostat: bias tree, M1, M2, M4, output mirror, RL, compensation} 40 -520 0 0 0.4 0.4 {}
+T {potentiostat: bias tree, M1 with its cascode Mc1, M2, M4, output mirror, RL, compensation} 40 -520 0 0 0.4 0.4 {}
 N 200 -340 200 -370 {lab=vdd}
 N 200 -180 200 -150 {lab=vss}
 N 300 -300 340 -300 {lab=pbias}
 N 300 -260 340 -260 {lab=vcas}
 N 300 -220 340 -220 {lab=vss}
 N 580 -330 580 -360 {lab=vdd}
-N 580 -270 580 -230 {lab=g4}
-N 580 -230 580 -190 {lab=g4}
+N 580 -270 580 -250 {lab=d1}
+N 580 -210 580 -190 {lab=g4}
+N 740 -330 740 -360 {lab=d1}
+N 740 -270 740 -240 {lab=g4}
+N 700 -300 680 -300 {lab=vcp}
+N 740 -300 770 -300 {lab=vdd}
 N 540 -300 500 -300 {lab=pbias}
 N 580 -300 620 -300 {lab=vdd}
 N 580 -130 580 -100 {lab=vss}
@@ -39,6 +43,20 @@ C {bias_tree.sym} 200 -260 0 0 {name=x1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 0 {name=M1
 L=20
 W=18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -300 0 0 {name=Mc1
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,7 +123,12 @@ C {lab_pin.sym} 340 -300 2 0 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 340 -260 2 0 {name=l4 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 340 -220 2 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 -360 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -230 2 0 {name=l7 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 580 -210 2 0 {name=l7 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 580 -250 2 0 {name=l29 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 740 -360 0 0 {name=l30 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 740 -240 0 0 {name=l31 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 680 -300 0 0 {name=l32 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 770 -300 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 -300 0 0 {name=l8 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 -300 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l10 sig_type=std_logic lab=vss}

@@ -17,9 +17,9 @@ PORTS = ["vdd", "vss", "re", "ce", "iout", "vout"]
 DIRECTIONS = {"vdd": ("inout", "power"), "vss": ("inout", "ground"), "re": ("input", "signal"),
               "ce": ("output", "signal"), "iout": ("output", "signal"), "vout": ("input", "signal")}
 # g4 stands first, beside re, away from the supplies and the output
-SPINES = ["g4", "re", "ce", "in", "pbias", "vout", "vss", "vdd"]
+SPINES = ["g4", "re", "ce", "in", "d1", "vcp", "pbias", "vout", "vss", "vdd"]
 # metal 4 tracks of the channel above the two subcells, bottom first
-CHANNEL = ["vdd", "vss", "vcas", "pbias", "in"]
+CHANNEL = ["vdd", "vss", "vcas", "pbias", "vcp", "in"]
 CHANNEL_START = 2.0
 CHANNEL_PITCH = 1.5
 GROUP_GAP = 2.4
@@ -86,15 +86,21 @@ def front_end(table, left, top):
     for upper, lower in zip(stack, stack[1:]):
         strips += tap_strip("p", ring_box[0], snap(right + 0.8), snap((upper.bbox[1] + lower.bbox[3]) / 2))
 
-    # M1, in an n-well ring of its own below
+    # M1 and its cascode Mc1, side by side in an n-well ring of their own below
     w, l, _ = bias_tree.entry(table, "M1")
+    m1_top = snap(substrate.bbox[1] - 2.0 - RING_MARGIN - 1.0)
     m1 = placed(lambda origin: device_array(
-        "m1", Unit(pfet, w, l), "A", nets={"A": ("g4", "pbias", "vdd")}, names={"A": "M1"}, dummy="vdd",
-        body="vdd", origin=origin, net_order=SPINES), left, snap(substrate.bbox[1] - 2.0 - RING_MARGIN - 1.0))
-    well_box = (snap(m1.bbox[0] - RING_MARGIN), snap(m1.bbox[1] - RING_MARGIN), snap(m1.bbox[2] + RING_MARGIN),
-                snap(m1.bbox[3] + RING_MARGIN))
+        "m1", Unit(pfet, w, l), "A", nets={"A": ("d1", "pbias", "vdd")}, names={"A": "M1"}, dummy="vdd",
+        body="vdd", origin=origin, net_order=SPINES), left, m1_top)
+    w, l, _ = bias_tree.entry(table, "Mc1")
+    mc1 = placed(lambda origin: device_array(
+        "mc1", Unit(pfet, w, l), "A", nets={"A": ("g4", "vcp", "d1")}, names={"A": "Mc1"}, dummy="vdd",
+        body="vdd", origin=origin, net_order=SPINES), snap(m1.bbox[2] + GROUP_GAP), m1_top)
+    box = bias_tree.bounds([m1, mc1])
+    well_box = (snap(box[0] - RING_MARGIN), snap(box[1] - RING_MARGIN), snap(box[2] + RING_MARGIN),
+                snap(box[3] + RING_MARGIN))
     well = guard_ring("well", "vdd", "vss", box=well_box)
-    return groups + [m1], rl, substrate, well, strips
+    return groups + [m1, mc1], rl, substrate, well, strips
 
 
 def layout(table=None, folder="build/layout"):
@@ -139,10 +145,11 @@ def layout(table=None, folder="build/layout"):
     edge = snap(CHANNEL_START + len(CHANNEL) * CHANNEL_PITCH)
     stubs = [(pins[("tree", "vdd")], "vdd", True), (pins[("tree", "vss")], "vss", True),
              (pins[("tree", "pbias")], "pbias", False), (pins[("tree", "vcas")], "vcas", False),
+             (pins[("tree", "vcp")], "vcp", False),
              (pins[("tree", "spare")], "vss", False),
              (pins[("mirror", "vdd")], "vdd", False), (pins[("mirror", "vcas")], "vcas", False),
              (pins[("mirror", "in")], "in", False), (pins[("mirror", "out")], "iout", True)]
-    for net in ("vdd", "vss", "pbias", "in", "re", "ce", "vout"):
+    for net in ("vdd", "vss", "pbias", "vcp", "in", "re", "ce", "vout"):
         x = places[net]
         stubs.append(((x - SPINE_WIDTH / 2, y_top - 1.0, x + SPINE_WIDTH / 2, y_top), net, net in ("re", "ce", "vout")))
     reach = {}

@@ -476,7 +476,9 @@ class Sizing:
         self.place("output_mirror", "M3", w, length, MIRROR_UNITS, name=PFET)
         self.place("output_mirror", "M5", w, length, MIRROR_UNITS, name=PFET)
         if CASCODE_L < OUTPUT_PATH_MIN_L:
-            raise SizingError(f"Mc5 at L={CASCODE_L:g} is under {OUTPUT_PATH_MIN_L:g} um")
+            raise SizingError(f"Mc3 and Mc5 at L={CASCODE_L:g} are under {OUTPUT_PATH_MIN_L:g} um")
+        # Mc3 copies Mc5, so M3 and M5 see the same Vsd
+        self.place("output_mirror", "Mc3", w, CASCODE_L, MIRROR_UNITS, name=PFET)
         self.place("output_mirror", "Mc5", w, CASCODE_L, MIRROR_UNITS, name=PFET)
         self.predictions["mirror"] = {"sigma_6u": sigma, "vsg_60u_slow": vsg3}
 

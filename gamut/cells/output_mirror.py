@@ -2,7 +2,8 @@ import argparse
 import json
 from pathlib import Path
 
-from gamut.layout import Block, LayoutError, Unit, current_mirror, device, device_array, guard_ring, spines
+from gamut.layout import Block, LayoutError, Unit, device, device_array, guard_ring, spines
+from gamut.layout.pattern import common_centroid
 from gamut.layout.route import SPINE_WIDTH, drop_to_metal1
 from gamut.layout.script import build_cell
 from gamut.layout.kit import snap
@@ -15,17 +16,17 @@ MIRROR_ROWS = 2
 TAP_GAP = 1.6
 
 PORTS = ["vdd", "vss", "in", "vcas", "out"]
-SPINES = ["vdd", "in", "mid", "vcas", "out"]
+SPINES = ["vdd", "in", "mid", "vcas", "out", "m3d"]
 
 
 def sizes(path=SIZES):
-    """(W, L, units) of M3, M5 and Mc5, from the sizing that also sizes the schematic."""
+    """(W, L, units) of M3, M5, Mc3 and Mc5, from the sizing that also sizes the schematic."""
     try:
         table = json.loads(Path(path).read_text())["sizes"]["output_mirror"]
     except (OSError, ValueError, KeyError) as error:
         raise LayoutError(f"no output mirror sizes in {path}: {error}") from None
     found = {}
-    for name in ("M3", "M5", "Mc5"):
+    for name in ("M3", "M5", "Mc3", "Mc5"):
         try:
             entry = table[name]
             found[name] = (float(entry["W"]), float(entry["L"]), int(entry["mult"]))
@@ -38,27 +39,36 @@ def sizes(path=SIZES):
 
 def layout(table=None):
     table = table or sizes()
+    missing = [name for name in ("M3", "M5", "Mc3", "Mc5") if name not in table]
+    if missing:
+        raise LayoutError(f"the output mirror needs sizes of {', '.join(missing)}")
     unit_w, mirror_l, m3_units = table["M3"]
     m5_units = table["M5"][2]
     cascode_w, cascode_l, mc5_units = table["Mc5"]
+    mc3_units = table["Mc3"][2]
+    # M3 and M5 see the same Vsd only behind equal cascodes
+    if tuple(table["Mc3"]) != tuple(table["Mc5"]):
+        raise LayoutError(f"Mc3 {tuple(table['Mc3'])} and Mc5 {tuple(table['Mc5'])} must have the same unit and count")
     pfet = device("pfet_g5v0d10v5")
     mirror_unit = Unit(pfet, unit_w, mirror_l)
     cascode_unit = Unit(pfet, cascode_w, cascode_l)
 
-    mirror = current_mirror(
-        "mirror", mirror_unit, m3_units, m5_units / m3_units,
-        nets={"input": "in", "output": "mid", "source": "vdd", "body": "vdd"},
-        names=("M3", "M5"), rows=MIRROR_ROWS, net_order=SPINES,
+    # M3 drains into Mc3, not into its own gate, so the mirror is drawn from its pattern
+    mirror = device_array(
+        "mirror", mirror_unit, common_centroid({"A": m3_units, "B": m5_units}, MIRROR_ROWS),
+        nets={"A": ("m3d", "in", "vdd"), "B": ("mid", "in", "vdd")}, names={"A": "M3", "B": "M5"},
+        dummy="vdd", body="vdd", net_order=SPINES,
         row_gaps={row: TAP_GAP for row in range(MIRROR_ROWS + 1)})
     mirror_columns = (m3_units + m5_units) // MIRROR_ROWS + 2
     mirror_width = (mirror_columns - 1) * mirror_unit.pitch_x
     mirror_height = (MIRROR_ROWS + 1) * (mirror_unit.pitch_y + TAP_GAP)
 
     # the cascode row stands over the mirror's top dummy row, centred, with a tap strip between
-    cascode_width = (mc5_units + 1) * cascode_unit.pitch_x
+    cascode_row = common_centroid({"A": mc3_units, "B": mc5_units}, 1)[1]
+    cascode_width = (len(cascode_row) - 1) * cascode_unit.pitch_x
     cascode = device_array(
-        "cascode", cascode_unit, "D" + "C" * mc5_units + "D",
-        nets={"C": ("out", "vcas", "mid")}, names={"C": "Mc5"},
+        "cascode", cascode_unit, cascode_row,
+        nets={"A": ("in", "vcas", "m3d"), "B": ("out", "vcas", "mid")}, names={"A": "Mc3", "B": "Mc5"},
         dummy="vdd", body="vdd",
         origin=(snap((mirror_width - cascode_width) / 2),
                 snap(mirror_height + mirror_unit.pitch_y + TAP_GAP)),

@@ -10,6 +10,7 @@ from gamut.layout import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "build" / "sizing" / "sizes.json"
+NETLIST = ROOT / "build" / "netlist" / "output_mirror.spice"
 LATCH_UP_REACH = 15.0
 TERMINALS = {"M3": ("m3d", "in", "vdd"), "M5": ("mid", "in", "vdd"),
              "Mc3": ("in", "vcas", "m3d"), "Mc5": ("out", "vcas", "mid")}
@@ -50,6 +51,13 @@ def test_m3_drains_into_mc3_and_m5_into_mc5():
     assert sorted(found) == sorted(TERMINALS)
     for name, units in found.items():
         assert {(unit.drain, unit.gate, unit.source, unit.body) for unit in units} == {(*TERMINALS[name], "vdd")}, name
+
+
+def test_schematic_wires_the_cascodes_as_the_layout_does():
+    assert NETLIST.is_file(), "no netlist; run make netlist"
+    lines = " ".join(NETLIST.read_text().split("\n+")).splitlines()
+    found = {line.split()[0][1:]: tuple(line.split()[1:5]) for line in lines if line.startswith("XM")}
+    assert found == {name: (*nets, "vdd") for name, nets in TERMINALS.items()}
 
 
 def test_devices_are_drawn_at_their_sizes():

@@ -14,7 +14,7 @@ from .spice import SpiceError
 UNIT_W = 10.0
 LENGTHS = {
     "nfet_g5v0d10v5": (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 10.0, 20.0),
-    "pfet_g5v0d10v5": (2.0, 3.0, 4.0, 6.0, 10.0, 20.0),
+    "pfet_g5v0d10v5": (2.0, 3.0, 4.0, 5.0, 6.0, 10.0, 20.0),
 }
 # drain voltage of the sweeps, where review finding 8 saw the PMOS body current
 DRAIN_V = 2.2

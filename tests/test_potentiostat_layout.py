@@ -11,7 +11,6 @@ from gamut.layout.route import crowded
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "build" / "sizing" / "sizes.json"
 # the top cell hands output_mirror.layout the sizes of M3, M5 and Mc5 alone, and the mirror now needs Mc3 too
-MIRROR_WITHOUT_MC3 = pytest.mark.xfail(strict=False, reason="potentiostat.layout passes the output mirror no Mc3 size")
 
 
 def table():
@@ -19,7 +18,6 @@ def table():
     return json.loads(SIZES.read_text())["sizes"]
 
 
-@MIRROR_WITHOUT_MC3
 def test_front_end_devices_are_drawn_at_their_sizes():
     top, _ = potentiostat.layout(table())
     found = drawn_sizes(top.spice())
@@ -28,7 +26,6 @@ def test_front_end_devices_are_drawn_at_their_sizes():
         assert found[name] == pytest.approx([total_w, entry["L"]]), name
 
 
-@MIRROR_WITHOUT_MC3
 def test_subcells_are_placed_side_by_side_with_their_tops_level():
     top, _ = potentiostat.layout(table())
     assert [subcell.cell for subcell in top.subcells] == ["bias_tree", "output_mirror"]
@@ -36,20 +33,17 @@ def test_subcells_are_placed_side_by_side_with_their_tops_level():
     assert mirror.x > tree.x
 
 
-@MIRROR_WITHOUT_MC3
 def test_ports_in_the_schematic_s_order_on_the_top_edge():
     top, ports = potentiostat.layout(table())
     assert [port[0] for port in ports] == ["vdd", "vss", "re", "ce", "iout", "vout"]
     assert {port[2][3] for port in ports} == {top.bbox[3]}
 
 
-@MIRROR_WITHOUT_MC3
 def test_g4_is_labelled_in_the_top_cell():
     top, _ = potentiostat.layout(table())
     assert "label g4 c metal3" in top.tcl
 
 
-@MIRROR_WITHOUT_MC3
 def test_no_two_tracks_of_different_nets_crowd_their_via_pads():
     top, _ = potentiostat.layout(table())
     assert crowded(top.tracks) == []
@@ -60,7 +54,6 @@ def test_build_without_its_subcells_fails(tmp_path):
         potentiostat.build(tmp_path, SIZES)
 
 
-@MIRROR_WITHOUT_MC3
 def test_missing_size_fails():
     sizes = table()
     del sizes["potentiostat"]["MCC"]

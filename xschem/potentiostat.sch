@@ -11,6 +11,7 @@ N 200 -180 200 -150 {lab=vss}
 N 300 -300 340 -300 {lab=pbias}
 N 300 -260 340 -260 {lab=vcas}
 N 300 -220 340 -220 {lab=vss}
+N 100 -260 60 -260 {lab=vcp}
 N 580 -330 580 -360 {lab=vdd}
 N 580 -270 580 -250 {lab=d1}
 N 580 -210 580 -190 {lab=g4}
@@ -122,6 +123,7 @@ C {lab_pin.sym} 200 -150 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 -300 2 0 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 340 -260 2 0 {name=l4 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 340 -220 2 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 -260 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 580 -360 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -210 2 0 {name=l7 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 580 -250 2 0 {name=l29 sig_type=std_logic lab=d1}

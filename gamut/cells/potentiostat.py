@@ -26,6 +26,8 @@ GROUP_GAP = 2.4
 RING_MARGIN = 1.3
 CELL_GAP = 3.0
 TRACK_STEP = 0.9
+# Mc1 stands this far below M1's top, so that the metal 2 tracks of the two stay apart
+CASCODE_DROP = 1.5
 
 
 def sizes(path=SIZES):
@@ -95,7 +97,7 @@ def front_end(table, left, top):
     w, l, _ = bias_tree.entry(table, "Mc1")
     mc1 = placed(lambda origin: device_array(
         "mc1", Unit(pfet, w, l), "A", nets={"A": ("g4", "vcp", "d1")}, names={"A": "Mc1"}, dummy="vdd",
-        body="vdd", origin=origin, net_order=SPINES), snap(m1.bbox[2] + GROUP_GAP), m1_top)
+        body="vdd", origin=origin, net_order=SPINES), snap(m1.bbox[2] + GROUP_GAP), snap(m1_top - CASCODE_DROP))
     box = bias_tree.bounds([m1, mc1])
     well_box = (snap(box[0] - RING_MARGIN), snap(box[1] - RING_MARGIN), snap(box[2] + RING_MARGIN),
                 snap(box[3] + RING_MARGIN))
@@ -110,7 +112,7 @@ def layout(table=None, folder="build/layout"):
     # subcells, top edges at y = 0
     tree, tree_ports = bias_tree.layout(table["bias_tree"])
     mirror, mirror_ports = output_mirror.layout(
-        {name: bias_tree.entry(table["output_mirror"], name) for name in ("M3", "M5", "Mc5")})
+        {name: bias_tree.entry(table["output_mirror"], name) for name in ("M3", "M5", "Mc3", "Mc5")})
     tree_at = (snap(-tree.bbox[0]), snap(-tree.bbox[3]))
     mirror_at = (snap(tree.bbox[2] - tree.bbox[0] + CELL_GAP - mirror.bbox[0]), snap(-mirror.bbox[3]))
     for cell, at in (("bias_tree", tree_at), ("output_mirror", mirror_at)):

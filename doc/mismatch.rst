@@ -17,9 +17,9 @@ tree state was recorded by ``make mc`` before the run started.
 +========================+=====================================================================+
 | netlist                | the extracted layout, netlists/potentiostat.spice of the run folder |
 +------------------------+---------------------------------------------------------------------+
-| netlist SHA-256        | 116ac860bc586514fe06e82296d22fe52376ce2bfd80eaf558739d8990b40227    |
+| netlist SHA-256        | 18b9dab9f9ee9c9450ec8f8c27fc44df69a7fe77989bbda5e33b889a83a1a917    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | b8a81d402e8b5e51cfa47a7780e34c7ec9c943cc                            |
+| commit                 | f45b564bf8e346838df8c39cc3a8a02cbcc38637                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+
@@ -42,11 +42,11 @@ sigma lie within the row, and names the case where only those of the sample sigm
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 | current | samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | upper sigma (%) | mean - 3 upper sigma | mean + 3 upper sigma | within the row |
 +=========+=========+==========+===========+================+================+=================+======================+======================+================+
-| 6 uA    | 300     | 0.423    | 0.496     | -1.064         | 1.910          | 0.532           | -1.172               | 2.018                | yes            |
+| 6 uA    | 300     | -0.003   | 0.473     | -1.423         | 1.417          | 0.508           | -1.526               | 1.520                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 30 uA   | 300     | -0.259   | 0.266     | -1.057         | 0.540          | 0.285           | -1.115               | 0.597                | yes            |
+| 30 uA   | 300     | -0.005   | 0.254     | -0.769         | 0.758          | 0.273           | -0.824               | 0.814                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 60 uA   | 300     | -0.435   | 0.185     | -0.991         | 0.121          | 0.199           | -1.031               | 0.161                | yes            |
+| 60 uA   | 300     | -0.005   | 0.177     | -0.536         | 0.526          | 0.190           | -0.574               | 0.565                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 
 Threshold mismatch in the kit
@@ -82,17 +82,17 @@ simulated sigma is that of the statistics table.
 +---------------------+--------------------+-----------------------------------------------------------+
 | quantity            | value              | from                                                      |
 +=====================+====================+===========================================================+
-| gm/I of M5          | 13.462 1/V         | the operating point                                       |
+| gm/I of M5          | 13.505 1/V         | the operating point                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| gm/I of M3          | 13.484 1/V         | the operating point                                       |
+| gm/I of M3          | 13.505 1/V         | the operating point                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
 | A_VT                | 12 mV um           | sky130A/libs.tech/combined/continuous/models_global.spice |
 +---------------------+--------------------+-----------------------------------------------------------+
 | W L N               | 23 um x 10 um x 10 | build/sizing/sizes.json                                   |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand sigma (%)      | 0.476              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
+| hand sigma (%)      | 0.478              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
 +---------------------+--------------------+-----------------------------------------------------------+
-| simulated sigma (%) | 0.496              | 300 samples at 6 uA                                       |
+| simulated sigma (%) | 0.473              | 300 samples at 6 uA                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand over simulated | 0.96               |                                                           |
+| hand over simulated | 1.01               |                                                           |
 +---------------------+--------------------+-----------------------------------------------------------+

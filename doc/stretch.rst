@@ -4,25 +4,24 @@ Stretch rows
 The stretch rows of the specification gate nothing, but each one that the extracted layout misses
 is kept as a pending row of the sign-off (``stretch:NAME``) with its worst figure and corner. At
 commit 8e8b936 four rows were missed: the area, the supply rejection, the potential and the
-compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, so two rows are
-missed now. The figures of this table are those of ``make extraction`` and ``signoff run`` at commit
-6640c0f, which run every bench through ``signoff sim`` on the extracted layout at the three locked
-corners.
+compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, and attempt 2 the
+supply rejection, so only the area row, which is step 7b's, is missed now. The figures of this
+table are those of ``make extraction`` and ``signoff run`` at commit 8d963ec, which run every bench
+through ``signoff sim`` on the extracted layout at the three locked corners.
 
-+------------+------------------+---------------+-------------+----------------------+
-| row        | limit            | before        | now         | where                |
-+============+==================+===============+=============+======================+
-| area       | 42,500 um2 or    | 61,451 um2    | 65,250 um2  | bounding box         |
-|            | less             |               |             |                      |
-+------------+------------------+---------------+-------------+----------------------+
-| psrr       | 60 dB or more    | 36.97 dB      | 37.05 dB    | ss_cold_low          |
-+------------+------------------+---------------+-------------+----------------------+
-| potential  | 500 to 800 mV    | 820.3 mV      | 786.4 mV    | ss_cold_low, met     |
-+------------+------------------+---------------+-------------+----------------------+
-| compliance | 0.4 V or more    | 0.320 V       | 0.404 V     | ss_cold_low, met     |
-+------------+------------------+---------------+-------------+----------------------+
++------------+--------------------+------------+------------+----------------------+
+| row        | limit              | at 8e8b936 | now        | worst corner         |
++============+====================+============+============+======================+
+| area       | 42,500 um2 or less | 61,451 um2 | 67,524 um2 | bounding box, missed |
++------------+--------------------+------------+------------+----------------------+
+| psrr       | 60 dB or more      | 36.97 dB   | 67.74 dB   | ff_hot_high, met     |
++------------+--------------------+------------+------------+----------------------+
+| potential  | 500 to 800 mV      | 820.3 mV   | 511.9 mV   | ff_hot_high, met     |
++------------+--------------------+------------+------------+----------------------+
+| compliance | 0.4 V or more      | 0.320 V    | 0.401 V    | ss_cold_low, met     |
++------------+--------------------+------------+------------+----------------------+
 
-The sections on each row below describe the block as it was at 8e8b936, before attempt 1.
+The sections on each row below describe the block as it was at 8e8b936, before the attempts.
 
 Area
 ----
@@ -203,7 +202,116 @@ The before column gives each row's worst figure at commit 8e8b936. The mismatch 
 The potential is met with 13.6 mV of margin at ss_cold_low and 14.1 mV at ff_hot_high, and the
 compliance with 4 mV. The phase margin's worst case stays at ff_hot_high with 20 nF and falls from
 67.7 to 56.8 degrees, which is the cost of the larger M2 and MCC. The area grew by 3,799 um2 (6.2%).
-The mirror's rows are 15 um taller, and MCC beside M4 gives back part of that. The supply rejection did not move, because no
-change of this attempt touches its causes (section Supply rejection). Over the crossings of
-``make crossings`` no binding row is missed, and the potential is missed at sf_hot and fs_cold,
-which lie outside the locked corners.
+The mirror's rows are 15 um taller, and MCC beside M4 gives back part of that. The supply rejection
+did not move, because no change of this attempt touches its causes (section Supply rejection). Over
+the crossings of ``make crossings`` no binding row is missed, and the potential is missed at sf_hot
+and fs_cold, which lie outside the locked corners.
+
+Attempt 2: cascodes on M1 and on the mirror's input side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A schematic study (``tests/cases/psrr/levers.py``, which holds one device's voltages still at a time
+in a copy of the netlist for the measurement only) split V(RE)'s movement of 1.23 mV/V at tt into
+M1's source-drain voltage (about 93%), the core's PMOS mirror (the rest, through Iref) and the
+start-up branch (nothing measurable). M1's drain, g4, sits at V(CE) + Vgs4, which does not follow
+the supply, so M1's Vsd takes the whole supply swing and its channel-length modulation moves Iin. At
+ss_cold_low, on the schematic, the output mirror adds 755 of the 876 nA/V, because vcas sits near
+ground. The attempt takes the smallest set of changes that the study found to meet 60 dB at the
+three corners:
+
+- Mc1, a PMOS cascode of 20/5 between M1's drain (the new net d1) and g4. Its gate is the new
+  bias-tree port vcp, one PMOS diode MPC of 1.5/20 fed 0.5 uA by MCN, a core NMOS unit of half
+  MCB's width. At L = 2 um the study found Mc1's impact ionisation at ss, -40 C and 3.6 V adding
+  22 nA/V into g4, so L is 5 um. The kit's PMOS is now fitted at L = 5 um too.
+- Mc3, a copy of Mc5 on the mirror's input side, between M3's drain (the new net m3d) and the
+  input node, so that M3 and M5 see the same source-drain voltage at every supply and current.
+  Mc3 and Mc5 share one cascode row.
+- vcas from one replica PMOS diode MPB1 of 1/16 fed by MCB's 1 uA, in place of the two diodes
+  MPB1 and MPB2 in series. MPB2 is removed. The NMOS core row is drawn in units of 7.5/4, so that
+  MCN is one unit beside MCB's two.
+- Mc1 stands beside M1 in M1's n-well ring, 1.5 um below M1's top, so that the metal 2 tracks of
+  the two stay apart.
+
+The sizes of MPB1, MPC and Mc1 are constants of ``gamut.sizing`` that the study chose, and MCN,
+Mc3 and the fitted lengths follow from the sizing. The figures are those of ``make extraction``,
+``make sweeps`` and ``signoff run`` at commit 8d963ec, and the mismatch that of ``make mc
+SAMPLES=300``.
+
++-------------------------------------------+--------+-------------+-------------+-----------+
+| row                                       | tt     | ss_cold_low | ff_hot_high | attempt 1 |
++===========================================+========+=============+=============+===========+
+| potential_drift (mV)                      | 0.18   | 0.15        | 0.23        | 0.57      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| gain_error (%)                            | 0.04   | 0.02        | 0.08        | 0.75      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| idle_current (uA)                         | 4.60   | 4.39        | 4.85        | 4.37      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| input_noise (nA rms)                      | 1.128  | 0.908       | 1.321       | 1.294     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| phase_margin, least of C_WE (deg)         | 61.4   | 68.9        | 56.0        | 56.8      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| largest R_RE for 45 degrees (kOhm)        | 45.53  | 36.67       | 46.77       | 29.46     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| startup (ms)                              | 0.31   | 0.60        | 0.21        | 0.47      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| potential (mV)                            | 639.6  | 785.9       | 511.9       | 786.4     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| compliance (V)                            | 1.188  | 0.401       | 1.612       | 0.404     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| psrr (dB)                                 | 69.99  | 68.86       | 67.74       | 37.05     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| gain_mismatch, mean + 3 sigma at 6 uA (%) | 1.42   |             |             | 1.91      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| area of the block (um2)                   | 67,524 |             |             | 65,250    |
++-------------------------------------------+--------+-------------+-------------+-----------+
+
+Every binding row keeps the margins of an attempt, and the supply rejection is met at the three
+corners, least at ff_hot_high (67.74 dB). The gain error falls to 0.08%, because M3 and M5 now see
+the same source-drain voltage. The compliance keeps 1 mV of margin at ss_cold_low and the phase
+margin 1 degree at ff_hot_high with 20 nF, so both are close to the limits of an attempt. The idle
+current rises by 0.48 uA at ff_hot_high with the new branch of MCN and MPC. The area grew by 2,274
+um2 over attempt 1, to 9.9% over the block at 8e8b936, while the bias tree shrank from 25,939 to
+22,214 um2 with its thinner diode bands. Over the crossings of ``make crossings`` no binding row is
+missed, and the potential is missed at sf_hot (471.0 mV) and fs_cold (819.6 mV), which the locked
+corners leave out.
+
+Loop gain with wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review run on an extraction with wire resistance had shown the loop's phase at 3.16 kHz and 60 uA
+within 0.9 degrees of -180 with abs(T) = 63. The dc and loop benches were run once outside CI on the
+layout of attempt 1 (commit d453d28), with a copy of the sign-off's configuration that adds
+``parasitics = "rc"`` (``signoff sim build/rc/potentiostat.toml dc loop --corner tt,ss_cold_low --at
+cdl_we=200n -j 4``), and the loop gain at 60 uA was written from 100 Hz to 1 MHz with the bench's
+own circuit and formula. The RC decks took 14 to 35 minutes each.
+
++----------------------------+-----------+--------+--------------------+-----------------+
+| figure                     | tt C-only | tt RC  | ss_cold_low C-only | ss_cold_low RC  |
++============================+===========+========+====================+=================+
+| potential (mV)             | 641.13    | 641.44 | 786.43             | 786.77          |
++----------------------------+-----------+--------+--------------------+-----------------+
+| drift (mV)                 | 0.488     | 0.110  | 0.426              | 0.054           |
++----------------------------+-----------+--------+--------------------+-----------------+
+| gain error (%)             | 0.554     | 0.553  | 0.749              | 0.760           |
++----------------------------+-----------+--------+--------------------+-----------------+
+| phase margin (deg)         | 74.86     | 73.78  | 71.84              | 71.43           |
++----------------------------+-----------+--------+--------------------+-----------------+
+| smallest phase (deg)       | 74.86     | 73.78  | 71.84              | 62.91           |
++----------------------------+-----------+--------+--------------------+-----------------+
+| crossover (kHz)            | 340.7     | 313.5  | 423.5              | 375.8           |
++----------------------------+-----------+--------+--------------------+-----------------+
+
+The dip is real, and the vss wiring sets it. On the RC netlist at tt the phase of T rises from
++12.7 degrees at 100 Hz and passes 180 degrees at 2.84 kHz with abs(T) = 65.3, a whole turn of
+phase lead, and it is back within 3 degrees of the C-only phase at the crossover. The C-only loop
+has no such excursion. Removing the 7,742 wire resistors of vss removes it, and removing those of
+vdd instead makes it larger. The output current returns through RL and the vss wiring that M2's
+source shares, so a rise of I(M4) lifts M2's source, a second feedback path that does not pass the
+injection point at RE. The reading that the measured T then has right-half-plane poles is inferred
+from the phase path and was not shown by a pole-zero analysis. The operating points of the two
+netlists agree (V(g4) 1.8807 against 1.8747 V, V(RE) 641.43 against 640.91 mV, I(M4) 60.00 uA),
+and both take gmin stepping, so the dip is not an artefact of the operating point. A 1 mV step at
+RE settles on both netlists without ringing (20.2 uV of overshoot on RC against 5.8 uV). The
+loop bench reads a dip that passes 180 degrees upward as a margin near 360 degrees, so its smallest
+phase does not show it. The shared return is step 7b's to mend (M2's own path to the vss pin), and
+the ss_cold_low runs, the 6 uA loop and the shorting of single resistors were not run.

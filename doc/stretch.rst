@@ -216,8 +216,9 @@ M1's source-drain voltage (about 93%), the core's PMOS mirror (the rest, through
 start-up branch (nothing measurable). M1's drain, g4, sits at V(CE) + Vgs4, which does not follow
 the supply, so M1's Vsd takes the whole supply swing and its channel-length modulation moves Iin. At
 ss_cold_low, on the schematic, the output mirror adds 755 of the 876 nA/V, because vcas sits near
-ground. The attempt takes the smallest set of changes that the study found to meet 60 dB at the
-three corners:
+ground. The study edits the schematic netlist of commit 6640c0f, before this attempt, and was run
+there as ``.venv/bin/python tests/cases/psrr/levers.py -j 3`` after ``make``. The attempt takes the
+smallest set of changes that the study found to meet 60 dB at the three corners:
 
 - Mc1, a PMOS cascode of 20/5 between M1's drain (the new net d1) and g4. Its gate is the new
   bias-tree port vcp, one PMOS diode MPC of 1.5/20 fed 0.5 uA by MCN, a core NMOS unit of half

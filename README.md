@@ -2,8 +2,8 @@
 
 An amperometric front end for enzyme-electrode glucose tests on SKY130, after the op-amp-free
 potentiostat of "A Low-Noise, Low-Power CMOS Amperometric Circuit for Glucose Sensing"
-(chapter 3). The sensor current flows through M4 into the diode M3, and M5 with its cascode Mc5
-mirrors it to the output. `gamut.layout` is a library of layout primitives (device arrays,
+(chapter 3). The sensor current flows through M4 and the cascode Mc3 into the diode M3, and M5 with its
+cascode Mc5 mirrors it to the output. `gamut.layout` is a library of layout primitives (device arrays,
 common-centroid mirrors, series chains, MOS capacitors, poly resistors, guard rings and metal 3
 spines) that writes Magic Tcl, and `gamut/cells` lays out the output mirror, the bias tree and the
 potentiostat's top cell, which holds the other two as subcells. doc/layout.rst describes the
@@ -29,9 +29,10 @@ The block is delivered as these views:
 | Verilog-A model | `models/potentiostat.va`, compiled by OpenVAF into `build/models/potentiostat.osdi` | `make size` copies it |
 | datasheet | `doc/potentiostat.rst` with its plots in `doc/plots/` | `make datasheet` |
 
-The cells are `output_mirror` (M3, M5 and Mc5, pins vdd, vss, in, vcas and out), `bias_tree` (the
-threshold-referenced core with its start-up branch, the filter on M1's gate, the cascode bias and the
-spare branch, pins vdd, vss, pbias, vcas and spare) and `potentiostat` (the pins above). The model of
+The cells are `output_mirror` (M3, M5 and their cascodes Mc3 and Mc5, pins vdd, vss, in, vcas and
+out), `bias_tree` (the threshold-referenced core with its start-up branch, the filter on M1's gate, the
+replica diode that sets vcas, the diode that biases M1's cascode Mc1 and the spare branch, pins vdd,
+vss, pbias, vcas, spare and vcp) and `potentiostat` (the pins above). The model of
 the three-electrode cell is `models/three_electrode_cell.spice`.
 
 ## Sizing

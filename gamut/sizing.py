@@ -582,7 +582,9 @@ class Sizing:
                                         "60u": output_voltage(SENSOR_MAX, self.load)} for c in ("tt",)}
         self.predictions["vout_eq_3_8"] = output_voltage_from_cell(
             vre["tt"], vre["tt"] / SENSOR_MAX, self.load)
-        idle = {c: 4 * self.core_currents[c] + self.pull_up[c] for c in self.corners}
+        # four branches of the core current, and MCN's share of it for the diode of vcp
+        branches = 4 + self.sizes["bias_tree"]["MCN"]["W"] / self.core_w
+        idle = {c: branches * self.core_currents[c] + self.pull_up[c] for c in self.corners}
         self.predictions["idle"] = idle
         self.check("idle supply current, worst corner", max(idle.values()), IDLE_BUDGET, unit="A")
         noise = {}

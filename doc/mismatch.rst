@@ -19,7 +19,7 @@ tree state was recorded by ``make mc`` before the run started.
 +------------------------+---------------------------------------------------------------------+
 | netlist SHA-256        | 18b9dab9f9ee9c9450ec8f8c27fc44df69a7fe77989bbda5e33b889a83a1a917    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | f45b564bf8e346838df8c39cc3a8a02cbcc38637                            |
+| commit                 | d55c3b844569647233770ee698c4fc83038e8f1e                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+

@@ -134,8 +134,9 @@ place of the skipped one. The entry carries the unit µm² with the micro sign, 
 `magic_area` gives square metres and CACE scales the limit by that unit. The area is the stretch
 row `area` (at most 42,500 µm²), so CACE shows it as Fail and `gamut.benches cace` names it as a
 missed stretch row. The command also fails when CACE's area limit is not the row's, or when
-CACE's verdict disagrees with its own figure and limit. `make cace-typical` gave 65,237.344 µm²
-on the layout of attempt 1 of step 7a, where `signoff run` gives 65,250 um2 for its own bounding box.
+CACE's verdict disagrees with its own figure and limit. `make cace-typical` gave 67,511.484 µm²
+on the layout of attempt 2 of step 7a (CI at 487cb3d), where `signoff run` gives 67,524 um2 for its
+own bounding box.
 
 ## Verilog-A model
 

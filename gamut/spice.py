@@ -64,6 +64,15 @@ def corners(path=LIMITS):
     return found
 
 
+def chosen_corners(names, path=LIMITS):
+    """The locked corners named in a comma-separated list, in the list's order."""
+    locked = {corner.name: corner for corner in corners(path)}
+    wanted = names.split(",")
+    if unknown := [name for name in wanted if name not in locked]:
+        raise SpiceError(f"no corner {', '.join(unknown)}; the corners are {', '.join(locked)}")
+    return [locked[name] for name in wanted]
+
+
 def spec_rows(path=LIMITS, config=CONFIG):
     """The spec rows of the locked limits whose cell the configuration builds, in their order. A row
     names its cell by `cell`, or by the figure of a cell's size; any other row is the top cell's."""

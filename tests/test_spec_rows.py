@@ -82,3 +82,15 @@ def test_spice_numbers_by_hand(word, value):
 def test_garbled_spice_numbers_fail(word):
     with pytest.raises(spice.SpiceError):
         spice.number(word)
+
+
+@pytest.mark.parametrize("names, chosen", [("tt,ss_cold_low", ["tt", "ss_cold_low"]),
+                                           ("ss_cold_low,tt", ["ss_cold_low", "tt"])])
+def test_corners_are_chosen_by_name_in_the_list_order(names, chosen):
+    assert [corner.name for corner in spice.chosen_corners(names)] == chosen
+
+
+@pytest.mark.parametrize("names", ["tt,nokit_corner", "", "tt,,ss_cold_low"])
+def test_unknown_or_empty_corner_name_fails(names):
+    with pytest.raises(spice.SpiceError, match="no corner"):
+        spice.chosen_corners(names)

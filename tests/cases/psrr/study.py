@@ -175,10 +175,10 @@ def main(argv=None):
     parser.add_argument("--work", default=WORK)
     args = parser.parse_args(argv)
 
-    corners = {corner.name: corner for corner in spice.corners()}
-    unknown = [name for name in args.corner.split(",") if name not in corners]
-    if unknown:
-        raise StudyError(f"no corner {', '.join(unknown)}; the corners are {', '.join(corners)}")
+    try:
+        chosen = spice.chosen_corners(args.corner)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
     for path in (Path(args.netlist), Path(args.deck)):
         if not path.is_file():
             raise StudyError(f"no file {path}")
@@ -186,7 +186,7 @@ def main(argv=None):
     conditions = bench(Path(args.deck).read_text())
     deck(Path(args.deck).read_text(), mirror_nodes(Path(args.netlist).read_text()))
 
-    jobs = [corners[name] for name in args.corner.split(",")]
+    jobs = chosen
     with ThreadPoolExecutor(max_workers=args.j) as pool:
         results = list(pool.map(lambda corner: run(args.netlist, corner, args.deck, args.work), jobs))
     for corner, found in zip(jobs, results):

@@ -224,10 +224,10 @@ def main(argv=None):
     parser.add_argument("--work", default=WORK)
     args = parser.parse_args(argv)
 
-    corners = {corner.name: corner for corner in spice.corners()}
-    unknown = [name for name in args.corner.split(",") if name not in corners]
-    if unknown:
-        raise StudyError(f"no corner {', '.join(unknown)}; the corners are {', '.join(corners)}")
+    try:
+        chosen = spice.chosen_corners(args.corner)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
     for path in (Path(args.netlist), DECK):
         if not path.is_file():
             raise StudyError(f"no file {path}")
@@ -236,7 +236,7 @@ def main(argv=None):
     for spec in args.variant:
         variant(text, spec)
 
-    jobs = [(corners[name], spec) for name in args.corner.split(",") for spec in args.variant]
+    jobs = [(corner, spec) for corner in chosen for spec in args.variant]
     with ThreadPoolExecutor(max_workers=args.j) as pool:
         results = list(pool.map(lambda job: run(args.netlist, *job, args.work), jobs))
     for (corner, spec), (values, currents) in zip(jobs, results):

@@ -26,6 +26,38 @@ def test_dummies_at_every_row_and_column_end():
     assert set(grid[0]) == {"D"} and set(grid[-1]) == {"D"}
 
 
+@pytest.mark.parametrize("units, rows", [({"A": 10, "B": 10}, 2), ({"A": 2, "B": 3, "C": 4}, 3),
+                                         ({"A": 1, "B": 2}, 1)])
+def test_end_dummies_close_every_row_and_keep_the_centroid(units, rows):
+    grid = common_centroid(units, rows, dummies="ends")
+    assert len(grid) == rows
+    assert all(row[0] == "D" and row[-1] == "D" and "D" not in row[1:-1] for row in grid)
+    assert len({pattern.centroid(grid, letter) for letter in units}) == 1
+    assert pattern.counts(grid) == units
+
+
+def test_ring_and_no_dummies_by_name_match_the_flags():
+    units = {"A": 4, "B": 4}
+    assert common_centroid(units, 2, dummies="ring") == common_centroid(units, 2, dummies=True)
+    assert common_centroid(units, 2, dummies="none") == common_centroid(units, 2, dummies=False)
+
+
+@pytest.mark.parametrize("dummies", ["end", "", None, 2])
+def test_unknown_dummy_style_fails(dummies):
+    with pytest.raises(LayoutError, match="ring, ends or none"):
+        common_centroid({"A": 2, "B": 2}, 1, dummies=dummies)
+
+
+def test_mirror_with_end_dummies_has_two_a_row():
+    block = current_mirror("m", Unit(PFET, 8, 4), 4, 1, nets=MIRROR_NETS, rows=2, dummies="ends")
+    assert sum(1 for device in block.devices if device.letter == "D") == 4
+
+
+def test_unplaceable_pattern_with_end_dummies_fails():
+    with pytest.raises(LayoutError, match="cannot share a centroid"):
+        common_centroid({"A": 5, "B": 5}, 2, dummies="ends")
+
+
 @pytest.mark.parametrize("bad", ["", "AB/A", "AB/a?", "DD/DD"])
 def test_bad_pattern_fails(bad):
     with pytest.raises(LayoutError):

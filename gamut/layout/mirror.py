@@ -9,7 +9,7 @@ from .kit import whole
 
 
 def current_mirror(name, unit, input_units, ratio, nets, names=("MIN", "MOUT"), rows=1,
-                   pattern=None, origin=(0.0, 0.0), net_order=None, row_gaps=None):
+                   pattern=None, origin=(0.0, 0.0), net_order=None, row_gaps=None, dummies="ring"):
     """A matched mirror: input device A (diode), output device B = ratio x A, common centroid.
 
     nets holds 'input', 'output', 'source', 'body' and optionally 'dummy' (default: source).
@@ -24,7 +24,7 @@ def current_mirror(name, unit, input_units, ratio, nets, names=("MIN", "MOUT"), 
                           f"output units, which cannot be placed")
     counts = {"A": input_units, "B": whole(int(output_units), f"the output units of mirror {name}")}
     if pattern is None:
-        rows_text = patterns.common_centroid(counts, rows)
+        rows_text = patterns.common_centroid(counts, rows, dummies)
     else:
         rows_text = patterns.parse(pattern)
         if dict(patterns.counts(rows_text)) != counts:

@@ -55,8 +55,10 @@ def common_centroid(units, rows=1, dummies=True):
 
     Every letter is placed in pairs about the centre of the grid, so all centroids
     coincide there. A grid with an odd number of places puts the one letter of odd
-    count at its centre. With dummies, a ring of 'D' surrounds the array.
+    count at its centre. dummies is "ring" (or True) for a ring of 'D' around the
+    array, "ends" for one 'D' at each end of every row, and "none" (or False).
     """
+    style = _dummy_style(dummies)
     if not units:
         raise LayoutError("no devices to place")
     for letter, count in units.items():
@@ -87,6 +89,16 @@ def common_centroid(units, rows=1, dummies=True):
     if total % 2:
         grid[places // 2] = odd[0]
     lines = ["".join(grid[r * columns:(r + 1) * columns]) for r in range(rows)]
-    if dummies:
-        lines = [DUMMY * (columns + 2)] + [DUMMY + line + DUMMY for line in lines] + [DUMMY * (columns + 2)]
+    if style != "none":
+        lines = [DUMMY + line + DUMMY for line in lines]
+    if style == "ring":
+        lines = [DUMMY * (columns + 2)] + lines + [DUMMY * (columns + 2)]
     return lines
+
+
+def _dummy_style(dummies):
+    styles = {True: "ring", False: "none", "ring": "ring", "ends": "ends", "none": "none"}
+    try:
+        return styles[dummies]
+    except (KeyError, TypeError):
+        raise LayoutError(f"dummies is {dummies!r}; it must be ring, ends or none") from None

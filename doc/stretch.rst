@@ -276,6 +276,102 @@ um2 over attempt 1, to 9.9% over the block at 8e8b936, while the bias tree shran
 missed, and the potential is missed at sf_hot (471.0 mV) and fs_cold (819.6 mV), which the locked
 corners leave out.
 
+Attempt 3: the cascode window from 0.6 to 60 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tear channel reuses the output mirror with M3 carrying 0.6 to 60 uA, so Mc3 and Mc5 must stay
+in saturation over that range at every corner. With attempt 2's replica diode of 1/16 an operating
+point of the schematic put Mc3 in triode at 0.6 uA at ff_hot_high, 104 mV under its saturation
+voltage, and M5's source-drain voltage then stood 134 mV above M3's. The attempt derives the two
+cascode diodes from the fit and widens M3 and M5 to pay for the compliance that the window costs:
+
+- The fit now gives each unit length's threshold rise with source-body voltage (0.5, 1.0 and 1.5
+  V) and the kit's own saturation voltage at its fitting point. Mc3's body sits at the supply, and
+  at tt its threshold rises by about 0.24 V at M3's source-drain voltage.
+- ``gamut.sizing`` predicts the voltages of M3 under Mc3 from 0.6 to 60 uA at each corner and takes
+  MPB1 as the width at L = 20 um that keeps the most margin above saturation (2.5/20 in place of
+  1/16). MPC is chosen the same way for M1 and Mc1 at 60 uA with the nominal cell (1.75/20 in place
+  of 1.5/20). The sizing report sets each predicted voltage and window beside an operating point at
+  0.6, 6 and 60 uA at the three corners, and every one agrees within 20% (section Cascode bias).
+- A replica that leaves Mc3 room at 0.6 uA at ff_hot_high leaves M3 less source-drain voltage at 60
+  uA at ss_cold_low, and Vsg3 rises as M3 nears the edge of saturation. With M3 and M5 as before
+  (units of 23/10) the compliance fell to 0.3915 V on the schematic. Vsg3 at 60 uA at the slow
+  corner is therefore held to 1.495 V instead of 1.52 V, which makes the units 26/10 (and Mc3 and
+  Mc5 26/3). Units of 27/10 broke Magic's latch-up rule LU.3 in the middle of the mirror's rows.
+
+The costs of each lever on the schematic, from ``.venv/bin/python tests/cases/window/variants.py``
+after ``make`` at this attempt (copies of the sized netlist, the compliance and psrr decks of ``make
+benches``, and the operating points of ``gamut.opcheck``). The margins are the least over 0.6, 6 and
+60 uA of the source-drain voltage above the kit's saturation voltage, for M3 at ss_cold_low and for
+Mc3 at ff_hot_high, where each is least.
+
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| M3 units, MPB1,  | M3 (mV)  | Mc3    | compliance at      | psrr at      | psrr at      | note         |
+| MPC              |          | (mV)   | ss_cold_low (V)    | ss_cold_low  | ff_hot_high  |              |
+|                  |          |        |                    | (dB)         | (dB)         |              |
++==================+==========+========+====================+==============+==============+==============+
+| 23/10, 1.5, 1.75 | 170      | -66    | 0.4002             | 68.26        | 66.94        | Mc3 in       |
+|                  |          |        |                    |              |              | triode       |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 23/10, 2.5, 1.75 | 34       | 77     | 0.3915             | 61.67        | 62.85        | compliance   |
+|                  |          |        |                    |              |              | missed       |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 26/10, 1.5, 1.75 | 196      | -70    | 0.4190             | 68.55        | 66.96        | Mc3 in       |
+|                  |          |        |                    |              |              | triode       |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 26/10, 2.0, 1.75 | 116      | -8     | 0.4184             | 67.25        | 65.21        | Mc3 in       |
+|                  |          |        |                    |              |              | triode       |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 26/10, 2.5, 1.75 | 60       | 65     | 0.4174             | 64.19        | 63.31        | chosen       |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 26/10, 3.0, 1.75 | 19       | 123    | 0.4157             | 59.59        | 61.09        | psrr missed  |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 26/10, 2.5, 1.25 | 60       | 65     | 0.4173             | 64.37        | 63.55        |              |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+| 26/10, 2.5, 2.25 | 60       | 65     | 0.4176             | 63.03        | 62.72        |              |
++------------------+----------+--------+--------------------+--------------+--------------+--------------+
+
+MPB1's width trades Mc3's room at 0.6 uA against M5's room at 60 uA, which the supply rejection
+needs, and MPC barely moves either row. The window is narrowest at ff_hot_high, where the
+prediction gives 0.162 V and the operating points 0.182 V of replica drop.
+
+The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at this attempt's
+commit, and the mismatch that of ``make mc SAMPLES=300``.
+
++-------------------------------------------+--------+-------------+-------------+-----------+
+| row                                       | tt     | ss_cold_low | ff_hot_high | attempt 2 |
++===========================================+========+=============+=============+===========+
+| potential_drift (mV)                      | 0.18   | 0.15        | 0.23        | 0.23      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| gain_error (%)                            | 0.08   | 0.02        | 0.18        | 0.08      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| idle_current (uA)                         | 4.60   | 4.39        | 4.85        | 4.85      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| input_noise (nA rms)                      | 1.127  | 0.906       | 1.320       | 1.321     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| phase_margin, least of C_WE (deg)         | 61.8   | 69.2        | 56.3        | 56.0      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| largest R_RE for 45 degrees (kOhm)        | RRTT   | RRSS        | RRFF        | 36.67     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| startup (ms)                              | 0.42   | 0.73        | 0.29        | 0.60      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| potential (mV)                            | 639.5  | 785.8       | 511.8       | 511.9     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| compliance (V)                            | 1.192  | 0.418       | 1.612       | 0.401     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| psrr (dB)                                 | 67.44  | 64.67       | 63.75       | 67.74     |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| gain_mismatch, mean + 3 sigma at 6 uA (%) | MCTT   |             |             | 1.42      |
++-------------------------------------------+--------+-------------+-------------+-----------+
+| area of the block (um2)                   | 71,904 |             |             | 67,524    |
++-------------------------------------------+--------+-------------+-------------+-----------+
+
+Every binding and stretch row is met. The attempt 2 column gives each row's worst figure there.
+The compliance gains 17 mV of margin at ss_cold_low and the supply rejection gives up 4 dB at
+ff_hot_high, where M5 now sits closer to saturation. The area grows by 4,380 um2, because the
+mirror's rows are taller, to 17.0% over the block at 8e8b936, more than the 10% that step 7a
+allows; the floorplan of step 7b is to take it back. CROSSINGS
+
 Loop gain with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -27,6 +27,8 @@ WEAK_WINDOW = (2e-10, 2e-9)
 BODY_LIMIT = 0.01
 # currents are judged only well above the junction leakage of a unit device
 CURRENT_FLOOR = 1e-8
+# source-body reverse bias of the threshold points, for cascodes whose body sits at the supply
+BODY_BIAS = (0.5, 1.0, 1.5)
 MISMATCH_L = 6.0
 MISMATCH_SAMPLES = 40
 RESISTORS = {"res_xhigh_po": (0.69, (10.0, 100.0)), "res_high_po": (1.41, (10.0, 100.0))}
@@ -190,7 +192,8 @@ def small_signal_deck(device, corner, thresholds):
 
 def drain_deck(device, corner, thresholds):
     """Each length at the fitting point with the drain area that xschem gives a unit of nf = 1, for
-    the capacitance that a drain adds to its node: the junction and the gate-drain overlap."""
+    the capacitance that a drain adds to its node: the junction and the gate-drain overlap. Beside
+    it, copies with the body reverse biased give the threshold's rise with source-body voltage."""
     sign = _sign(device)
     lines = []
     for index, length in enumerate(LENGTHS[device]):
@@ -198,25 +201,49 @@ def drain_deck(device, corner, thresholds):
         lines.append(f"vd{index} d{index} 0 {sign * DRAIN_V:g}")
         lines.append(f"xj{index} d{index} g{index} 0 0 sky130_fd_pr__{device} W={UNIT_W:g} L={length:g} nf=1 "
                      f"ad={UNIT_W * 0.29:g} pd={2 * (UNIT_W + 0.29):g} mult=1 m=1")
+        for point, bias in enumerate(BODY_BIAS):
+            lines.append(f"vk{index}_{point} k{index}_{point} 0 {-sign * bias:g}")
+            lines.append(_instance(device, f"k{index}_{point}", f"d{index}", f"g{index}", "0", f"k{index}_{point}",
+                                   UNIT_W, length))
     model = f"msky130_fd_pr__{device}"
     control = [".control", "op"]
     for index, _ in enumerate(LENGTHS[device]):
         control += [f"echo junction_{index} = $&@m.xj{index}.{model}[capbd]",
-                    f"echo overlap_{index} = $&@m.xj{index}.{model}[cgdo]"]
+                    f"echo overlap_{index} = $&@m.xj{index}.{model}[cgdo]",
+                    f"echo vth_{index} = $&@m.xj{index}.{model}[vth]",
+                    f"echo idsat_{index} = $&@m.xj{index}.{model}[id]",
+                    f"echo vdsat_{index} = $&@m.xj{index}.{model}[vdsat]"]
+        control += [f"echo vth_{index}_{point} = $&@m.xk{index}_{point}.{model}[vth]" for point, _ in enumerate(BODY_BIAS)]
     control.append(".endc")
     return "\n".join(lines + control)
 
 
+def drain_names(device):
+    names = []
+    for index in range(len(LENGTHS[device])):
+        names += [f"junction_{index}", f"overlap_{index}", f"vth_{index}", f"idsat_{index}", f"vdsat_{index}"]
+        names += [f"vth_{index}_{point}" for point, _ in enumerate(BODY_BIAS)]
+    return names
+
+
 def read_drain(text, device):
-    """{length: capacitance of a drain per um of width}."""
-    names = [f"{kind}_{index}" for index in range(len(LENGTHS[device])) for kind in ("junction", "overlap")]
-    values = spice.printed(text, names)
+    """{length: capacitance of a drain per um of width, and the threshold's rise at each body bias}."""
+    values = spice.printed(text, drain_names(device))
     found = {}
     for index, length in enumerate(LENGTHS[device]):
         junction, overlap = abs(values[f"junction_{index}"]), abs(values[f"overlap_{index}"])
         if junction <= 0 or overlap <= 0:
             raise FitError(f"{device} L={length:g}: no drain capacitance at the fitting point")
-        found[length] = {"cdrain_per_um": (junction + overlap) / UNIT_W}
+        rise = [abs(values[f"vth_{index}_{point}"]) - abs(values[f"vth_{index}"]) for point, _ in enumerate(BODY_BIAS)]
+        if any(later <= earlier for earlier, later in zip([0.0] + rise, rise)):
+            raise FitError(f"{device} L={length:g}: the threshold does not rise with the body bias ({rise})")
+        current, saturation = abs(values[f"idsat_{index}"]), abs(values[f"vdsat_{index}"])
+        if current <= 0 or saturation <= 0:
+            raise FitError(f"{device} L={length:g}: no saturation voltage at the fitting point")
+        found[length] = {"cdrain_per_um": (junction + overlap) / UNIT_W,
+                         "body": [[0.0, 0.0]] + [[bias, value] for bias, value in zip(BODY_BIAS, rise)],
+                         # the kit's own saturation voltage at one point, which the sizing scales by
+                         "saturation": {"id": current, "vdsat": saturation}}
     return found
 
 

@@ -3,8 +3,9 @@ import json
 from pathlib import Path
 
 from .rst import grid
-from .sizing import (CASCODE_L, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, MIRROR_UNITS, MIRROR_VSG_LIMIT, NFET,
-                     NOISE_BUDGET, NOISE_MODEL_ERROR, PFET, PULL_UP_UNITS)
+from .opcheck import STACK_CURRENTS, SUPPLY_STEP
+from .sizing import (CASCODE_RANGE, DIODE_L, CASCODE_L, CORE_L, INPUT_BRANCH_L, M2_L, M2_UNITS, MIRROR_UNITS, MIRROR_VSG_LIMIT, NFET,
+                     NOISE_BUDGET, NOISE_MODEL_ERROR, PFET, PULL_UP_UNITS, RE_POLE_RATIO)
 
 
 def si(value, unit, digits=3):
@@ -83,16 +84,17 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
     out += ["Output mirror", "-------------", "",
             f"M3 and M5 are {MIRROR_UNITS} units each. Their length is the shortest whose predicted 3 sigma gain",
             "mismatch at 6 uA is 2% or less, from the fitted current mismatch of a unit at the same current per",
-            "square, and their width holds Vsg3 at 60 uA at the slow corner to 1.55 V or less for the counter",
-            "electrode's headroom.", ""]
+            f"square, and their width holds Vsg3 at 60 uA at the slow corner to {MIRROR_VSG_LIMIT:g} V or less for the",
+            "counter electrode's headroom.", ""]
     rows = [["one sigma of the gain at 6 uA", f"{p['mirror']['sigma_6u'] * 100:.2f} %"],
             ["Vsg3 at 60 uA, slow corner", f"{p['mirror']['vsg_60u_slow']:.3f} V"]]
     out += [*grid(["quantity", "value"], rows), ""]
+    out += cascode_section(sizing, opcheck)
 
     loop = p["loop"]
     out += ["Loop poles and compensation", "---------------------------", "",
             "The pole at RE is set by R_RE + R_S1 || R_S2 into the pin capacitance and Cgs2 (review finding 3).",
-            "The capacitor at g4 puts the 60 uA crossover a third of the way to that pole, with the loop gain",
+            f"The capacitor at g4 puts the 60 uA crossover {RE_POLE_RATIO:g} times under that pole, with the loop gain",
             "at high frequency taken as gm2 times the follower's gain into R_S1 + R_S2 times the divider",
             "R_S2 / (R_S1 + R_S2). The thesis's second pole, gm2 / Cgs2 (equation 3.29), is listed beside it.",
             "The capacitor is what remains of the capacitance at g4 once M4's gate and the drains of M2 and Mc1",
@@ -151,6 +153,51 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
     out += extraction_section(extraction)
     out += stretch_section(p, benches)
     return "\n".join(out)
+
+
+def cascode_section(sizing, opcheck):
+    p = sizing["predictions"]
+    mpb1, mpc = sizing["sizes"]["bias_tree"]["MPB1"], sizing["sizes"]["bias_tree"]["MPC"]
+    low, high = CASCODE_RANGE
+    out = ["Cascode bias", "------------", "",
+           "Mc3 and Mc5 share the gate vcas, one PMOS diode drop under the supply, so M3 and M5 see the same",
+           "source-drain voltage at every supply and current. The tear channel reuses the mirror from",
+           f"{low * 1e6:g} uA, so the replica diode MPB1 ({mpb1['W']:g}/{mpb1['L']:g}, fed by the core current) is the",
+           f"width at L = {DIODE_L:g} um that keeps the most margin from {low * 1e6:g} to {high * 1e6:g} uA at every corner. M3",
+           "needs the drop to exceed Vsg of Mc3 plus its own saturation voltage at the highest current, and",
+           "Mc3 needs it under Vsg3 + Vsg of Mc3 less Mc3's saturation voltage at the lowest. The",
+           "prediction takes Mc3's body effect from the fit, because its body sits at the supply, and the",
+           "saturation voltage as the square-law overdrive joined to 2 Ut, scaled to the kit's own figure",
+           "at the fit's point. MPC, the diode of Mc1's gate vcp on half the core current, is chosen the",
+           f"same way ({mpc['W']:g}/{mpc['L']:g}) for M1 and Mc1 at 60 uA with the nominal cell. At the compliance's drop",
+           "Mc1 leaves saturation at ss_cold_low, which costs the supply rejection only there.", ""]
+    rows = []
+    for corner, window in p["cascode"].items():
+        weakest = min(((current, name, point[name]) for current, point in window["points"]
+                       for name in ("M3", "Mc3", "Mc5")), key=lambda item: item[2])
+        rows.append([corner, f"{window['vsg_diode']:.3f}", f"{window['low']:.3f}", f"{window['high']:.3f}",
+                     f"{weakest[2] * 1e3:.0f} mV, {weakest[1]} at {weakest[0] * 1e6:.2g} uA"])
+    out += [*grid(["corner", "vcas drop (V)", "least drop (V)", "greatest drop (V)", "least margin"], rows), ""]
+    stacks = opcheck["stacks"]
+    out += [f"The same operating point as below, at the three corners and at {', '.join(STACK_CURRENTS)}, sets",
+            "each figure beside its prediction. The simulated window is read from the kit's saturation",
+            "voltages at those three currents. Iin and V(RE) per volt of supply come from a second",
+            f"operating point with the supply {SUPPLY_STEP:g} V higher, at 60 uA.", ""]
+    rows = [[row["corner"], row["name"], f"{row['predicted']:.4g}", f"{row['simulated']:.4g}", f"{row['ratio']:.3f}",
+             "yes" if row["agrees"] else "no"] for row in stacks["rows"]]
+    out += [*grid(["corner", "figure", "predicted", "simulated", "ratio", "within"], rows), ""]
+    mismatch, least = stacks["vsd_mismatch"], stacks["least_margin"]
+    out += [f"M5's source-drain voltage differs from M3's by at most {abs(mismatch['value']) * 1e3:.1f} mV "
+            f"({mismatch['corner']} at {mismatch['current']}A,",
+            f"against {mismatch['limit'] * 1e3:g} mV), and the least simulated margin above saturation is "
+            f"{least['value'] * 1e3:.0f} mV ({least['device']} at",
+            f"{least['corner']} at {least['current']}A).", ""]
+    if any(not row["agrees"] for row in stacks["rows"]):
+        out += ["The supply sensitivity is predicted from the core's own loop: MP2's Vsd follows the supply,",
+                "and MA with RREF returns 1 / (gm_MA R - 1) of the change. The prediction leaves out the",
+                "drain voltages of MA and MB and the body current of Mc1. The figures marked no miss it by more",
+                "than 20% and are a listed miss; which part sets the miss was not measured.", ""]
+    return out
 
 
 def bench_sections(p, benches, g4):

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import json
 import math
 from dataclasses import dataclass
@@ -27,7 +28,10 @@ VOUT_TARGET = 0.95
 VOUT_LIMIT = 1.0
 IDLE_BUDGET = 8e-6
 PULL_UP_LIMIT = 0.2e-6
-MIRROR_VSG_LIMIT = 1.52
+# M4's drain sits at VDD - Vsg3, and the cascode window down to 0.6 uA leaves M3 less Vsd at 60 uA,
+# which raises Vsg3 at ss_cold_low; units wider than the 26 um that this limit gives break the
+# latch-up rule LU.3 in the middle of a row
+MIRROR_VSG_LIMIT = 1.495
 M1_OVERDRIVE_LIMIT = 0.25
 M4_OVERDRIVE_LIMIT = 0.08
 OUTPUT_PATH_MIN_L = 3.0
@@ -47,8 +51,11 @@ M2_UNIT_WIDTHS = tuple(float(width) for width in range(10, 29))
 MIRROR_LENGTHS = (4.0, 6.0, 10.0)
 CASCODE_L = 3.0
 # W and L of the vcas replica and of the vcp diode, chosen by the schematic study of the psrr levers
-VCAS_DIODE = (1.0, 16.0)
-VCP_DIODE = (1.5, 20.0)
+# the tear channel reuses the mirror, so its cascodes must hold from a tenth of the blood range
+CASCODE_RANGE = (0.6e-6, 60e-6)
+CASCODE_POINTS = 11
+DIODE_L = 20.0
+DIODE_WIDTHS = tuple(round(1.0 + 0.25 * step, 2) for step in range(17))
 CORE_L = 4.0
 INPUT_BRANCH_L = 20.0
 # W and L of M1's cascode, as the schematic study of the supply rejection chose them
@@ -97,6 +104,10 @@ class Device:
     per_square: tuple
     # junction and gate-drain overlap of a drain, per um of width
     cdrain: float = 0.0
+    # (source-body voltage, threshold rise) from no body bias up
+    body: tuple = ((0.0, 0.0),)
+    # the kit's saturation voltage of a unit of width unit_w at one drain current
+    saturation: tuple = (1e-6, 0.1, 10.0)
 
     @property
     def thermal(self):
@@ -106,6 +117,14 @@ class Device:
         """I_spec = 2 n kp Ut^2 W/L, the current at an inversion coefficient of 1."""
         return 2 * self.n * self.kp * self.thermal ** 2 * w / l
 
+    def threshold_rise(self, vsb):
+        biases = [bias for bias, _ in self.body]
+        if not 0.0 <= vsb <= biases[-1]:
+            raise SizingError(f"a source-body voltage of {vsb:.3g} V is outside the fitted 0 to {biases[-1]:g} V")
+        if vsb == 0.0:
+            return 0.0
+        return interpolate(biases, [rise for _, rise in self.body], vsb)
+
 
 def device(fit, corner, name, length):
     try:
@@ -114,11 +133,13 @@ def device(fit, corner, name, length):
         raise SizingError(f"the fit has no {name} of L={length:g} at {corner}") from None
     try:
         cdrain = values["cdrain_per_um"]
-    except KeyError:
-        raise SizingError(f"the fit gives no drain capacitance of {name} L={length:g} at {corner}") from None
+        body = tuple(map(tuple, values["body"]))
+        saturation = (values["saturation"]["id"], values["saturation"]["vdsat"], fit["unit_w"])
+    except KeyError as missing:
+        raise SizingError(f"the fit gives no {missing} of {name} L={length:g} at {corner}") from None
     return Device(values["vt"], values["kp"], values["n"], values["lambda"], tuple(map(tuple, values["k_flicker"])),
                   values["cgg_per_um2"], values["cox_per_um2"], fit["corners"][corner]["temp"],
-                  tuple(v for v, _ in values["curve"]), tuple(i for _, i in values["curve"]), cdrain)
+                  tuple(v for v, _ in values["curve"]), tuple(i for _, i in values["curve"]), cdrain, body, saturation)
 
 
 def inversion(unit, current, w, l):
@@ -135,20 +156,36 @@ def overdrive(unit, current, w, l):
     return math.sqrt(2 * current / (unit.kp * w / l))
 
 
-def vgs(unit, current, w, l):
-    """Gate voltage at a drain current: equation 3.3 in strong inversion, else the fitted curve."""
+def vgs(unit, current, w, l, vsb=0.0):
+    """Gate voltage at a drain current: equation 3.3 in strong inversion, else the fitted curve, raised
+    by the body effect at a source-body voltage vsb."""
     if square_law_holds(unit, current, w, l):
-        return unit.vt + overdrive(unit, current, w, l)
-    return vgs_from_curve(unit, current, w, l)
+        return unit.vt + overdrive(unit, current, w, l) + unit.threshold_rise(vsb)
+    return vgs_from_curve(unit, current, w, l) + unit.threshold_rise(vsb)
+
+
+def saturation_voltage(unit, current, w, l):
+    """Vdsat: the square-law overdrive joined to 2 Ut in weak inversion, scaled to the kit's own
+    figure at the fit's point (the plain form reads 10 to 25% above the kit)."""
+    def plain(i, width):
+        return math.sqrt((2 * unit.thermal) ** 2 + 2 * i / (unit.kp * width / l))
+    point, vdsat, width = unit.saturation
+    return vdsat / plain(point, width) * plain(current, w)
+
+
+@functools.lru_cache(maxsize=256)
+def _log_curve(unit):
+    logs = [math.log(max(i, 1e-30)) for i in unit.per_square]
+    start = next((k for k, v in enumerate(logs) if v > math.log(1e-12)), None)
+    return (None, None) if start is None else (logs[start:], list(unit.gate[start:]))
 
 
 def vgs_from_curve(unit, current, w, l):
     target = math.log(current * l / w)
-    logs = [math.log(max(i, 1e-30)) for i in unit.per_square]
-    start = next((k for k, v in enumerate(logs) if v > math.log(1e-12)), None)
-    if start is None or not logs[start] <= target <= logs[-1]:
+    logs, gates = _log_curve(unit)
+    if logs is None or not logs[0] <= target <= logs[-1]:
         raise SizingError(f"{current:g} A in W/L={w:g}/{l:g} is outside the fitted curve")
-    return interpolate(logs[start:], unit.gate[start:], target)
+    return interpolate(logs, gates, target)
 
 
 def gm_over_id(unit, current, w, l):
@@ -288,6 +325,16 @@ def mismatch_sigma(fit_mismatch, current, w, l, units):
     logs = [math.log(point[1]) for point in curve]
     unit_sigma = interpolate(logs, [point[2] for point in curve], math.log(per_square))
     return unit_sigma * math.sqrt(2) * math.sqrt(fit_mismatch["w"] * fit_mismatch["l"] / (w * l * units))
+
+
+def settled(step, start=0.0, rounds=60):
+    """The fixed point of a contracting step, such as a source voltage that sets its own body effect."""
+    value = start
+    for _ in range(rounds):
+        value, last = step(value), value
+        if abs(value - last) < 1e-7:
+            return value
+    raise SizingError(f"no fixed point after {rounds} rounds (last two {last:.6g} and {value:.6g})")
 
 
 def capacitor_unit(capacitance, cox):
@@ -489,11 +536,77 @@ class Sizing:
         self.place("output_mirror", "Mc5", w, CASCODE_L, MIRROR_UNITS, name=PFET)
         self.predictions["mirror"] = {"sigma_6u": sigma, "vsg_60u_slow": vsg3}
 
+    def mirror_stack(self, corner, current, vsg_diode):
+        """M3 under Mc3, whose gate vcas sits one diode drop under the supply: voltages and the margins
+        of M3, Mc3 and of Mc5 at the highest output voltage, each above its saturation voltage."""
+        mirror = self.unit(corner, PFET, self.mirror_l)
+        cascode = self.unit(corner, PFET, CASCODE_L)
+        width = self.mirror_w * MIRROR_UNITS
+        vsg3 = vgs(mirror, current, width, self.mirror_l)
+        vsd3 = settled(lambda vsd: vsg_diode - vgs(cascode, current, width, CASCODE_L, max(vsd, 0.0)))
+        if vsd3 <= 0:
+            raise SizingError(f"at {corner} and {current:g} A the cascode takes the whole diode drop")
+        vsd_cascode = vsg3 - vsd3
+        vdsat3 = saturation_voltage(mirror, current, width, self.mirror_l)
+        vdsat_cascode = saturation_voltage(cascode, current, width, CASCODE_L)
+        vdd = self.fit["corners"][corner]["vdd"]
+        return {"vsg3": vsg3, "vsd3": vsd3, "vsd_c3": vsd_cascode, "vdsat3": vdsat3, "vdsat_c3": vdsat_cascode,
+                "M3": vsd3 - vdsat3, "Mc3": vsd_cascode - vdsat_cascode,
+                "Mc5": vdd - vsd3 - VOUT_LIMIT - vdsat_cascode}
+
+    def cascode_currents(self):
+        low, high = CASCODE_RANGE
+        return [low * (high / low) ** (step / (CASCODE_POINTS - 1)) for step in range(CASCODE_POINTS)]
+
+    def cascode_window(self, corner, width):
+        """The replica diode's drop at a corner and the range of drops that keeps M3, Mc3 and Mc5 in
+        saturation over the cascode range."""
+        vsg_diode = vgs(self.unit(corner, PFET, DIODE_L), self.core_currents[corner], width, DIODE_L)
+        points = [(current, self.mirror_stack(corner, current, vsg_diode)) for current in self.cascode_currents()]
+        return {"vsg_diode": vsg_diode,
+                "low": vsg_diode - min(point["M3"] for _, point in points),
+                "high": vsg_diode + min(point["Mc3"] for _, point in points),
+                "least": min(min(point[name] for name in ("M3", "Mc3", "Mc5")) for _, point in points),
+                "points": points}
+
+    def input_stack(self, corner, width):
+        """M1 under Mc1, whose gate vcp sits one diode drop under the supply, with g4 where the nominal
+        cell puts it at 60 uA: voltages and the margins of M1 and Mc1. At the compliance's drop Mc1 may
+        leave saturation, which costs the supply rejection only there."""
+        iin = self.core_currents[corner]
+        source = self.unit(corner, PFET, INPUT_BRANCH_L)
+        cascode = self.unit(corner, PFET, INPUT_CASCODE[1])
+        vsg_diode = vgs(self.unit(corner, PFET, DIODE_L), iin * self.vcp_share, width, DIODE_L)
+        vsd1 = settled(lambda vsd: vsg_diode - vgs(cascode, iin, INPUT_CASCODE[0], INPUT_CASCODE[1], max(vsd, 0.0)))
+        vce = self.vre(corner, self.m2_w) + SENSOR_MAX * (CELL["r_s1"] + CELL["r_ce"])
+        g4 = vce + vgs(self.unit(corner, NFET, M4_L), SENSOR_MAX, self.m4_w, M4_L, vce)
+        vdd = self.fit["corners"][corner]["vdd"]
+        vsd_cascode = vdd - vsd1 - g4
+        return {"vsg_diode": vsg_diode, "vsd1": vsd1, "vsd_c1": vsd_cascode, "g4": g4,
+                "M1": vsd1 - saturation_voltage(source, iin, self.input_w, INPUT_BRANCH_L),
+                "Mc1": vsd_cascode - saturation_voltage(cascode, iin, *INPUT_CASCODE)}
+
     def size_cascode_bias(self):
-        """One replica diode sets vcas, and a diode on half the core current sets M1's cascode gate vcp."""
-        self.place("bias_tree", "MPB1", *VCAS_DIODE, name=PFET)
-        self.place("bias_tree", "MPC", *VCP_DIODE, name=PFET)
-        self.place("bias_tree", "MCN", self.core_w / 2, CORE_L, name=NFET)
+        """The replica diode MPB1 of vcas and the diode MPC of vcp, each the width at DIODE_L that keeps
+        the most margin over the corners; MCN feeds MPC half the core current."""
+        def least_mirror(width):
+            return min(self.cascode_window(corner, width)["least"] for corner in self.corners)
+
+        def least_input(width):
+            return min(min(self.input_stack(corner, width)[name] for name in ("M1", "Mc1")) for corner in self.corners)
+
+        mirror_width = max(DIODE_WIDTHS, key=least_mirror)
+        self.check("M3, Mc3 and Mc5 above saturation from 0.6 to 60 uA, least margin over the corners",
+                   least_mirror(mirror_width), 0.0, below=False, unit="V")
+        self.vcp_share = 0.5
+        input_width = max(DIODE_WIDTHS, key=least_input)
+        self.check("M1 and Mc1 above saturation at 60 uA with the nominal cell, least margin over the corners",
+                   least_input(input_width), 0.0, below=False, unit="V")
+        self.place("bias_tree", "MPB1", mirror_width, DIODE_L, name=PFET)
+        self.place("bias_tree", "MPC", input_width, DIODE_L, name=PFET)
+        self.place("bias_tree", "MCN", self.core_w * self.vcp_share, CORE_L, name=NFET)
+        self.predictions["cascode"] = {corner: self.cascode_window(corner, mirror_width) for corner in self.corners}
+        self.predictions["input_cascode"] = {corner: self.input_stack(corner, input_width) for corner in self.corners}
 
     def size_follower(self):
         slow = self.unit(self.slow, NFET, M4_L)
@@ -575,8 +688,23 @@ class Sizing:
                                     "c_drains_f": drains,
                                     "m2_pole_hz": gm2 / (2 * math.pi * cgs2)}
 
+    def supply_sensitivity(self, corner):
+        """Iin and V(RE) per volt of supply. M1 and MP1 keep their Vsd, so Iin follows the core's own
+        current, which moves with MP2's Vsd through the loop of MA and RREF."""
+        iin = self.core_currents[corner]
+        core = self.unit(corner, NFET, CORE_L)
+        gma = gm_over_id(core, iin, self.core_w, CORE_L) * iin
+        sheet = self.resistor(corner, "res_xhigh_po")
+        r_core = sheet["head"] + sheet["ohm_per_um"] * self.sizes["bias_tree"]["RREF"]["L"]
+        mirror = self.unit(corner, PFET, INPUT_BRANCH_L)
+        iin_per_v = mirror.lam * iin / (gma * r_core - 1)
+        m2 = self.unit(corner, NFET, M2_L)
+        gm2 = gm_over_id(m2, iin, self.m2_w * M2_UNITS, M2_L) * iin
+        return {"iin_per_v": iin_per_v, "vre_per_v": iin_per_v / gm2, "gma_r": gma * r_core}
+
     def predict(self):
         vre = {c: self.vre(c, self.m2_w) for c in self.corners}
+        self.predictions["supply"] = {c: self.supply_sensitivity(c) for c in self.corners}
         self.predictions["vre"] = vre
         self.predictions["vout"] = {c: {"6u": output_voltage(SENSOR_MIN, self.load),
                                         "60u": output_voltage(SENSOR_MAX, self.load)} for c in ("tt",)}
@@ -614,8 +742,8 @@ class Sizing:
         self.size_input_branch()
         self.size_mirror()
         self.size_m2()
-        self.size_cascode_bias()
         self.size_follower()
+        self.size_cascode_bias()
         self.size_start_up()
         self.size_filter()
         self.size_load()

@@ -156,19 +156,52 @@ def test_built_fit_covers_every_locked_corner():
     assert any(line.startswith(f"{PFET} L=2 ") for line in fit["reported"])
 
 
+BODY_LINES = "idsat_0 = -2e-6\nvdsat_0 = -0.2\nvth_0 = -1.0\nvth_0_0 = -1.1\nvth_0_1 = -1.18\nvth_0_2 = -1.25\n"
+
+
 def test_drain_capacitance_by_hand(monkeypatch):
     # 65 fF of junction and 72 fF of overlap on a unit of 10 um: 13.7 fF per um
     monkeypatch.setitem(devicefit.LENGTHS, PFET, (6.0,))
-    found = devicefit.read_drain("junction_0 = 6.5e-14\noverlap_0 = -7.2e-14\n", PFET)
+    found = devicefit.read_drain("junction_0 = 6.5e-14\noverlap_0 = -7.2e-14\n" + BODY_LINES, PFET)
     assert found[6.0]["cdrain_per_um"] == pytest.approx(13.7e-15)
 
 
-@pytest.mark.parametrize("text", ["junction_0 = 6.5e-14\n", "junction_0 = 0\noverlap_0 = 1e-14\n",
-                                  "junction_0 = x\noverlap_0 = 1e-14\n"])
+def test_body_rise_by_hand(monkeypatch):
+    # |vth| of 1.0 V at no body bias, 1.1, 1.18 and 1.25 V at 0.5, 1.0 and 1.5 V
+    monkeypatch.setitem(devicefit.LENGTHS, PFET, (6.0,))
+    found = devicefit.read_drain("junction_0 = 6.5e-14\noverlap_0 = 7.2e-14\n" + BODY_LINES, PFET)
+    body = found[6.0]["body"]
+    assert [bias for bias, _ in body] == [0.0, 0.5, 1.0, 1.5]
+    assert [rise for _, rise in body] == pytest.approx([0.0, 0.1, 0.18, 0.25])
+    assert found[6.0]["saturation"] == pytest.approx({"id": 2e-6, "vdsat": 0.2})
+
+
+@pytest.mark.parametrize("text", ["junction_0 = 6.5e-14\n" + BODY_LINES,
+                                  "junction_0 = 0\noverlap_0 = 1e-14\n" + BODY_LINES,
+                                  "junction_0 = x\noverlap_0 = 1e-14\n" + BODY_LINES,
+                                  "junction_0 = 6.5e-14\noverlap_0 = 1e-14\n" + BODY_LINES.replace("vth_0_2 = -1.25\n", ""),
+                                  "junction_0 = 6.5e-14\noverlap_0 = 1e-14\n" + BODY_LINES.replace("-1.25", "-1.15"),
+                                  "junction_0 = 6.5e-14\noverlap_0 = 1e-14\n" + BODY_LINES.replace("-1.1\n", "-0.9\n"),
+                                  "junction_0 = 6.5e-14\noverlap_0 = 1e-14\n" + BODY_LINES.replace("-0.2\n", "0\n")])
 def test_missing_or_garbled_drain_capacitance_fails(monkeypatch, text):
     monkeypatch.setitem(devicefit.LENGTHS, PFET, (6.0,))
     with pytest.raises((SpiceError, devicefit.FitError)):
         devicefit.read_drain(text, PFET)
+
+
+def test_body_rise_against_a_second_simulation(tmp_path):
+    # a cascode unit of 23/3 at 6 uA, its gate voltage with the body 0.75 V above the source and without
+    fit = json.loads((ROOT / "build" / "devicefit" / "fit.json").read_text())
+    points = fit["corners"]["tt"][PFET]["3"]["body"]
+    predicted = devicefit.interpolate([v for v, _ in points], [r for _, r in points], 0.75)
+    typical = next(corner for corner in spice.corners() if corner.name == "tt")
+    deck = "\n".join([
+        "i0 g0 0 6u", "i1 g1 0 6u", "vb b 0 0.75",
+        f"x0 g0 g0 0 0 sky130_fd_pr__{PFET} W=23 L=3 nf=1 mult=1 m=1",
+        f"x1 g1 g1 0 b sky130_fd_pr__{PFET} W=23 L=3 nf=1 mult=1 m=1",
+        ".control", "op", "let rise = v(g0) - v(g1)", "print rise", ".endc"])
+    rise = spice.printed(spice.run(tmp_path, "body", typical, deck), ["rise"])["rise"]
+    assert rise == pytest.approx(predicted, rel=0.15)
 
 
 def test_drain_capacitance_against_a_second_simulation(tmp_path):

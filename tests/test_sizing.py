@@ -170,19 +170,79 @@ def test_mirror_units_off_the_fault_step_fail(monkeypatch):
         sizing.size(built_fit())
 
 
-def test_cascode_biases_are_the_study_s_diodes_and_half_a_core_unit():
-    sizes = sizing.size(built_fit())["sizes"]["bias_tree"]
+def test_cascode_biases_are_the_widest_margin_diodes_and_half_a_core_unit():
+    result = sizing.size(built_fit())
+    sizes = result["sizes"]["bias_tree"]
     assert "MPB2" not in sizes
-    assert sizes["MPB1"] == {"W": 1.0, "L": 16.0, "mult": 1}
-    assert sizes["MPC"] == {"W": 1.5, "L": 20.0, "mult": 1}
+    assert sizes["MPB1"]["L"] == sizes["MPC"]["L"] == sizing.DIODE_L
+    assert sizes["MPB1"]["W"] in sizing.DIODE_WIDTHS and sizes["MPC"]["W"] in sizing.DIODE_WIDTHS
     assert sizes["MCN"] == {"W": sizes["MCB"]["W"] / 2, "L": sizes["MCB"]["L"], "mult": 1}
 
 
-def test_reported_replica_length_is_refused():
+def test_replica_width_keeps_more_margin_than_its_neighbours():
+    run = sizing.Sizing(built_fit())
+    run.run()
+    chosen = run.sizes["bias_tree"]["MPB1"]["W"]
+
+    def least(width):
+        return min(run.cascode_window(corner, width)["least"] for corner in run.corners)
+
+    step = sizing.DIODE_WIDTHS[1] - sizing.DIODE_WIDTHS[0]
+    assert least(chosen) > least(chosen - step) and least(chosen) > least(chosen + step)
+    assert least(chosen) > 0
+
+
+def test_mirror_stack_by_hand():
+    # the diode's drop splits into M3's Vsd and Mc3's Vsg, which carries the body effect at M3's Vsd
+    run = sizing.Sizing(built_fit())
+    run.run()
+    point = run.mirror_stack("tt", 6e-6, 1.75)
+    cascode = run.unit("tt", sizing.PFET, sizing.CASCODE_L)
+    width = run.mirror_w * sizing.MIRROR_UNITS
+    vsg_cascode = sizing.vgs(cascode, 6e-6, width, sizing.CASCODE_L) + cascode.threshold_rise(point["vsd3"])
+    assert point["vsd3"] + vsg_cascode == pytest.approx(1.75, abs=1e-6)
+    assert point["vsd_c3"] == pytest.approx(point["vsg3"] - point["vsd3"])
+    assert cascode.threshold_rise(point["vsd3"]) > 0.1
+
+
+def test_cascode_range_past_the_mirror_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "CASCODE_RANGE", (0.6e-6, 240e-6))
+    with pytest.raises(SizingError, match="saturation"):
+        sizing.size(built_fit())
+
+
+def test_saturation_voltage_at_the_fit_point_is_the_kit_s():
+    unit = sizing.device(built_fit(), "tt", sizing.PFET, 10.0)
+    point, vdsat, width = unit.saturation
+    assert sizing.saturation_voltage(unit, point, width, 10.0) == pytest.approx(vdsat)
+    # far into strong inversion the voltage goes as the root of the current
+    high = sizing.saturation_voltage(unit, 400 * point, width, 10.0)
+    assert high / vdsat == pytest.approx(20 * sizing.saturation_voltage(unit, point, width, 10.0) / vdsat, rel=0.15)
+
+
+def test_body_bias_outside_the_fit_or_missing_fails():
     fit = built_fit()
-    fit["reported"] = fit["reported"] + ["pfet_g5v0d10v5 L=16 at tt: body current 2.0% of the drain current"]
-    with pytest.raises(SizingError, match="MPB1"):
-        sizing.size(fit)
+    unit = sizing.device(fit, "tt", sizing.PFET, 3.0)
+    assert unit.threshold_rise(0.0) == 0.0
+    with pytest.raises(SizingError, match="outside"):
+        unit.threshold_rise(1.51)
+    with pytest.raises(SizingError, match="outside"):
+        unit.threshold_rise(-0.01)
+    del fit["corners"]["tt"][sizing.PFET]["3"]["body"]
+    with pytest.raises(SizingError, match="body"):
+        sizing.device(fit, "tt", sizing.PFET, 3.0)
+
+
+def test_fixed_point_that_never_settles_fails():
+    assert sizing.settled(lambda value: 0.5 - 0.3 * value) == pytest.approx(0.5 / 1.3)
+    with pytest.raises(SizingError, match="fixed point"):
+        sizing.settled(lambda value: 1.0 - value)
+
+
+def test_unfitted_diode_length_is_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "DIODE_L", 16.0)
+    with pytest.raises(SizingError, match="L=16"):
+        sizing.size(built_fit())
 
 
 def test_reported_device_is_refused():

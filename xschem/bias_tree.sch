@@ -367,8 +367,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -300 0 0 {name=MPB1
-L=16
-W=1
+L=20
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -430,7 +430,7 @@ mult=1
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -300 0 0 {name=MPC
 L=20
-W=1.5
+W=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

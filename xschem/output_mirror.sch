@@ -24,7 +24,7 @@ N 460 -160 500 -160 {lab=vdd}
 N 460 -240 460 -190 {lab=mid}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=M3
 L=10
-W=23
+W=26
 nf=1
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -300 0 0 {name=M5
 L=10
-W=23
+W=26
 nf=1
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -160 0 0 {name=Mc3
 L=3
-W=23
+W=26
 nf=1
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -160 0 0 {name=Mc5
 L=3
-W=23
+W=26
 nf=1
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"

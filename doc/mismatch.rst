@@ -17,9 +17,9 @@ tree state was recorded by ``make mc`` before the run started.
 +========================+=====================================================================+
 | netlist                | the extracted layout, netlists/potentiostat.spice of the run folder |
 +------------------------+---------------------------------------------------------------------+
-| netlist SHA-256        | 18b9dab9f9ee9c9450ec8f8c27fc44df69a7fe77989bbda5e33b889a83a1a917    |
+| netlist SHA-256        | b2024ee7a0967ea0fa5dbe41a9b7147413aa71eb94d8e7c9d594f660a68ab686    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | d55c3b844569647233770ee698c4fc83038e8f1e                            |
+| commit                 | 7bda7715ba86283083a97829128e1ce4dc2964d2                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+
@@ -42,11 +42,11 @@ sigma lie within the row, and names the case where only those of the sample sigm
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 | current | samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | upper sigma (%) | mean - 3 upper sigma | mean + 3 upper sigma | within the row |
 +=========+=========+==========+===========+================+================+=================+======================+======================+================+
-| 6 uA    | 300     | -0.003   | 0.473     | -1.423         | 1.417          | 0.508           | -1.526               | 1.520                | yes            |
+| 6 uA    | 300     | 0.051    | 0.467     | -1.350         | 1.452          | 0.501           | -1.451               | 1.554                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 30 uA   | 300     | -0.005   | 0.254     | -0.769         | 0.758          | 0.273           | -0.824               | 0.814                | yes            |
+| 30 uA   | 300     | 0.026    | 0.257     | -0.746         | 0.798          | 0.276           | -0.802               | 0.854                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 60 uA   | 300     | -0.005   | 0.177     | -0.536         | 0.526          | 0.190           | -0.574               | 0.565                | yes            |
+| 60 uA   | 300     | 0.026    | 0.177     | -0.504         | 0.556          | 0.189           | -0.542               | 0.594                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 
 Threshold mismatch in the kit
@@ -72,7 +72,7 @@ page does not check against measured PMOS mismatch.
 Hand estimate
 -------------
 
-At 6 uA the threshold mismatch of M3 and M5, each 10 units of 23/10, gives one sigma of the gain of
+At 6 uA the threshold mismatch of M3 and M5, each 10 units of 26/10, gives one sigma of the gain of
 sqrt(2) (gm/I) A_VT / sqrt(W L N), with gm/I of M5 because M5 turns the difference of thresholds into
 current. The operating point was run by gamut.mc with plain ngspice on the mismatch bench
 (build/benches/mismatch.spice) and the schematic netlist (build/netlist/potentiostat.spice) at tt, 2.7 V
@@ -82,17 +82,17 @@ simulated sigma is that of the statistics table.
 +---------------------+--------------------+-----------------------------------------------------------+
 | quantity            | value              | from                                                      |
 +=====================+====================+===========================================================+
-| gm/I of M5          | 13.505 1/V         | the operating point                                       |
+| gm/I of M5          | 13.963 1/V         | the operating point                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| gm/I of M3          | 13.505 1/V         | the operating point                                       |
+| gm/I of M3          | 13.964 1/V         | the operating point                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
 | A_VT                | 12 mV um           | sky130A/libs.tech/combined/continuous/models_global.spice |
 +---------------------+--------------------+-----------------------------------------------------------+
-| W L N               | 23 um x 10 um x 10 | build/sizing/sizes.json                                   |
+| W L N               | 26 um x 10 um x 10 | build/sizing/sizes.json                                   |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand sigma (%)      | 0.478              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
+| hand sigma (%)      | 0.465              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
 +---------------------+--------------------+-----------------------------------------------------------+
-| simulated sigma (%) | 0.473              | 300 samples at 6 uA                                       |
+| simulated sigma (%) | 0.467              | 300 samples at 6 uA                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand over simulated | 1.01               |                                                           |
+| hand over simulated | 1.00               |                                                           |
 +---------------------+--------------------+-----------------------------------------------------------+

@@ -4,21 +4,22 @@ Stretch rows
 The stretch rows of the specification gate nothing, but each one that the extracted layout misses
 is kept as a pending row of the sign-off (``stretch:NAME``) with its worst figure and corner. At
 commit 8e8b936 four rows were missed: the area, the supply rejection, the potential and the
-compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, and attempt 2 the
-supply rejection, so only the area row, which is step 7b's, is missed now. The figures of this
-table are those of ``make extraction`` and ``signoff run`` at commit 8d963ec, which run every bench
-through ``signoff sim`` on the extracted layout at the three locked corners.
+compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, attempt 2 the
+supply rejection, and attempt 3 keeps them while the output mirror's cascodes hold from 0.6 to 60
+uA, so only the area row, which is step 7b's, is missed now. The figures of this table are those of
+``make extraction`` and ``signoff run`` at commit 7bda771, which run every bench through ``signoff
+sim`` on the extracted layout at the three locked corners.
 
 +------------+--------------------+------------+------------+----------------------+
 | row        | limit              | at 8e8b936 | now        | worst corner         |
 +============+====================+============+============+======================+
-| area       | 42,500 um2 or less | 61,451 um2 | 67,524 um2 | bounding box, missed |
+| area       | 42,500 um2 or less | 61,451 um2 | 71,904 um2 | bounding box, missed |
 +------------+--------------------+------------+------------+----------------------+
-| psrr       | 60 dB or more      | 36.97 dB   | 67.74 dB   | ff_hot_high, met     |
+| psrr       | 60 dB or more      | 36.97 dB   | 63.75 dB   | ff_hot_high, met     |
 +------------+--------------------+------------+------------+----------------------+
-| potential  | 500 to 800 mV      | 820.3 mV   | 511.9 mV   | ff_hot_high, met     |
+| potential  | 500 to 800 mV      | 820.3 mV   | 511.8 mV   | ff_hot_high, met     |
 +------------+--------------------+------------+------------+----------------------+
-| compliance | 0.4 V or more      | 0.320 V    | 0.401 V    | ss_cold_low, met     |
+| compliance | 0.4 V or more      | 0.320 V    | 0.418 V    | ss_cold_low, met     |
 +------------+--------------------+------------+------------+----------------------+
 
 The sections on each row below describe the block as it was at 8e8b936, before the attempts.
@@ -335,8 +336,8 @@ MPB1's width trades Mc3's room at 0.6 uA against M5's room at 60 uA, which the s
 needs, and MPC barely moves either row. The window is narrowest at ff_hot_high, where the
 prediction gives 0.162 V and the operating points 0.182 V of replica drop.
 
-The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at this attempt's
-commit, and the mismatch that of ``make mc SAMPLES=300``.
+The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at commit
+7bda771, and the mismatch that of ``make mc SAMPLES=300``.
 
 +-------------------------------------------+--------+-------------+-------------+-----------+
 | row                                       | tt     | ss_cold_low | ff_hot_high | attempt 2 |
@@ -351,7 +352,7 @@ commit, and the mismatch that of ``make mc SAMPLES=300``.
 +-------------------------------------------+--------+-------------+-------------+-----------+
 | phase_margin, least of C_WE (deg)         | 61.8   | 69.2        | 56.3        | 56.0      |
 +-------------------------------------------+--------+-------------+-------------+-----------+
-| largest R_RE for 45 degrees (kOhm)        | RRTT   | RRSS        | RRFF        | 36.67     |
+| largest R_RE for 45 degrees (kOhm)        | 45.80  | 35.39       | 47.95       | 36.67     |
 +-------------------------------------------+--------+-------------+-------------+-----------+
 | startup (ms)                              | 0.42   | 0.73        | 0.29        | 0.60      |
 +-------------------------------------------+--------+-------------+-------------+-----------+
@@ -361,7 +362,7 @@ commit, and the mismatch that of ``make mc SAMPLES=300``.
 +-------------------------------------------+--------+-------------+-------------+-----------+
 | psrr (dB)                                 | 67.44  | 64.67       | 63.75       | 67.74     |
 +-------------------------------------------+--------+-------------+-------------+-----------+
-| gain_mismatch, mean + 3 sigma at 6 uA (%) | MCTT   |             |             | 1.42      |
+| gain_mismatch, mean + 3 sigma at 6 uA (%) | 1.45   |             |             | 1.42      |
 +-------------------------------------------+--------+-------------+-------------+-----------+
 | area of the block (um2)                   | 71,904 |             |             | 67,524    |
 +-------------------------------------------+--------+-------------+-------------+-----------+
@@ -370,7 +371,9 @@ Every binding and stretch row is met. The attempt 2 column gives each row's wors
 The compliance gains 17 mV of margin at ss_cold_low and the supply rejection gives up 4 dB at
 ff_hot_high, where M5 now sits closer to saturation. The area grows by 4,380 um2, because the
 mirror's rows are taller, to 17.0% over the block at 8e8b936, more than the 10% that step 7a
-allows; the floorplan of step 7b is to take it back. CROSSINGS
+allows; the floorplan of step 7b is to take it back. The mismatch at 6 uA falls to 1.45% with the
+larger units. Over the crossings of ``make crossings`` no binding row is missed, and the potential
+is missed at sf_hot (470.8 mV) and fs_cold (819.5 mV), as before.
 
 Loop gain with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

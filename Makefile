@@ -26,7 +26,7 @@ REPORTED = tempco margin_rre dummy_cell
 REPORTED_DECKS = $(REPORTED:%=build/benches/%.spice)
 SWEEPS = build/sweeps/sweeps.json
 
-.PHONY: all venv fit sizing sized size netlist layout extraction model crossings sweeps datasheet report benches sim mc cace cace-typical test pytest signoff lock clean
+.PHONY: all venv fit sizing sized size netlist layout extraction model crossings rc sweeps datasheet report benches sim mc cace cace-typical test pytest signoff lock clean
 
 all: sizing netlist layout report benches $(LEF) model
 
@@ -153,6 +153,12 @@ mc: all | $(SETUP)
 # ranges that the locked corners leave out; run by hand and commit doc/crossings.rst
 crossings: extraction | $(SETUP)
 	$(PYTHON) -m gamut.crossings --netlist build/extraction/layout/netlists/potentiostat.spice --out doc/crossings.rst
+
+# every bench once on an extraction with wire resistance at tt and ss_cold_low, beside the C-only
+# figures, with M2's source at 6 and 60 uA; an hour on four cores, run by hand and commit doc/rc.json
+RC_JOBS ?= 4
+rc: extraction | $(SETUP)
+	$(PYTHON) -m gamut.rcstudy -j $(RC_JOBS) --out doc/rc.json
 
 # the reported benches on the extracted layout: the potential over temperature at tt, ss and ff, the
 # loop margin against R_RE at every corner with C_WE of 20 nF, and the dummy cell at tt

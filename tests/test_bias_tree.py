@@ -1,4 +1,5 @@
 import json
+import re
 from collections import defaultdict
 from pathlib import Path
 
@@ -6,7 +7,8 @@ import pytest
 
 from drawn_sizes import drawn_sizes
 from gamut.cells import bias_tree
-from gamut.layout import LayoutError, Unit, device, device_chain, poly_resistor
+from gamut.layout import Block, LayoutError, Unit, device, device_array, device_chain, poly_resistor
+from gamut.layout.block import Track
 from gamut.layout.route import crowded
 from gamut.layout import pattern
 
@@ -83,23 +85,198 @@ def test_resistors_split_into_the_sizing_s_segments():
         assert sum(segment.l for segment in block.devices) == pytest.approx(entry["L"])
 
 
-def test_core_mirror_and_spare_share_one_centroid():
-    grid = pattern.common_centroid({"A": bias_tree.CORE_SPLIT, "B": bias_tree.CORE_SPLIT, "C": bias_tree.CORE_SPLIT},
-                                   rows=2)
-    assert len({pattern.centroid(grid, letter) for letter in "ABC"}) == 1
-    top, _ = bias_tree.layout(table())
+def units_of(top, *names):
+    """{instance: [(x, y) of each unit]} of the laid-out tree."""
     places = defaultdict(list)
     for placed in top.devices:
         name = placed.name.split("_")[0]
-        if name in ("MP1", "MP2", "MSP"):
+        if name in names:
             places[name].append((placed.x, placed.y))
-    centres = {tuple(round(sum(axis) / len(points), 3) for axis in zip(*points)) for points in places.values()}
-    assert len(centres) == 1
+    return places
+
+
+def centre(points):
+    return tuple(round(sum(axis) / len(points), 3) for axis in zip(*points))
+
+
+def test_core_mirror_and_spare_share_one_centroid():
+    grid = pattern.common_centroid({"A": bias_tree.CORE_SPLIT, "B": bias_tree.CORE_SPLIT, "C": bias_tree.CORE_SPLIT},
+                                   dummies="ends")
+    assert len({pattern.centroid(grid, letter) for letter in "ABC"}) == 1
+    top, _ = bias_tree.layout(table())
+    places = units_of(top, "MP1", "MP2", "MSP")
+    assert sorted(places) == ["MP1", "MP2", "MSP"]
+    assert len({centre(points) for points in places.values()}) == 1
+
+
+def test_mp2_stands_off_the_centre_column():
+    top, _ = bias_tree.layout(table())
+    places = units_of(top, "MP1", "MP2", "MSP")
+    middle = centre([point for points in places.values() for point in points])[0]
+    pitch = top.devices[0].unit.pitch_x
+    assert all(abs(x - middle) >= pitch - 1e-6 for x, _ in places["MP2"])
+    # the spare's units are the middle pair, so that MP1 and MP2 interleave about them
+    assert all(abs(x - middle) < pitch for x, _ in places["MSP"])
+
+
+def test_nmos_core_shares_one_centroid_with_ma_and_mcb_on_its_diagonals():
+    top, _ = bias_tree.layout(table())
+    places = units_of(top, "MA", "MB", "MCB", "MS13", "MCN")
+    assert len({centre(points) for points in places.values()}) == 1
+    for name in ("MA", "MCB"):
+        (xa, ya), (xb, yb) = places[name]
+        assert xa != xb and ya != yb, name
+
+
+@pytest.mark.parametrize("array", ["core_p", "core_n"])
+def test_matched_arrays_have_a_dummy_at_each_row_end_and_no_dummy_row(array):
+    top, _ = bias_tree.layout(table())
+    members = {"core_p": ("MP1", "MP2", "MSP"), "core_n": ("MA", "MB", "MCB", "MS13", "MCN")}[array]
+    rows = defaultdict(list)
+    for placed in top.devices:
+        if placed.name.startswith(f"{array}_dummy") or placed.name.split("_")[0] in members:
+            rows[placed.y].append((placed.x, placed.letter))
+    for row in rows.values():
+        letters = [letter for _, letter in sorted(row)]
+        assert letters[0] == letters[-1] == pattern.DUMMY
+        assert letters.count(pattern.DUMMY) == 2
+
+
+def box_of(top, *names):
+    """The extent of the units of the named instances, from their centres."""
+    xs = [placed.x for placed in top.devices if placed.name.split("_")[0] in names]
+    ys = [placed.y for placed in top.devices if placed.name.split("_")[0] in names]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def test_diodes_stand_beside_the_stack_in_one_band():
+    top, _ = bias_tree.layout(table())
+    stack = box_of(top, *bias_tree.START_UP)
+    capacitor = box_of(top, "MCF")
+    for name in ("MPB1", "MPC"):
+        x, y, _, _ = box_of(top, name)
+        assert x > stack[2] and stack[1] <= y <= stack[3], name
+    assert capacitor[2] < stack[0] and stack[1] <= capacitor[1] <= capacitor[3] <= stack[3]
+    # the core mirror stands in its own band above
+    assert box_of(top, "MP1")[1] > stack[3]
+
+
+def test_resistors_stand_beside_the_nmos_core():
+    top, _ = bias_tree.layout(table())
+    core = box_of(top, "MA", "MB", "MCB", "MS13", "MCN")
+    for name in ("RREF", "RF"):
+        x0, y0, _, y1 = box_of(top, name)
+        assert x0 > core[2], name
+        assert y0 <= core[3] and y1 >= core[1], name
 
 
 def test_no_two_tracks_of_different_nets_crowd_their_via_pads():
     top, _ = bias_tree.layout(table())
-    assert crowded(top.tracks) == []
+    assert len(top.regions) == 2
+    for region in top.regions:
+        assert crowded(region.tracks) == [], region.name
+
+
+def vias(top):
+    found = []
+    for line in top.tcl:
+        match = re.fullmatch(r"box values (\S+) (\S+) (\S+) (\S+); paint via1", line)
+        if match:
+            x0, y0, x1, y1 = map(float, match.groups())
+            found.append(((x0 + x1) / 2, (y0 + y1) / 2))
+    return found
+
+
+def test_every_ring_is_tied_on_each_of_its_sides():
+    top, _ = bias_tree.layout(table())
+    found = vias(top)
+    assert len(top.rings) == 3
+    for outline, net in top.rings:
+        (x0, y0), _, (x1, y1), *_ = outline
+        sides = {"left": [y for x, y in found if abs(x - x0) < 1e-3 and y0 < y < y1],
+                 "right": [y for x, y in found if abs(x - x1) < 1e-3 and y0 < y < y1],
+                 "bottom": [x for x, y in found if abs(y - y0) < 1e-3 and x0 < x < x1],
+                 "top": [x for x, y in found if abs(y - y1) < 1e-3 and x0 < x < x1]}
+        assert all(sides.values()), (net, sides)
+
+
+def test_ring_tied_to_a_net_without_a_spine_fails():
+    with pytest.raises(LayoutError, match="no spine"):
+        bias_tree.column(Block("region", ["vss"]), ["vss"], 10.0, -5.0, 5.0,
+                         [([(0, 0), (5, 0), (5, 4), (0, 4), (0, 0)], "vdd")])
+
+
+def test_tree_follows_a_resized_replica_diode():
+    # the sizing is about to set MPB1 near W = 2.5 um, L = 20 um
+    sizes = table()
+    sizes["MPB1"] = dict(sizes["MPB1"], W=2.5, L=20.0)
+    top, _ = bias_tree.layout(sizes)
+    layout = {name: tuple(value) for name, value in drawn_sizes(top.spice()).items()}
+    assert layout["MPB1"] == pytest.approx((2.5, 20.0))
+    for region in top.regions:
+        assert crowded(region.tracks) == [], region.name
+
+
+# placing a group clear of the tracks that cross it
+
+NFET = device("nfet_g5v0d10v5")
+
+
+def lone_unit(origin):
+    return device_array("row", Unit(NFET, 2, 1), "A", nets={"A": ("a", "b", "c")}, names={"A": "M"}, dummy="c",
+                        body="c", origin=origin)
+
+
+def test_group_is_lowered_just_below_a_crossing_track():
+    trial = lone_unit((0.0, 0.0))
+    highest = max(track.y for track in trial.tracks) - trial.bbox[3]
+    # a track of another net 0.1 um below where the top track of the row would stand
+    block = bias_tree.lowered(lone_unit, 0.0, 0.0, [Track("z", highest - 0.1, 0.0, 1.0)])
+    assert max(track.y for track in block.tracks) == pytest.approx(highest - 0.1 - 0.75)
+
+
+@pytest.mark.parametrize("above, lowered", [(0.74, False), (0.7, True)])
+def test_group_stays_up_where_a_track_above_it_is_clear(above, lowered):
+    trial = lone_unit((0.0, 0.0))
+    highest = max(track.y for track in trial.tracks) - trial.bbox[3]
+    block = bias_tree.lowered(lone_unit, 0.0, 0.0, [Track("z", round(highest + above, 3), 0.0, 1.0)])
+    assert (block.bbox[3] < 0.0) == lowered
+
+
+@pytest.mark.parametrize("room, fits", [(0.0, True), (-0.05, False)])
+def test_group_lowered_past_its_floor_fails(room, fits):
+    trial = lone_unit((0.0, 0.0))
+    highest = max(track.y for track in trial.tracks) - trial.bbox[3]
+    tracks = [Track("z", highest - 0.1, 0.0, 1.0)]
+    # the row clears the track once lowered by 0.85 um
+    floor = round(-0.85 - (trial.bbox[3] - trial.bbox[1]) - room, 3)
+    if fits:
+        assert bias_tree.lowered(lone_unit, 0.0, 0.0, tracks, floor=floor).bbox[1] == pytest.approx(floor)
+    else:
+        with pytest.raises(LayoutError, match="no height"):
+            bias_tree.lowered(lone_unit, 0.0, 0.0, tracks, floor=floor)
+
+
+def test_group_that_crowds_its_own_tracks_fails():
+    def crowding(origin):
+        block = lone_unit(origin)
+        block.tracks.append(Track("z", block.tracks[0].y + 0.1, 0.0, 1.0))
+        return block
+
+    with pytest.raises(LayoutError, match="its own tracks"):
+        bias_tree.lowered(crowding, 0.0, 0.0, [])
+
+
+@pytest.mark.parametrize("blocked, expected", [((5.0, 5.7), 4.25), ((4.3, 5.0), 5.75)])
+def test_tie_takes_the_clear_height_nearest_the_middle(blocked, expected):
+    tracks = [Track("z", y, 0.0, 1.0) for y in blocked]
+    assert bias_tree.clear_height(tracks, "vdd", 0.0, 10.0) == pytest.approx(expected)
+
+
+def test_tie_with_no_clear_height_fails():
+    tracks = [Track("z", y / 2, 0.0, 1.0) for y in range(0, 21)]
+    with pytest.raises(LayoutError, match="no height"):
+        bias_tree.clear_height(tracks, "vdd", 0.0, 10.0)
 
 
 def test_ports_are_on_metal_in_the_top_cell():
@@ -142,13 +319,13 @@ def test_cascode_bias_diodes_and_sink_are_wired_as_drawn():
     assert not any(name.startswith("XMPB2") for name in wiring)
 
 
-def test_mcn_is_one_unit_of_the_core_row_beside_mcb():
+def test_mcn_is_one_unit_of_the_core_at_the_centroid_of_mcb():
     top, _ = bias_tree.layout(table())
-    row = {placed.name: placed for placed in top.devices if placed.name.startswith(("MCN", "MCB"))}
-    assert sorted(row) == ["MCB_1", "MCB_2", "MCN_1"]
-    assert len({(placed.y, placed.unit.w, placed.unit.l) for placed in row.values()}) == 1
-    pitch = row["MCN_1"].unit.pitch_x
-    assert row["MCB_1"].x - row["MCN_1"].x == pytest.approx(pitch)
+    units = {placed.name: placed for placed in top.devices if placed.name.startswith(("MCN", "MCB"))}
+    assert sorted(units) == ["MCB_1", "MCB_2", "MCN_1"]
+    assert len({(placed.unit.w, placed.unit.l) for placed in units.values()}) == 1
+    middle = centre([(units[name].x, units[name].y) for name in ("MCB_1", "MCB_2")])
+    assert (units["MCN_1"].x, units["MCN_1"].y) == pytest.approx(middle)
 
 
 @pytest.mark.parametrize("name, change", [("MCN", {"W": 7.505}), ("MCN", {"W": 7.495}), ("MCN", {"L": 4.005}),

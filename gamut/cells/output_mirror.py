@@ -1,22 +1,35 @@
 import argparse
 import json
+import math
 from pathlib import Path
 
-from gamut.layout import Block, LayoutError, Unit, device, device_array, guard_ring, spines
+from gamut.layout import Block, LayoutError, Unit, device, device_array, guard_ring
+from gamut.layout.block import rect, via1, via2
+from gamut.layout.kit import coordinate, snap
 from gamut.layout.pattern import common_centroid
-from gamut.layout.route import SPINE_WIDTH, drop_to_metal1
+from gamut.layout.route import SPINE_WIDTH
 from gamut.layout.script import build_cell
-from gamut.layout.kit import snap
 
 SIZES = Path("build/sizing/sizes.json")
-MIRROR_ROWS = 2
+ROWS = 2
 
-# room for an n+ tap strip between every two rows of the mirror, because wide rows
-# would otherwise lie farther than the latch-up distance from any well tap
-TAP_GAP = 1.6
+# room for an n+ tap strip between the two rows, because rows this wide would otherwise
+# lie farther than the latch-up distance from any well tap. The strip and the ring keep
+# exactly the 0.14 um metal 1 spacing from the gate via pads; 5 nm less fails m1.2.
+TAP_GAP = 0.56
+RING_MARGIN = 0.38
+METAL2_SPACING = 0.14
+TRACK_HALF = 0.16
+PAD_HALF = 0.3
+# height from a via 1 on a ring or tap strip to the via 2 of its stack
+RISE = 0.7
 
 PORTS = ["vdd", "vss", "in", "vcas", "out"]
-SPINES = ["vdd", "in", "mid", "vcas", "out", "m3d"]
+SPINE_PORTS = ["vdd", "in", "vcas", "out"]
+# strap order within each row
+NETS = ["vdd", "in", "mid", "vcas", "out", "m3d"]
+# spines over the cascode array, left to right, the nets that the mirror shares first
+CASCODE_SPINES = ["vdd", "mid", "m3d", "vcas", "out"]
 
 
 def sizes(path=SIZES):
@@ -37,6 +50,39 @@ def sizes(path=SIZES):
     return found
 
 
+def clashes(shapes, spacing=METAL2_SPACING):
+    """Pairs of metal 2 shapes (net, (x0, y0, x1, y1)) of different nets closer than spacing."""
+    boxes = []
+    for net, box in shapes:
+        try:
+            x0, y0, x1, y1 = box
+        except (TypeError, ValueError):
+            raise LayoutError(f"metal 2 of {net} is {box!r}, not (x0, y0, x1, y1)") from None
+        x0, y0, x1, y1 = (coordinate(value, f"metal 2 of {net}") for value in (x0, y0, x1, y1))
+        if x1 < x0 or y1 < y0:
+            raise LayoutError(f"metal 2 of {net} at {box} is turned inside out")
+        boxes.append((net, (x0, y0, x1, y1)))
+    found = []
+    for index, (net, (ax0, ay0, ax1, ay1)) in enumerate(boxes):
+        for other, (bx0, by0, bx1, by1) in boxes[index + 1:]:
+            if other == net:
+                continue
+            dx = max(bx0 - ax1, ax0 - bx1, 0.0)
+            dy = max(by0 - ay1, ay0 - by1, 0.0)
+            if math.hypot(dx, dy) < spacing - 1e-9:
+                found.append((net, other))
+    return found
+
+
+def _stack(x, y, up):
+    """A via 1 on metal 1 at (x, y) and a via 2 at (x, y + up), joined in metal 2."""
+    if up > 0:
+        shape = (x - PAD_HALF, y - TRACK_HALF, x + PAD_HALF, y + up + PAD_HALF)
+    else:
+        shape = (x - PAD_HALF, y + up - PAD_HALF, x + PAD_HALF, y + TRACK_HALF)
+    return via1(x, y) + [rect("metal2", *shape)] + via2(x, y + up), shape
+
+
 def layout(table=None):
     table = table or sizes()
     missing = [name for name in ("M3", "M5", "Mc3", "Mc5") if name not in table]
@@ -53,53 +99,126 @@ def layout(table=None):
     mirror_unit = Unit(pfet, unit_w, mirror_l)
     cascode_unit = Unit(pfet, cascode_w, cascode_l)
 
-    # M3 drains into Mc3, not into its own gate, so the mirror is drawn from its pattern
-    mirror = device_array(
-        "mirror", mirror_unit, common_centroid({"A": m3_units, "B": m5_units}, MIRROR_ROWS),
-        nets={"A": ("m3d", "in", "vdd"), "B": ("mid", "in", "vdd")}, names={"A": "M3", "B": "M5"},
-        dummy="vdd", body="vdd", net_order=SPINES,
-        row_gaps={row: TAP_GAP for row in range(MIRROR_ROWS + 1)})
-    mirror_columns = (m3_units + m5_units) // MIRROR_ROWS + 2
-    mirror_width = (mirror_columns - 1) * mirror_unit.pitch_x
-    mirror_height = (MIRROR_ROWS + 1) * (mirror_unit.pitch_y + TAP_GAP)
+    # mirror and cascodes side by side with their rows on common centres, so that one tap
+    # strip crosses both and no well is left empty
+    row_pitch = snap(max(mirror_unit.pitch_y, cascode_unit.pitch_y) + TAP_GAP)
 
-    # the cascode row stands over the mirror's top dummy row, centred, with a tap strip between
-    cascode_row = common_centroid({"A": mc3_units, "B": mc5_units}, 1)[1]
-    cascode_width = (len(cascode_row) - 1) * cascode_unit.pitch_x
-    cascode = device_array(
-        "cascode", cascode_unit, cascode_row,
-        nets={"A": ("in", "vcas", "m3d"), "B": ("out", "vcas", "mid")}, names={"A": "Mc3", "B": "Mc5"},
-        dummy="vdd", body="vdd",
-        origin=(snap((mirror_width - cascode_width) / 2),
-                snap(mirror_height + mirror_unit.pitch_y + TAP_GAP)),
-        net_order=SPINES)
+    def array(name, unit, counts, nets, names, x):
+        gaps = {row: snap(row_pitch - unit.pitch_y) for row in range(ROWS - 1)}
+        return device_array(name, unit, common_centroid(counts, ROWS, dummies="ends"), nets=nets, names=names,
+                            dummy="vdd", body="vdd", origin=(x, 0.0), net_order=NETS, row_gaps=gaps)
+
+    # M3 drains into Mc3, not into its own gate, so the mirror is drawn from its pattern
+    mirror = array("mirror", mirror_unit, {"A": m3_units, "B": m5_units},
+                   {"A": ("m3d", "in", "vdd"), "B": ("mid", "in", "vdd")}, {"A": "M3", "B": "M5"}, 0.0)
+
+    def cascodes(x):
+        return array("cascode", cascode_unit, {"A": mc3_units, "B": mc5_units},
+                     {"A": ("in", "vcas", "m3d"), "B": ("out", "vcas", "mid")}, {"A": "Mc3", "B": "Mc5"}, x)
+
+    # the two arrays stand as close as the metal 2 spacing between their straps allows
+    trial = cascodes(0.0)
+    cascode = cascodes(snap(max(track.x_end for track in mirror.tracks) + METAL2_SPACING
+                            - min(track.x_start for track in trial.tracks)))
 
     top = Block("output_mirror", PORTS)
     top.bbox = mirror.bbox
     top.merge(mirror)
     top.merge(cascode)
-
     x0, y0, x1, y1 = top.bbox
-    ring_box = (snap(x0 - 1.3), snap(y0 - 1.3),
-                snap(x1 + 1.0 + len(SPINES) * 1.2 + 1.3), snap(y1 + 1.3))
-    spine_x = snap(x1 + 1.0 + SPINE_WIDTH / 2)
-    places = spines(top, SPINES, spine_x, snap(ring_box[1] + 0.4), snap(y1))
-
-    # the n-well's only tie: the n+ ring, strapped to the vdd spine
-    bars = mirror.gaps + [snap(mirror_height + (mirror_unit.pitch_y + TAP_GAP) / 2)]
-    ring = guard_ring("guard", "vdd", "vss", box=ring_box, bars=bars)
+    ring_box = (snap(x0 - RING_MARGIN), snap(y0 - RING_MARGIN), snap(x1 + RING_MARGIN), snap(y1 + RING_MARGIN))
+    ring = guard_ring("guard", "vdd", "vss", box=ring_box, bars=mirror.gaps)
     top.tcl += ring.tcl
-    top.tcl += drop_to_metal1(places["vdd"], ring_box[1])
-    top.bbox = ring.bbox
+    outer = ring.outer[0] + ring.outer[2]
+    bars = sorted(set(mirror.gaps))
+
+    # spines over the arrays. The in and vcas gate straps share a height, so the in spine
+    # stands over the mirror's end dummies and the cascodes' in straps run out to it.
+    mirror_columns = sorted({unit.x for unit in mirror.devices})
+    cascode_columns = sorted({unit.x for unit in cascode.devices})
+    if len(cascode_columns) < len(CASCODE_SPINES) + 1:
+        raise LayoutError(f"{len(cascode_columns)} cascode columns have no room for {len(CASCODE_SPINES)} spines")
+    places = {"in": snap(mirror_columns[-1] + mirror_unit.stripe_x(+1) / 2),
+              "vss": mirror_columns[0]}
+    for column, net in enumerate(CASCODE_SPINES, 1):
+        places[net] = snap(cascode_columns[column] + cascode_unit.stripe_x(+1) / 2)
+
+    metal2 = [(track.net, (track.x_start, track.y - TRACK_HALF, track.x_end, track.y + TRACK_HALF))
+              for track in top.tracks]
+    stops = {net: [] for net in places}
+
+    def strap(net, x_from, x_to, y):
+        shape = (min(x_from, x_to), y - TRACK_HALF, max(x_from, x_to), y + TRACK_HALF)
+        top.tcl.append(rect("metal2", *shape))
+        metal2.append((net, shape))
+
+    def stack(net, x, y, up):
+        tcl, shape = _stack(x, y, up)
+        top.tcl.extend(tcl)
+        metal2.append((net, shape))
+        stops[net].append(y + up)
+
+    # straps to spines, with a via 2 where a spine crosses its own strap
+    for track in top.tracks:
+        x = places[track.net]
+        if x + PAD_HALF > track.x_end:
+            strap(track.net, track.x_end, x, track.y)
+        elif x - PAD_HALF < track.x_start:
+            strap(track.net, x, track.x_start, track.y)
+        top.tcl += via2(x, track.y)
+        metal2.append((track.net, (x - PAD_HALF, track.y - PAD_HALF, x + PAD_HALF, track.y + PAD_HALF)))
+        stops[track.net].append(track.y)
+
+    # n+ ring to vdd on every side, by the spine at the top, bottom and tap strip and by
+    # the outermost vdd straps at the left and right
+    stack("vdd", places["vdd"], ring_box[1], -RISE)
+    stack("vdd", places["vdd"], ring_box[3], RISE)
+    for y in bars:
+        stack("vdd", places["vdd"], y, RISE)
+    supply = [track for track in top.tracks if track.net == "vdd"]
+    left = min(track.x_start for track in supply)
+    right = max(track.x_end for track in supply)
+    for track in supply:
+        if track.x_start == left:
+            strap("vdd", ring_box[0] - PAD_HALF, track.x_start, track.y)
+            top.tcl += via1(ring_box[0], track.y)
+        if track.x_end == right:
+            strap("vdd", track.x_end, ring_box[2] + PAD_HALF, track.y)
+            top.tcl += via1(ring_box[2], track.y)
+
+    # p+ ring to vss on every side, by a spine from bottom to top and a strap from left to
+    # right above the tap strip
+    stack("vss", places["vss"], outer[1], RISE)
+    stack("vss", places["vss"], outer[3], -RISE)
+    below = bars[0] + RISE + PAD_HALF
+    above = min((track.y - TRACK_HALF for track in top.tracks if track.y > bars[0]), default=outer[3])
+    line = snap((below + above) / 2)
+    strap("vss", outer[0] - PAD_HALF, outer[2] + PAD_HALF, line)
+    top.tcl += via1(outer[0], line) + via1(outer[2], line) + via2(places["vss"], line)
+    metal2.append(("vss", (places["vss"] - PAD_HALF, line - PAD_HALF, places["vss"] + PAD_HALF, line + PAD_HALF)))
+    stops["vss"].append(line)
+
+    if clash := clashes(metal2):
+        raise LayoutError(f"metal 2 of {clash[0][0]} and {clash[0][1]} are closer than {METAL2_SPACING} um")
+
+    ends = {}
+    for net, x in places.items():
+        bottom = snap(min(stops[net]) - PAD_HALF)
+        end = snap(max(stops[net]) + PAD_HALF)
+        if net in SPINE_PORTS:
+            end = max(end, y1)
+        top.tcl.append(rect("metal3", x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, end))
+        ends[net] = end
+    top.bbox = tuple(snap(value) for value in ring.bbox)
 
     ports = []
-    for name in ("vdd", "in", "vcas", "out"):
+    for name in SPINE_PORTS:
         x = places[name]
-        ports.append((name, "metal3", (x - SPINE_WIDTH / 2, y1 - 1.0, x + SPINE_WIDTH / 2, y1),
+        ports.append((name, "metal3", (x - SPINE_WIDTH / 2, ends[name] - 1.0, x + SPINE_WIDTH / 2, ends[name]),
                       "inout" if name == "vdd" else ("output" if name == "out" else "input"),
                       "power" if name == "vdd" else "signal"))
-    px0, py0, px1, _ = ring.outer[0] + ring.outer[2]
-    ports.insert(1, ("vss", "metal1", (px0 + 2.0, py0 - 0.3, px0 + 4.0, py0 + 0.3), "inout", "ground"))
+    x = places["vss"]
+    ports.insert(1, ("vss", "metal1", (x - 1.0, outer[1] - 0.3, x + 1.0, outer[1] + 0.3), "inout", "ground"))
     return top, ports
 
 

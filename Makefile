@@ -75,7 +75,7 @@ build/sizing/opcheck.json: build/netlist/potentiostat.spice $(SIZES) gamut/opche
 build/benches/against.json: $(BENCH_DECKS) build/netlist/potentiostat.spice models/three_electrode_cell.spice | $(SETUP)
 	$(PYTHON) -m gamut.benches against --out $@
 
-$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json build/sizing/g4.json build/extraction/rows.json gamut/report.py | $(SETUP)
+$(REPORT): $(FIT) $(SIZES) build/sizing/opcheck.json build/benches/against.json build/sizing/g4.json build/extraction/rows.json build/extraction/coupling.json gamut/report.py | $(SETUP)
 	$(PYTHON) -m gamut.report --out $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -106,7 +106,10 @@ $(EXTRACTED) &: $(LAYOUT) $(BENCH_DECKS) $(CELLS:%=build/netlist/%.spice) signof
 	signoff sim signoff/potentiostat.toml $(BENCHES) --out build/extraction/layout > build/extraction.layout.txt
 	signoff sim signoff/potentiostat.toml $(BENCHES) --schematic --out build/extraction/schematic > build/extraction.schematic.txt
 
-extraction: build/extraction/rows.json build/sizing/g4.json
+extraction: build/extraction/rows.json build/sizing/g4.json build/extraction/coupling.json
+
+build/extraction/coupling.json: $(EXTRACTED) gamut/coupling.py | $(SETUP)
+	$(PYTHON) -m gamut.coupling --out $@
 
 build/extraction/rows.json: $(EXTRACTED) gamut/extraction.py signoff/potentiostat.limits.toml | $(SETUP)
 	$(PYTHON) -m gamut.extraction --out $@

@@ -36,7 +36,7 @@ not built yet names the step that builds it and keeps its open item in signoff/p
 |    |                                  |          |                                        | test_startup_removed_builds_without_start_up_devices and                 |
 |    |                                  |          |                                        | test_deck_at_tt_against_a_second_simulation in tests/test_startup.py     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.52 V at the slow      | compliance bench at three corners in signoff run (stretch row, 0.404 V   |
+| 5  | compliance about 0.3 V at 2.7 V  | moderate | Vsg3 held near 1.495 V at the slow     | compliance bench at three corners in signoff run (stretch row, 0.418 V   |
 |    |                                  |          | corner, M4 at 0.08 V of overdrive and  | at ss_cold_low, met since attempt 1 of step 7a, which the page "Stretch  |
 |    |                                  |          | V(RE) centred in its window            | rows" records); tests/test_compliance_psrr.py; the dc bench at           |
 |    |                                  |          |                                        | ss_cold_low with the counter drop raised to 0.3 V in doc/crossings.rst   |
@@ -114,9 +114,12 @@ not built yet names the step that builds it and keeps its open item in signoff/p
 |    | of the supply rejection          |          | project's own psrr run, not printed by | doc/stretch.rst, and step 7a adds V(RE)'s supply sensitivity to the psrr |
 |    |                                  |          | the generator                          | bench                                                                    |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 19 | M2's source and RL share the vss | moderate | M2's source gets its own path to the   | not built here: the floorplan of step 7b, then the dc bench on an RC     |
-|    | return                           |          | vss pin, apart from RL's and the       | extraction with M2's source potential printed                            |
-|    |                                  |          | mirror's returns                       |                                                                          |
+| 19 | M2's source and RL share the vss | moderate | M2's source gets its own path to the   | the top cell's own spine m2s for M2's sources, joined to vss only in the |
+|    | return                           |          | vss pin, apart from RL's and the       | vss port (step 7b, the page Layout, section Top cell); make rc           |
+|    |                                  |          | mirror's returns                       | (gamut.rcstudy, tests/test_rcstudy.py) prints M2's source and RL's vss   |
+|    |                                  |          |                                        | end at 6 and 60 uA on an extraction with wire resistance, with every     |
+|    |                                  |          |                                        | bench at tt and ss_cold_low (the page "Stretch rows", section Floorplan  |
+|    |                                  |          |                                        | of step 7b)                                                              |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 20 | missed stretch rows are not in   | moderate | each missed stretch row is a           | gamut.pending, run by make signoff after signoff run (so in CI), fails   |
 |    | the one list of unmet figures    |          | stretch:NAME row of signoff/pending    | when those rows differ from the stretch rows that the run missed;        |
@@ -136,13 +139,13 @@ not built yet names the step that builds it and keeps its open item in signoff/p
 |    | sign-off's own results           |          | gamut.datasheet; each page names the   |                                                                          |
 |    |                                  |          | run that its figures come from         |                                                                          |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 24 | RE runs beside CE and g4, and    | minor    | vss shields beside RE, the pins apart, | not built here: the floorplan of step 7b, with the coupling capacitances |
-|    | the RE and CE pins are 0.6 um    |          | the front end's spines beside the      | printed by the layout report                                             |
-|    | apart                            |          | front end                              |                                                                          |
+| 24 | RE runs beside CE and g4, and    | minor    | vss shields beside RE, the pins apart, | gamut.coupling in make extraction (tests/test_coupling.py) prints the    |
+|    | the RE and CE pins are 0.6 um    |          | the front end's spines beside the      | couplings into doc/sizing.rst: ce to re 0.01 fF; g4 to re 47.7 fF, still |
+|    | apart                            |          | front end                              | above the review's 33.0 fF, because g4 and re share the spine column     |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
-| 25 | area row missed by floorplan,    | moderate | end dummies only, bands side by side,  | not built here: step 7b; potentiostat.area_um2 in signoff run, and the   |
-|    | not by device area               |          | resistors beside the NMOS core, the    | row stretch:area in signoff/pending until then                           |
-|    |                                  |          | channel over the cells                 |                                                                          |
+| 25 | area row missed by floorplan,    | moderate | end dummies only, bands side by side,  | potentiostat.area_um2 in signoff run: met by the floorplan of step 7b    |
+|    | not by device area               |          | resistors beside the NMOS core, the    | (the page "Stretch rows", section Floorplan of step 7b); the end-dummy   |
+|    |                                  |          | channel over the cells                 | cases in tests/test_layout.py                                            |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 26 | tear setting misses the mismatch | serious  | the cascode scheme of step 7a holds    | not built here: tear_gain_mismatch is locked and pending                 |
 |    | row with today's mirror          |          | M3, M5 and M6 at equal source-drain    | (potentiostat:spec:tear_*) until step 8a builds the tear channel         |

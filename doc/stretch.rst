@@ -6,14 +6,14 @@ is kept as a pending row of the sign-off (``stretch:NAME``) with its worst figur
 commit 8e8b936 four rows were missed: the area, the supply rejection, the potential and the
 compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, attempt 2 the
 supply rejection, and attempt 3 keeps them while the output mirror's cascodes hold from 0.6 to 60
-uA, so only the area row, which is step 7b's, is missed now. The figures of this table are those of
+uA; the floorplan of step 7b meets the area row, so every stretch row is met now. The figures of this table are those of
 ``make extraction`` and ``signoff run`` at commit 7bda771, which run every bench through ``signoff
 sim`` on the extracted layout at the three locked corners.
 
 +------------+--------------------+------------+------------+----------------------+
 | row        | limit              | at 8e8b936 | now        | worst corner         |
 +============+====================+============+============+======================+
-| area       | 42,500 um2 or less | 61,451 um2 | 71,904 um2 | bounding box, missed |
+| area       | 42,500 um2 or less | 61,451 um2 | 38,211 um2 | bounding box, met    |
 +------------+--------------------+------------+------------+----------------------+
 | psrr       | 60 dB or more      | 36.97 dB   | 63.75 dB   | ff_hot_high, met     |
 +------------+--------------------+------------+------------+----------------------+
@@ -333,7 +333,16 @@ Mc3 at ff_hot_high, where each is least.
 +------------------+----------+--------+--------------------+--------------+--------------+--------------+
 
 MPB1's width trades Mc3's room at 0.6 uA against M5's room at 60 uA, which the supply rejection
-needs, and MPC barely moves either row. The window is narrowest at ff_hot_high, where the
+needs, and MPC barely moves either row.
+
+The sizing also predicts Iin's and V(RE)'s change per volt of supply, from MP2's source-drain
+voltage through the loop of MA and RREF. It agrees within 20% at tt and ff_hot_high and reads 1.74
+times low at ss_cold_low. ``.venv/bin/python tests/cases/window/parts.py`` holds one device's
+source-drain voltage at its dc value at a time, at 60 uA on the schematic of this attempt. Holding
+MP2's takes Iin's 2.110 nA/V at tt to 0.254 nA/V, and its 2.594 nA/V at ss_cold_low to 0.637 nA/V.
+Holding Mc1's, MCN's or MB's takes off 0.1 to 0.7 nA/V each, and MA's nothing. At ss_cold_low MP2
+sits 0.62 V from its source, under the 1.2 to 2.2 V over which the fit takes lambda, so the
+prediction's lambda is too small there. The miss is listed (tests/test_opcheck.py). The window is narrowest at ff_hot_high, where the
 prediction gives 0.162 V and the operating points 0.182 V of replica drop.
 
 The figures are those of ``make extraction``, ``make sweeps`` and ``signoff run`` at commit
@@ -374,6 +383,36 @@ mirror's rows are taller, to 17.0% over the block at 8e8b936, more than the 10% 
 allows; the floorplan of step 7b is to take it back. The mismatch at 6 uA falls to 1.45% with the
 larger units. Over the crossings of ``make crossings`` no binding row is missed, and the potential
 is missed at sf_hot (470.8 mV) and fs_cold (819.5 mV), as before.
+
+Floorplan of step 7b
+~~~~~~~~~~~~~~~~~~~~
+
+The three cells were redrawn on the design of attempt 3 (the page Layout). Every row of the output
+mirror and of the bias tree carries a dummy at each end and no dummy rows; the output mirror holds
+M3 and M5 and beside them Mc3 and Mc5 in the same two rows; the bias tree puts MCF, the start-up stack
+and the two cascode diodes side by side in one band, and RREF and RF beside the NMOS core; the top
+cell gives M2's source its own spine to the vss port, runs re between vss spines and ties every
+ring on its four sides. The figures are those of ``signoff run`` at the commit of this section.
+
++----------------+-----------------------+-------------+
+| cell           | area (um2)            | attempt 3   |
++================+=======================+=============+
+| output_mirror  | 11,098                | 22,048      |
++----------------+-----------------------+-------------+
+| bias_tree      | 10,584                | 22,448      |
++----------------+-----------------------+-------------+
+| potentiostat   | 38,211 (361.09 um by  | 71,904      |
+|                | 105.82 um)            |             |
++----------------+-----------------------+-------------+
+
+The area row (42,500 um2) is met with the first floorplan drawn, so no further attempts were drawn,
+and the moonshot of 30,000 um2 was not tried. Every binding and stretch row is met after extraction:
+drift 0.23 mV, gain error 0.18%, idle 4.85 uA, noise 1.319 nA, phase margin 52.5 degrees
+(ff_hot_high, 20 nF), mean + 3 sigma at 6 uA 1.35% (40 samples), start-up 0.73 ms, psrr 63.60 dB,
+potential 511.8 mV and compliance 0.418 V. The phase margin falls from attempt 3's 56.3 degrees,
+under the 55 degrees that step 7a asks of an attempt but above the row's 45, because g4's wiring
+runs the length of the spine column. The bounding box leaves an empty strip right of the bias tree
+under the output mirror.
 
 Loop gain with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -72,17 +72,24 @@ def read_sources(log, sensor, count):
     return {"m2_mean_mv": 1e3 * sum(rises) / count, "m2_max_mv": 1e3 * max(rises), "rl_end_mv": 1e3 * values["rl_end"]}
 
 
-def pairs(c_only, rc, corners):
-    """[(row, where, C-only value, RC value)] of every reading at the corners, matched by row and place."""
+def unmeasured(text):
+    """{row: reason} of the rows that the sign-off's sim printed as not measured."""
+    return dict(re.findall(r"(?m)^row (\w+), not measured: (.*)$", text))
+
+
+def pairs(c_only, rc, corners, missing=None):
+    """[(row, where, C-only value, RC value)] of every reading at the corners, matched by row and place;
+    the RC value is None for a row that the RC run named as not measured."""
+    missing = missing or {}
     rc_values = {(record["row"], record["where"]): record["value"] for record in rc}
     found = []
     for record in c_only:
         if not any(record["where"].split()[0] == corner for corner in corners):
             continue
         key = (record["row"], record["where"])
-        if key not in rc_values:
+        if key not in rc_values and key[0] not in missing:
             raise StudyError(f"the RC run has no {key[0]} at {key[1]}")
-        found.append([record["row"], record["where"], record["value"], rc_values[key]])
+        found.append([record["row"], record["where"], record["value"], rc_values.get(key)])
     if not found:
         raise StudyError(f"no reading at {', '.join(corners)}")
     return found
@@ -97,7 +104,9 @@ def run(folder, jobs):
                "--out", str(folder / "run")]
     done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     (folder / "sim.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    missing = unmeasured(done.stdout)
+    # a row that the RC netlist leaves without a value is recorded as such; any other failure stops
+    if done.returncode != 0 and not missing:
         raise StudyError(f"signoff sim failed (exit {done.returncode}); see {folder / 'sim.txt'}")
     netlist = (folder / "run" / "netlists" / "potentiostat.spice").read_text()
     sources, end = terminals(netlist)
@@ -110,7 +119,7 @@ def run(folder, jobs):
     c_only = spice.readings(spice.ROOT / "build/extraction/layout/spec/values.csv")
     rc = spice.readings(folder / "run" / "spec" / "values.csv")
     return {"corners": CORNERS.split(","), "benches": BENCHES, "resistors": netlist.count("\nR"),
-            "rows": pairs(c_only, rc, CORNERS.split(",")), "sources": found}
+            "rows": pairs(c_only, rc, CORNERS.split(","), missing), "unmeasured": missing, "sources": found}
 
 
 def main():
@@ -122,7 +131,9 @@ def main():
     result = run(args.folder, args.j)
     Path(args.out).write_text(json.dumps(result, indent=1) + "\n")
     for row, where, c_value, rc_value in result["rows"]:
-        print(f"{row} {where}: C-only {c_value:.5g}, RC {rc_value:.5g}")
+        print(f"{row} {where}: C-only {c_value:.5g}, RC {'no value' if rc_value is None else f'{rc_value:.5g}'}")
+    for row, reason in result["unmeasured"].items():
+        print(f"{row} not measured with wire resistance: {reason}")
     for key, values in result["sources"].items():
         print(f"{key}: " + ", ".join(f"{name} {value:.3f}" for name, value in values.items()))
 

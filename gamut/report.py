@@ -17,7 +17,7 @@ def si(value, unit, digits=3):
     return f"{value:.{digits}g} {unit}"
 
 
-def report(fit, sizing, opcheck, benches, g4, extraction):
+def report(fit, sizing, opcheck, benches, g4, extraction, coupling):
     p = sizing["predictions"]
     corners = list(fit["corners"])
     out = ["Sizing", "======", "",
@@ -150,7 +150,7 @@ def report(fit, sizing, opcheck, benches, g4, extraction):
              "yes" if r["agrees"] else "no"] for r in opcheck["rows"]]
     out += [*grid(["figure", "predicted", "simulated", "ratio", "within"], rows), ""]
     out += bench_sections(p, benches, g4)
-    out += extraction_section(extraction)
+    out += extraction_section(extraction, coupling)
     out += stretch_section(p, benches)
     return "\n".join(out)
 
@@ -194,9 +194,9 @@ def cascode_section(sizing, opcheck):
             f"{least['corner']} at {least['current']}A).", ""]
     if any(not row["agrees"] for row in stacks["rows"]):
         out += ["The supply sensitivity is predicted from the core's own loop: MP2's Vsd follows the supply,",
-                "and MA with RREF returns 1 / (gm_MA R - 1) of the change. The prediction leaves out the",
-                "drain voltages of MA and MB and the body current of Mc1. The figures marked no miss it by more",
-                "than 20% and are a listed miss; which part sets the miss was not measured.", ""]
+                "and MA with RREF returns 1 / (gm_MA R - 1) of the change, with MP2's output conductance",
+                "from the fit's lambda. The figures marked no miss it by more than 20% and are a listed miss;",
+                "the page \"Stretch rows\" (section Attempt 3) gives the parts that a study measured.", ""]
     return out
 
 
@@ -265,8 +265,9 @@ def g4_section(loop, g4, bench_crossover):
     return out
 
 
-def extraction_section(rows):
-    """Each binding row's worst figure on the schematic beside the extracted one."""
+def extraction_section(rows, coupling):
+    """Each binding row's worst figure on the schematic beside the extracted one, and the couplings
+    between the front end's nets."""
     out = ["What extraction changed", "-----------------------", "",
            "Every bench through ``signoff sim`` on the schematic and on the extracted layout (``make",
            "extraction``), at the three locked corners, with 40 mismatch samples at each current. Each cell",
@@ -277,6 +278,8 @@ def extraction_section(rows):
         (value, where), (extracted, place) = found["schematic"], found["layout"]
         table_rows.append([name, f"{value:.4g} {unit}", where, f"{extracted:.4g} {unit}", place])
     out += [*grid(["row", "schematic", "where", "extracted", "where"], table_rows), ""]
+    out += ["The extracted couplings between the front end's nets (``gamut.coupling`` on the same netlist):", ""]
+    out += [*grid(["nets", "capacitance"], [[pair.replace("-", " to "), si(value, "F")] for pair, value in coupling.items()]), ""]
     return out
 
 
@@ -307,10 +310,12 @@ def main():
     parser.add_argument("--benches", default="build/benches/against.json")
     parser.add_argument("--g4", default="build/sizing/g4.json")
     parser.add_argument("--extraction", default="build/extraction/rows.json")
+    parser.add_argument("--coupling", default="build/extraction/coupling.json")
     parser.add_argument("--out", default="build/sizing/sizing.rst")
     args = parser.parse_args()
     text = report(*(json.loads(Path(path).read_text())
-                    for path in (args.fit, args.sizes, args.opcheck, args.benches, args.g4, args.extraction)))
+                    for path in (args.fit, args.sizes, args.opcheck, args.benches, args.g4, args.extraction,
+                                 args.coupling)))
     Path(args.out).write_text(text)
 
 

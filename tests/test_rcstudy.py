@@ -56,3 +56,17 @@ def test_pairs_match_by_row_and_place_at_the_corners_only():
         rcstudy.pairs(c_only, rc[:1], ["tt"])
     with pytest.raises(rcstudy.StudyError, match="no reading"):
         rcstudy.pairs(c_only, rc, ["ff_cold_low"])
+
+
+def test_unmeasured_rows_are_read_and_kept_as_no_value():
+    text = ("row gain_error, met: 0.08 % (at most 2) at tt\n"
+            "row phase_margin, not measured: 6 of 6 runs gave no value: at tt, no line 'pm_deg = number'\n")
+    missing = rcstudy.unmeasured(text)
+    assert list(missing) == ["phase_margin"] and "6 of 6" in missing["phase_margin"]
+    c_only = [{"row": "phase_margin", "where": "tt cdl_we=20n", "value": 61.8},
+              {"row": "psrr", "where": "tt", "value": 67.4}]
+    rc = [{"row": "psrr", "where": "tt", "value": 67.1}]
+    assert rcstudy.pairs(c_only, rc, ["tt"], missing) == [["phase_margin", "tt cdl_we=20n", 61.8, None],
+                                                          ["psrr", "tt", 67.4, 67.1]]
+    with pytest.raises(rcstudy.StudyError, match="no phase_margin"):
+        rcstudy.pairs(c_only, rc, ["tt"])

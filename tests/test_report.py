@@ -7,3 +7,4 @@ from gamut.report import si
                                          (1e-6, "1 uA"), (-2.5e-3, "-2.5 mA"), (0.5e-15, "0.5 fA")])
 def test_si_prefix_after_rounding(value, text):
     assert si(value, "A") == text
+

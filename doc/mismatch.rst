@@ -17,9 +17,9 @@ tree state was recorded by ``make mc`` before the run started.
 +========================+=====================================================================+
 | netlist                | the extracted layout, netlists/potentiostat.spice of the run folder |
 +------------------------+---------------------------------------------------------------------+
-| netlist SHA-256        | b2024ee7a0967ea0fa5dbe41a9b7147413aa71eb94d8e7c9d594f660a68ab686    |
+| netlist SHA-256        | eaacab1abf4f13fb7703447e0d0c8854f1b967e8762b0a0d07665dcaecc0d9e8    |
 +------------------------+---------------------------------------------------------------------+
-| commit                 | 7bda7715ba86283083a97829128e1ce4dc2964d2                            |
+| commit                 | 00c69951b3b51d44c65b75d22ec22e8e42dab640                            |
 +------------------------+---------------------------------------------------------------------+
 | uncommitted changes    | none                                                                |
 +------------------------+---------------------------------------------------------------------+
@@ -42,11 +42,11 @@ sigma lie within the row, and names the case where only those of the sample sigm
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 | current | samples | mean (%) | sigma (%) | mean - 3 sigma | mean + 3 sigma | upper sigma (%) | mean - 3 upper sigma | mean + 3 upper sigma | within the row |
 +=========+=========+==========+===========+================+================+=================+======================+======================+================+
-| 6 uA    | 300     | 0.051    | 0.467     | -1.350         | 1.452          | 0.501           | -1.451               | 1.554                | yes            |
+| 6 uA    | 300     | -0.001   | 0.477     | -1.430         | 1.429          | 0.511           | -1.534               | 1.533                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 30 uA   | 300     | 0.026    | 0.257     | -0.746         | 0.798          | 0.276           | -0.802               | 0.854                | yes            |
+| 30 uA   | 300     | -0.002   | 0.263     | -0.790         | 0.786          | 0.282           | -0.847               | 0.843                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
-| 60 uA   | 300     | 0.026    | 0.177     | -0.504         | 0.556          | 0.189           | -0.542               | 0.594                | yes            |
+| 60 uA   | 300     | 0.007    | 0.180     | -0.533         | 0.546          | 0.193           | -0.572               | 0.585                | yes            |
 +---------+---------+----------+-----------+----------------+----------------+-----------------+----------------------+----------------------+----------------+
 
 Threshold mismatch in the kit
@@ -92,7 +92,7 @@ simulated sigma is that of the statistics table.
 +---------------------+--------------------+-----------------------------------------------------------+
 | hand sigma (%)      | 0.465              | sqrt(2) (gm/I) A_VT / sqrt(W L N)                         |
 +---------------------+--------------------+-----------------------------------------------------------+
-| simulated sigma (%) | 0.467              | 300 samples at 6 uA                                       |
+| simulated sigma (%) | 0.477              | 300 samples at 6 uA                                       |
 +---------------------+--------------------+-----------------------------------------------------------+
-| hand over simulated | 1.00               |                                                           |
+| hand over simulated | 0.98               |                                                           |
 +---------------------+--------------------+-----------------------------------------------------------+

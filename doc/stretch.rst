@@ -7,15 +7,15 @@ commit 8e8b936 four rows were missed: the area, the supply rejection, the potent
 compliance. Attempt 1 of step 7a (below) meets the potential and the compliance, attempt 2 the
 supply rejection, and attempt 3 keeps them while the output mirror's cascodes hold from 0.6 to 60
 uA; the floorplan of step 7b meets the area row, so every stretch row is met now. The figures of this table are those of
-``make extraction`` and ``signoff run`` at commit 7bda771, which run every bench through ``signoff
-sim`` on the extracted layout at the three locked corners.
+``make extraction`` and ``signoff run`` at commit 00c6995 (the floorplan of step 7b), which run
+every bench through ``signoff sim`` on the extracted layout at the three locked corners.
 
 +------------+--------------------+------------+------------+----------------------+
 | row        | limit              | at 8e8b936 | now        | worst corner         |
 +============+====================+============+============+======================+
 | area       | 42,500 um2 or less | 61,451 um2 | 38,211 um2 | bounding box, met    |
 +------------+--------------------+------------+------------+----------------------+
-| psrr       | 60 dB or more      | 36.97 dB   | 63.75 dB   | ff_hot_high, met     |
+| psrr       | 60 dB or more      | 36.97 dB   | 63.60 dB   | ff_hot_high, met     |
 +------------+--------------------+------------+------------+----------------------+
 | potential  | 500 to 800 mV      | 820.3 mV   | 511.8 mV   | ff_hot_high, met     |
 +------------+--------------------+------------+------------+----------------------+
@@ -392,7 +392,7 @@ mirror and of the bias tree carries a dummy at each end and no dummy rows; the o
 M3 and M5 and beside them Mc3 and Mc5 in the same two rows; the bias tree puts MCF, the start-up stack
 and the two cascode diodes side by side in one band, and RREF and RF beside the NMOS core; the top
 cell gives M2's source its own spine to the vss port, runs re between vss spines and ties every
-ring on its four sides. The figures are those of ``signoff run`` at the commit of this section.
+ring on its four sides. The figures are those of ``signoff run`` at commit 00c6995.
 
 +----------------+-----------------------+-------------+
 | cell           | area (um2)            | attempt 3   |
@@ -408,7 +408,8 @@ ring on its four sides. The figures are those of ``signoff run`` at the commit o
 The area row (42,500 um2) is met with the first floorplan drawn, so no further attempts were drawn,
 and the moonshot of 30,000 um2 was not tried. Every binding and stretch row is met after extraction:
 drift 0.23 mV, gain error 0.18%, idle 4.85 uA, noise 1.319 nA, phase margin 52.5 degrees
-(ff_hot_high, 20 nF), mean + 3 sigma at 6 uA 1.35% (40 samples), start-up 0.73 ms, psrr 63.60 dB,
+(ff_hot_high, 20 nF), mean + 3 sigma at 6 uA 1.35% (40 samples of the sign-off) and 1.43% (300
+samples of ``make mc``), start-up 0.73 ms, psrr 63.60 dB,
 potential 511.8 mV and compliance 0.418 V. The phase margin falls from attempt 3's 56.3 degrees,
 under the 55 degrees that step 7a asks of an attempt but above the row's 45, because g4's wiring
 runs the length of the spine column. The bounding box leaves an empty strip right of the bias tree

@@ -141,7 +141,7 @@ not built yet names the step that builds it and keeps its open item in signoff/p
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 24 | RE runs beside CE and g4, and    | minor    | vss shields beside RE, the pins apart, | gamut.coupling in make extraction (tests/test_coupling.py) prints the    |
 |    | the RE and CE pins are 0.6 um    |          | the front end's spines beside the      | couplings into doc/sizing.rst: ce to re 0.01 fF; g4 to re 47.7 fF, still |
-|    | apart                            |          | front end                              | above the review's 33.0 fF, because g4 and re share the spine column     |
+|    | apart                            |          | front end                              | above the review's 33.0 fF; M2's array alone extracts 47.6 fF of it      |
 +----+----------------------------------+----------+----------------------------------------+--------------------------------------------------------------------------+
 | 25 | area row missed by floorplan,    | moderate | end dummies only, bands side by side,  | potentiostat.area_um2 in signoff run: met by the floorplan of step 7b    |
 |    | not by device area               |          | resistors beside the NMOS core, the    | (the page "Stretch rows", section Floorplan of step 7b); the end-dummy   |

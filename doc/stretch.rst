@@ -415,6 +415,45 @@ under the 55 degrees that step 7a asks of an attempt but above the row's 45, bec
 runs the length of the spine column. The bounding box leaves an empty strip right of the bias tree
 under the output mirror.
 
+Wire resistance on the floorplan of step 7b
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench was run once on an extraction of commit 00c6995 with wire resistance, at tt and
+ss_cold_low (``.venv/bin/python -m gamut.rcstudy --folder build/rc -j 3``, the command of ``make rc``,
+34 minutes on three cores beside other runs), and set beside the C-only figures of ``make
+extraction``. The mismatch row gives the same pairs at both corners, because it runs at tt only.
+
++-----------------------------+-------------+-------------+--------+
+| row                         | where       | C-only      | RC     |
++=============================+=============+=============+========+
+| potential_drift (mV)        | tt          | 0.183       | 0.249  |
++-----------------------------+-------------+-------------+--------+
+| potential_drift (mV)        | ss_cold_low | 0.147       | 0.208  |
++-----------------------------+-------------+-------------+--------+
+| gain_error (%)              | ss_cold_low | 0.021       | 0.022  |
++-----------------------------+-------------+-------------+--------+
+| phase_margin, 20 nF (deg)   | tt          | 56.99       | 57.10  |
++-----------------------------+-------------+-------------+--------+
+| phase_margin, 20 nF (deg)   | ss_cold_low | 62.53       | 63.92  |
++-----------------------------+-------------+-------------+--------+
+| gain_mismatch at 6 uA (%)   | tt          | -1.35, 1.29 | -1.35, |
+|                             |             |             | 1.29   |
++-----------------------------+-------------+-------------+--------+
+| startup (ms)                | ss_cold_low | 0.729       | 0.798  |
++-----------------------------+-------------+-------------+--------+
+| psrr (dB)                   | ss_cold_low | 64.40       | 63.79  |
++-----------------------------+-------------+-------------+--------+
+| compliance (V)              | ss_cold_low | 0.418       | 0.405  |
++-----------------------------+-------------+-------------+--------+
+
+Idle current, noise and potential agree within 0.1%. M2's source now sits 0.031 mV above the vss
+pin at both 6 and 60 uA (mean of its units, tt), against 0.197 and 1.294 mV on attempt 3's layout,
+where it shared RL's return, so the drift on the RC netlist now reads above the C-only figure rather
+than under it. RL's vss end rises from 0.162 to 1.542 mV. The loop bench gives a margin at every
+case with wire resistance. On the interim layout of commit 7453d81 (the old top cell around the
+redrawn subcells) it had refused every loop case, the loop gain being negative at its lowest
+frequency. The compliance keeps 5 mV of margin with wire resistance.
+
 Loop gain with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -81,7 +81,10 @@ def pairs(c_only, rc, corners, missing=None):
     """[(row, where, C-only value, RC value)] of every reading at the corners, matched by row and place;
     the RC value is None for a row that the RC run named as not measured."""
     missing = missing or {}
-    rc_values = {(record["row"], record["where"]): record["value"] for record in rc}
+    # a row may give two readings at one place (mean - 3 sigma and mean + 3 sigma), kept in their order
+    rc_values = {}
+    for record in rc:
+        rc_values.setdefault((record["row"], record["where"]), []).append(record["value"])
     found = []
     for record in c_only:
         if not any(record["where"].split()[0] == corner for corner in corners):
@@ -89,7 +92,10 @@ def pairs(c_only, rc, corners, missing=None):
         key = (record["row"], record["where"])
         if key not in rc_values and key[0] not in missing:
             raise StudyError(f"the RC run has no {key[0]} at {key[1]}")
-        found.append([record["row"], record["where"], record["value"], rc_values.get(key)])
+        readings = rc_values.get(key, [])
+        if key in rc_values and not readings:
+            raise StudyError(f"the RC run has fewer readings of {key[0]} at {key[1]} than the C-only one")
+        found.append([record["row"], record["where"], record["value"], readings.pop(0) if readings else None])
     if not found:
         raise StudyError(f"no reading at {', '.join(corners)}")
     return found

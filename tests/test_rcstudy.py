@@ -70,3 +70,12 @@ def test_unmeasured_rows_are_read_and_kept_as_no_value():
                                                           ["psrr", "tt", 67.4, 67.1]]
     with pytest.raises(rcstudy.StudyError, match="no phase_margin"):
         rcstudy.pairs(c_only, rc, ["tt"])
+
+
+def test_two_readings_at_one_place_pair_in_order():
+    where = "tt isense=6u vdd=2.7, 3sigma of 40 samples"
+    c_only = [{"row": "gain_mismatch", "where": where, "value": -1.35}, {"row": "gain_mismatch", "where": where, "value": 1.29}]
+    rc = [{"row": "gain_mismatch", "where": where, "value": -1.33}, {"row": "gain_mismatch", "where": where, "value": 1.286}]
+    assert [pair[3] for pair in rcstudy.pairs(c_only, rc, ["tt"])] == [-1.33, 1.286]
+    with pytest.raises(rcstudy.StudyError, match="fewer readings"):
+        rcstudy.pairs(c_only, rc[:1], ["tt"])

@@ -88,7 +88,9 @@ def stretch(values, rows, figures, report):
                  "each missed row are given on the page \"Stretch rows\", which also records the attempts to "
                  "meet them.")
     out += [*grid(["row", "limit", "worst", "where", "margin", "status"], judged(shown_rows, worst)), ""]
-    return out + abouts(shown_rows)
+    out += abouts(shown_rows)
+    return out + prose("The stretch rows are judged at the locked corners. The psrr row is missed with slow "
+                       "transistors at 2.7 V and 85 C.")
 
 
 def overview(netlist, corners):
@@ -248,8 +250,9 @@ def characteristics(inputs, runs, derived):
         f"{si(number(margin['cdl_we']), 'F')}, from ``make sweeps``, with the phase_margin row's bound. The largest "
         f"R_RE that keeps it is {margin['largest_r_re_kohm']:.4g} kOhm there. The same sweep at every corner gives "
         + ", ".join(f"{value:.4g} kOhm at {corner}" for corner, value in margin["largest_by_corner"].items())
-        + ". The smallest, {1:.4g} kOhm at {0}, is the most that the reference electrode, its wiring and the pad "
-        "may add up to.".format(*smallest_r_re(margin["largest_by_corner"]))))
+        + ". These figures hold at the locked corners alone. With fast transistors at 3.6 V and -40 C the margin "
+        "falls under 45 degrees at an R_RE well below {1:.4g} kOhm, so the page gives no R_RE budget over the "
+        "whole operating range.".format(*smallest_r_re(margin["largest_by_corner"]))))
 
     out += dummy_cell(measured["dummy_cell"])
     return out
@@ -332,7 +335,9 @@ def caveats(inputs):
     out += prose("The Verilog-A model models/potentiostat.va is fitted by ``gamut.vamodel`` from the extracted block "
                  "at the locked corners, which its parameter process selects, and carries no mismatch. "
                  "tests/test_vamodel.py holds it to the extracted block on the dc bench at every locked corner and "
-                 f"on {and_list(others)} at tt, with {and_list(bounds)}.")
+                 f"on {and_list(others)} at tt, the loop and noise benches at C_WE of 200 nF, with "
+                 f"{and_list(bounds)}. At 20 nF the model gives more phase margin and less noise than the block, so "
+                 "the block's own figures govern there.")
     return out
 
 

@@ -154,9 +154,11 @@ In ngspice it is loaded with `osdi build/models/potentiostat.osdi` in `.spiceini
     nblock vdd vss re ce iout vout potentiostat_model
 
 tests/test_vamodel.py runs the dc, idle, loop and noise benches on the model and on the extracted
-block at tt, and the dc bench at the other two corners, and holds them together: potential within
-2 mV, gain error within 0.2 percentage points, idle current within 10%, crossover within 20%,
-phase margin within 5 degrees and input noise within 20%. `python -m gamut.vamodel --compare
+block at tt, the loop and noise benches at C_WE of 200 nF, and the dc bench at the other two
+corners, and holds them together: potential within 2 mV, gain error within 0.2 percentage points,
+idle current within 10%, crossover within 20%, phase margin within 5 degrees and input noise
+within 20%. At 20 nF the model gives more phase margin and less noise than the block, so the
+block's own figures govern there. `python -m gamut.vamodel --compare
 build/models/potentiostat.osdi` prints the figures.
 
 ## Crossings
